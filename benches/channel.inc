@@ -1,0 +1,119 @@
+* ----------------------------------------------------------------------------
+* channel.inc : bench fixture around the whole LINOSA channel
+* ----------------------------------------------------------------------------
+* The deck sets nframes and tstop before it includes this, and gives the
+* sources dcp and dcn (the sensor's change on each side in fF, as volts),
+* test_src, step_src and trim4_src to trim0_src after it. A change of the
+* sensor or of a pin at tchange + k*tframe acts in frame k or, for a pin,
+* from frame k + 1, because the pins are registered in cycle 0. It writes the
+* frame record frames.txt and prints the supply current over whole frames.
+.include ../spice/linosa.spice
+
+.param vdd=1.2
+.param tclk=62.5n tframe={64*tclk}
+.param tramp=2u trelease=2.5u
+.param tf0=2.65625u tchange={tf0+1.5*tclk}
+.csparam vdd={vdd}
+.csparam nframes={nframes}
+.csparam tstop={tstop}
+.option reltol=1e-3
+
+* ----------------------------------------------------------------------------
+* Supply, clock and reset
+* ----------------------------------------------------------------------------
+vsup    vdd_pin 0   pwl(0 0 {tramp} {vdd})
+vclk    clk_src 0   pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
+rclk    clk_src clk 50
+vrstn   rstn_src 0  pwl(0 0 {trelease} 0 {trelease+1n} {vdd})
+rrstn   rstn_src rst_n 50
+
+* ----------------------------------------------------------------------------
+* Mode pins
+* ----------------------------------------------------------------------------
+rtest   test_src test 50
+rstep   step_src single_step 50
+rtrim4  trim4_src trim4 50
+rtrim3  trim3_src trim3 50
+rtrim2  trim2_src trim2 50
+rtrim1  trim1_src trim1 50
+rtrim0  trim0_src trim0 50
+
+* ----------------------------------------------------------------------------
+* Bench sensor
+* ----------------------------------------------------------------------------
+* Each side is its 900 fF rest capacitance from EXC plus a 10 fF capacitor
+* driven by EXC scaled by dC/10 fF, so dC can change between frames, while
+* EXC is low, without moving any charge.
+crest_p exc inp 900f
+crest_n exc inn 900f
+bsens_p sens_p 0 v = v(exc) * v(dcp) / 10
+bsens_n sens_n 0 v = v(exc) * v(dcn) / 10
+csens_p sens_p inp 10f
+csens_n sens_n inn 10f
+cpar_p  inp 0 2.5p
+cpar_n  inn 0 2.5p
+cexc    exc 0 1p
+
+* ----------------------------------------------------------------------------
+* Next stage
+* ----------------------------------------------------------------------------
+cload_p outp 0 0.5p
+cload_n outn 0 0.5p
+
+* ----------------------------------------------------------------------------
+* Channel
+* ----------------------------------------------------------------------------
+xlinosa vdd_pin 0 clk rst_n test single_step trim4 trim3 trim2 trim1 trim0
++ exc inp inn outp outn valid linosa
+
+* ----------------------------------------------------------------------------
+* Frame record
+* ----------------------------------------------------------------------------
+* Pins are read just before the edge that starts cycle 0 of each frame, and
+* the sensor in the middle of the frame.
+.control
+save outp outn valid test trim4 trim3 trim2 trim1 trim0 dcp dcn vsup#branch
+
+* ngspice cuts trtol from 7 to 1 for any XSPICE device, which shortens every
+* time step of the channel. xtrtol keeps the usual 7. With reltol 1e-3 as well
+* vod moved by 0.01% against trtol 1 and reltol 1e-4, at a third of the time.
+set xtrtol=7
+tran 20n $&tstop
+rusage totcputime
+
+let vod = v(outp) - v(outn)
+let voc = (v(outp) + v(outn)) / 2
+let half = vdd / 2
+echo "# frame t_ns vod voc test trim dc_ff" > frames.txt
+let k = 0
+while k < nframes
+  let edge = k + 1
+  meas tran tvalid when v(valid)=$&half fall=$&edge
+  meas tran vodk find vod when v(valid)=$&half fall=$&edge
+  meas tran vock find voc when v(valid)=$&half fall=$&edge
+  let tpins = tvalid - 63 * 62.5e-9 - 5e-9
+  let tmid = tvalid - 30 * 62.5e-9
+  meas tran testk find v(test) at=$&tpins
+  meas tran sign find v(trim4) at=$&tpins
+  meas tran bit3 find v(trim3) at=$&tpins
+  meas tran bit2 find v(trim2) at=$&tpins
+  meas tran bit1 find v(trim1) at=$&tpins
+  meas tran bit0 find v(trim0) at=$&tpins
+  meas tran dcpk find v(dcp) at=$&tmid
+  meas tran dcnk find v(dcn) at=$&tmid
+  let magnitude = 8 * (bit3 gt half) + 4 * (bit2 gt half) + 2 * (bit1 gt half) + (bit0 gt half)
+  let code = magnitude * (1 - 2 * (sign gt half))
+  let testbit = testk gt half
+  let dck = (dcpk - dcnk) / 2
+  let tns = tvalid * 1e9
+  echo "$&k $&tns $&vodk $&vock $&testbit $&code $&dck" >> frames.txt
+  let k = k + 1
+end
+
+* supply current over whole frames after the first two
+meas tran tfirst when v(valid)=$&half fall=2
+meas tran tlast when v(valid)=$&half fall=$&nframes
+meas tran iavg avg vsup#branch from=$&tfirst to=$&tlast
+let idd_ua = -iavg * 1e6
+print idd_ua
+.endc

@@ -1,0 +1,110 @@
+* ----------------------------------------------------------------------------
+* ota.sp : open-loop gain of the OTA with its CMFB and OSA load
+* ----------------------------------------------------------------------------
+.param vdd=1.2
+
+* supplies, the OTA on its own source for its current
+vdd vdd 0 {vdd}
+vdda vdda 0 {vdd}
+
+xbias vdd 0 vbp vbpc vbn vbnc vcmi vcmo bias
+
+* differential input around VCMI
+vdif inp inc 0
+ecm inc 0 vcmi 0 1
+vinn inn vcmi 0
+xota vdda 0 inp inn outp outn cmc vbp vbpc vbn vbnc ota
+
+* phases held in PH1: refresh capacitors on VCMO and VBN, auto-zero closed
+vph1 ph1s 0 {vdd}
+vph2 ph2s 0 0
+vrst rsts 0 0
+rph1 ph1s ph1 50
+rph2 ph2s ph2 50
+rrst rsts rst 50
+xcmfb vdd 0 outp outn cmc xp xn vcmi vcmo vbn vbp ph1 ph2 rst cmfb
+
+* DC helper: the CMFB hold state has no DC path to CMC, so CMC gets the level
+* the switched-capacitor loop settles to, VBN + (output common mode - VCMO),
+* through an inductor that is open at every frequency of interest
+ehold cmcdc 0 vol='v(vbn) + (v(outp)+v(outn))/2 - v(vcmo)'
+lhold cmcdc cmc 1e9
+
+* OSA load of each side: C_H to H at VCMI, C_F into X, next stage
+xchp outp vcmi cap_cmim w=25.8u l=25.8u m=1
+xchn outn vcmi cap_cmim w=25.8u l=25.8u m=1
+xcfp outp xp cap_cmim w=5.36u l=5.36u m=6
+xcfn outn xn cap_cmim w=5.36u l=5.36u m=6
+cxp xp 0 4.6p
+cxn xn 0 4.6p
+cnextp outp 0 0.5p
+cnextn outn 0 0.5p
+
+* DC helper: X floats in PH2; 1 TOhm to VCMI gives it a level
+rxp xp vcmi 1e12
+rxn xn vcmi 1e12
+
+.control
+set num_threads=1
+save outp outn cmc vcmo vcmi i(vdda)
+
+* gain at the common-mode level and at 0.31 V per side
+dc vdif -3m 3m 10u
+let vod = v(outp) - v(outn)
+let gain = deriv(vod)
+meas dc a_cm find gain when vod=0
+meas dc a_hi find gain when vod=0.62
+meas dc a_lo find gain when vod=-0.62
+meas dc vid_hi find v-sweep when vod=0.62
+meas dc vid_lo find v-sweep when vod=-0.62
+let a0_db = db(a_cm)
+let a_swing_db = db(a_hi)
+if a_lo < a_hi
+  let a_swing_db = db(a_lo)
+end
+print a0_db a_swing_db
+set vid_hi = $&vid_hi
+set vid_lo = $&vid_lo
+
+* operating point at rest
+op
+let gm_us = @n.xota.xm1.nsg13_lv_nmos[gm]*1e6
+let iota_ua = -i(vdda)*1e6
+let vocm_v = (v(outp) + v(outn))/2
+let cmc_v = v(cmc)
+print gm_us iota_ua vocm_v cmc_v
+
+* output-stack margin above saturation at +0.31 V and -0.31 V per side
+alter vdif dc=$vid_hi
+op
+let stack = vector(8)
+let stack[0] = @n.xota.xm3.nsg13_lv_pmos[vds] - @n.xota.xm3.nsg13_lv_pmos[vdss]
+let stack[1] = @n.xota.xm4.nsg13_lv_pmos[vds] - @n.xota.xm4.nsg13_lv_pmos[vdss]
+let stack[2] = @n.xota.xm5.nsg13_lv_pmos[vds] - @n.xota.xm5.nsg13_lv_pmos[vdss]
+let stack[3] = @n.xota.xm6.nsg13_lv_pmos[vds] - @n.xota.xm6.nsg13_lv_pmos[vdss]
+let stack[4] = @n.xota.xm7.nsg13_lv_nmos[vds] - @n.xota.xm7.nsg13_lv_nmos[vdss]
+let stack[5] = @n.xota.xm8.nsg13_lv_nmos[vds] - @n.xota.xm8.nsg13_lv_nmos[vdss]
+let stack[6] = @n.xota.xm9.nsg13_lv_nmos[vds] - @n.xota.xm9.nsg13_lv_nmos[vdss]
+let stack[7] = @n.xota.xm10.nsg13_lv_nmos[vds] - @n.xota.xm10.nsg13_lv_nmos[vdss]
+let margin_hi = vecmin(stack)
+set margin_hi = $&margin_hi
+alter vdif dc=$vid_lo
+op
+let stack = vector(8)
+let stack[0] = @n.xota.xm3.nsg13_lv_pmos[vds] - @n.xota.xm3.nsg13_lv_pmos[vdss]
+let stack[1] = @n.xota.xm4.nsg13_lv_pmos[vds] - @n.xota.xm4.nsg13_lv_pmos[vdss]
+let stack[2] = @n.xota.xm5.nsg13_lv_pmos[vds] - @n.xota.xm5.nsg13_lv_pmos[vdss]
+let stack[3] = @n.xota.xm6.nsg13_lv_pmos[vds] - @n.xota.xm6.nsg13_lv_pmos[vdss]
+let stack[4] = @n.xota.xm7.nsg13_lv_nmos[vds] - @n.xota.xm7.nsg13_lv_nmos[vdss]
+let stack[5] = @n.xota.xm8.nsg13_lv_nmos[vds] - @n.xota.xm8.nsg13_lv_nmos[vdss]
+let stack[6] = @n.xota.xm9.nsg13_lv_nmos[vds] - @n.xota.xm9.nsg13_lv_nmos[vdss]
+let stack[7] = @n.xota.xm10.nsg13_lv_nmos[vds] - @n.xota.xm10.nsg13_lv_nmos[vdss]
+let margin_lo = vecmin(stack)
+set margin_lo = $&margin_lo
+let both = vector(2)
+let both[0] = $margin_hi
+let both[1] = margin_lo
+let margin_mv = 1e3*vecmin(both)
+print margin_mv
+.endc
+.end

@@ -1,0 +1,27 @@
+* ----------------------------------------------------------------------------
+* test.sp : production test mode, test pair at alternating polarity
+* ----------------------------------------------------------------------------
+* TRIM is held at full code, which test mode must ignore. single_step = 1
+* gives the one-step result.
+.param nframes=6 tstop=27u
+.param single_step=0
+.include channel.inc
+
+* ----------------------------------------------------------------------------
+* Sensor at rest
+* ----------------------------------------------------------------------------
+vdcp dcp 0 0
+vdcn dcn 0 0
+
+* ----------------------------------------------------------------------------
+* Pins: test mode from power-up, TRIM at +15
+* ----------------------------------------------------------------------------
+vtest  test_src  0 pwl(0 0 {tramp} {vdd})
+vstep  step_src  0 pwl(0 0 {tramp} {single_step*vdd})
+vtrim4 trim4_src 0 0
+vtrim3 trim3_src 0 pwl(0 0 {tramp} {vdd})
+vtrim2 trim2_src 0 pwl(0 0 {tramp} {vdd})
+vtrim1 trim1_src 0 pwl(0 0 {tramp} {vdd})
+vtrim0 trim0_src 0 pwl(0 0 {tramp} {vdd})
+
+.end

@@ -1,0 +1,326 @@
+// ----------------------------------------------------------------------------
+// tb_sequencer.sv : self-checking Icarus testbench of the sequencer
+// ----------------------------------------------------------------------------
+`timescale 1ns/1ps
+
+module tb_sequencer;
+
+  localparam real HALF_PERIOD = 31.25;
+  localparam int  MAX_REPORTS = 20;
+
+  logic       clk = 1'b0;
+  logic       rst_n;
+  logic       test;
+  logic       single_step;
+  logic [4:0] trim;
+
+  logic       rst, ph1, ph1n, ph2, exc_en, testp, testn, valid;
+  logic [3:0] trimp, trimn;
+  logic [15:0] observed;
+
+  int failures        = 0;
+  int unknown_outputs = 0;
+  int reports         = 0;
+  bit checking        = 0;
+
+  always #(HALF_PERIOD) clk = ~clk;
+
+  sequencer dut (
+    .clk, .rst_n, .test, .single_step, .trim,
+    .rst, .ph1, .ph1n, .ph2, .exc_en, .trimp, .trimn, .testp, .testn, .valid
+  );
+
+  assign observed = {rst, ph1, ph1n, ph2, exc_en, trimp, trimn, testp, testn, valid};
+
+  // --------------------------------------------------------------------------
+  // Frame table
+  // --------------------------------------------------------------------------
+  // Bits per cycle: rst, ph1, ph1n, ph2, excitation before the test and trim
+  // gating, valid. Built row by row from the frame timing table.
+  logic [5:0] frame_table [2][64];
+
+  function automatic void build_table();
+    for (int single = 0; single < 2; single++) begin
+      for (int c = 0; c < 64; c++) frame_table[single][c] = 6'b0;
+      for (int c = 1; c <= 3; c++) frame_table[single][c][5] = 1'b1;
+      for (int k = 0; k < 3; k++) begin
+        int s = 4 + 20 * k;
+        for (int c = s; c <= s + 8; c++)  frame_table[single][c][4] = 1'b1;
+        for (int c = s + 2; c <= s + 6; c++) frame_table[single][c][3] = 1'b1;
+        for (int c = s + 10; c <= s + 18; c++) frame_table[single][c][2] = 1'b1;
+        for (int c = s + 10; c <= s + 19; c++) frame_table[single][c][1] = 1'b1;
+        if (k > 0) frame_table[single][s][1] = 1'b1;
+      end
+      frame_table[single][63][2] = 1'b1;
+      frame_table[single][62][0] = 1'b1;
+    end
+
+    // Single step: steps 0 and 1 stay in reset, and step 2 starts with the
+    // excitation low as step 0 does.
+    for (int c = 1; c <= 43; c++) frame_table[1][c] = 6'b100000;
+    frame_table[1][44][1] = 1'b0;
+  endfunction
+
+  function automatic logic [15:0] expected_word(int c, bit single, bit test_mode,
+                                                bit polarity, logic [4:0] code);
+    logic [5:0] row;
+    logic       excite, drive;
+    logic [3:0] trim_p, trim_n;
+    logic       test_p, test_n;
+
+    row    = frame_table[single][c];
+    excite = row[1];
+    drive  = excite && !test_mode;
+    trim_p = (drive && code[4] == 1'b0) ? code[3:0] : 4'b0;
+    trim_n = (drive && code[4] == 1'b1) ? code[3:0] : 4'b0;
+    test_p = test_mode && (polarity ? !excite : excite);
+    test_n = test_mode && (polarity ? excite : !excite);
+    return {row[5:2], drive, trim_p, trim_n, test_p, test_n, row[0]};
+  endfunction
+
+  localparam logic [15:0] RESET_WORD = 16'b1000_0000_0000_0000;
+
+  // --------------------------------------------------------------------------
+  // Reference model
+  // --------------------------------------------------------------------------
+  int          model_cycle   = 63;
+  int          release_edges = 0;
+  bit          model_running = 0;
+  bit          model_single  = 0;
+  bit          model_test    = 0;
+  bit          model_pol     = 0;
+  logic [4:0]  model_trim    = 5'b0;
+  int          frame_count   = 0;
+  logic [15:0] expected      = RESET_WORD;
+
+  always @(negedge rst_n) begin
+    model_cycle   = 63;
+    release_edges = 0;
+    model_running = 0;
+    model_single  = 0;
+    model_test    = 0;
+    model_pol     = 0;
+    model_trim    = 5'b0;
+    expected      = RESET_WORD;
+  end
+
+  always @(posedge clk) begin
+    if (rst_n === 1'b1) begin
+      if (release_edges < 2) begin
+        release_edges++;
+      end else begin
+        model_running = 1;
+        model_cycle   = (model_cycle + 1) % 64;
+        if (model_cycle == 0) begin
+          model_pol    = (test && model_test) ? !model_pol : 1'b0;
+          model_test   = test;
+          model_single = single_step;
+          model_trim   = trim;
+          frame_count++;
+        end
+        expected = expected_word(model_cycle, model_single, model_test,
+                                 model_pol, model_trim);
+      end
+    end
+  end
+
+  // --------------------------------------------------------------------------
+  // Checks
+  // --------------------------------------------------------------------------
+  function automatic int count_unknown(logic [15:0] word);
+    int n = 0;
+    for (int b = 0; b < 16; b++)
+      if (word[b] === 1'bx || word[b] === 1'bz) n++;
+    return n;
+  endfunction
+
+  task automatic fail(string what);
+    failures++;
+    if (reports < MAX_REPORTS) begin
+      $display("mismatch at %0t, cycle %0d: %s", $time, model_cycle, what);
+      reports++;
+    end
+  endtask
+
+  task automatic compare(string where);
+    int unknown = count_unknown(observed);
+    unknown_outputs += unknown;
+    if (observed !== expected)
+      fail($sformatf("%s, outputs %b, expected %b", where, observed, expected));
+  endtask
+
+  always @(negedge clk)
+    if (checking) compare("mid-cycle");
+
+  // Every output comes from a flip-flop, so it may move only on a rising
+  // clock edge or on the fall of rst_n.
+  realtime last_edge = 0;
+  realtime last_reset_fall = -1;
+  always @(posedge clk) last_edge = $realtime;
+  always @(negedge rst_n) last_reset_fall = $realtime;
+  always @(observed)
+    if (checking && $realtime != last_edge && $realtime != last_reset_fall)
+      fail("output moved between clock edges");
+
+  // No switch output may move at the edge that ends VALID.
+  logic [14:0] before_sample;
+  bit          sampling_edge = 0;
+  always @(posedge clk) begin
+    sampling_edge = checking && valid === 1'b1;
+    before_sample = observed[15:1];
+    if (sampling_edge) begin
+      #1;
+      if (rst_n === 1'b1 && observed[15:1] !== before_sample)
+        fail("output moved at the sampling edge");
+    end
+  end
+
+  // --------------------------------------------------------------------------
+  // Stimulus helpers
+  // --------------------------------------------------------------------------
+  task automatic go_to_cycle(int c);
+    do @(negedge clk); while (!(model_running && model_cycle == c));
+  endtask
+
+  task automatic run_frames(int n);
+    repeat (n) go_to_cycle(63);
+  endtask
+
+  task automatic set_pins(bit t, bit s, logic [4:0] code);
+    test        = t;
+    single_step = s;
+    trim        = code;
+  endtask
+
+  // Direct check of one output in the current cycle, apart from the model.
+  task automatic expect_bit(string name, logic value, logic wanted);
+    if (value !== wanted)
+      fail($sformatf("%s is %b, expected %b", name, value, wanted));
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Cases
+  // --------------------------------------------------------------------------
+  logic [4:0] trim_codes [6] = '{5'b00001, 5'b01010, 5'b01111, 5'b10101, 5'b11111, 5'b10000};
+
+  task automatic case_normal();
+    set_pins(0, 0, 5'b00000);
+    run_frames(2);
+    go_to_cycle(4);   expect_bit("exc_en, step 0 start", exc_en, 0);
+    go_to_cycle(24);  expect_bit("exc_en, step 1 start", exc_en, 1);
+    go_to_cycle(62);  expect_bit("valid", valid, 1);
+    go_to_cycle(63);  expect_bit("ph2, cycle 63", ph2, 1);
+    foreach (trim_codes[i]) begin
+      set_pins(0, 0, trim_codes[i]);
+      run_frames(2);
+    end
+  endtask
+
+  task automatic case_single_step();
+    set_pins(0, 1, 5'b00110);
+    run_frames(2);
+    go_to_cycle(43);  expect_bit("rst, single step", rst, 1);
+    go_to_cycle(44);  expect_bit("exc_en, single step start", exc_en, 0);
+                      expect_bit("ph1, single step start", ph1, 1);
+    set_pins(1, 1, 5'b10110);
+    run_frames(3);
+  endtask
+
+  task automatic case_test_mode();
+    set_pins(0, 0, 5'b00000);
+    run_frames(1);
+    set_pins(1, 0, 5'b00000);
+    go_to_cycle(14);  expect_bit("testp, first test frame", testp, 1);
+                      expect_bit("testn, first test frame", testn, 0);
+    go_to_cycle(63);
+    go_to_cycle(14);  expect_bit("testp, second test frame", testp, 0);
+                      expect_bit("testn, second test frame", testn, 1);
+    run_frames(4);
+  endtask
+
+  task automatic case_test_full_trim();
+    set_pins(1, 0, 5'b01111);
+    run_frames(3);
+    set_pins(1, 0, 5'b11111);
+    run_frames(3);
+    set_pins(1, 1, 5'b01111);
+    run_frames(2);
+  endtask
+
+  // Every pin moves at once, in each cycle of a frame in turn. The model
+  // applies the new pins from the next frame only.
+  task automatic case_pin_changes();
+    for (int c = 0; c < 64; c++) begin
+      set_pins(0, 0, 5'b00101);
+      run_frames(1);
+      go_to_cycle(c);
+      set_pins(1, 1, 5'b11010);
+      go_to_cycle(c);
+      set_pins(0, 0, 5'b01011);
+      go_to_cycle(c);
+      set_pins(0, 1, 5'b10011);
+    end
+    run_frames(1);
+  endtask
+
+  task automatic case_reset_mid_frame();
+    int cycles [5] = '{2, 9, 30, 57, 62};
+    set_pins(0, 0, 5'b01001);
+    foreach (cycles[i]) begin
+      run_frames(1);
+      go_to_cycle(cycles[i]);
+      #(7.3);
+      rst_n = 1'b0;
+      #(1.0);
+      compare("reset asserted");
+      repeat (3) @(negedge clk);
+      #(11.9);
+      rst_n = 1'b1;
+      @(posedge clk); #1 compare("first edge after release");
+      @(posedge clk); #1 compare("second edge after release");
+      run_frames(2);
+    end
+
+    // Short pulse inside one cycle.
+    go_to_cycle(50);
+    #(5.0) rst_n = 1'b0;
+    #(3.0) rst_n = 1'b1;
+    run_frames(2);
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Sequence
+  // --------------------------------------------------------------------------
+  initial begin
+    $timeformat(-9, 1, " ns", 0);
+    build_table();
+    set_pins(0, 0, 5'b00000);
+    rst_n = 1'b0;
+    #(1.0);
+    checking = 1;
+    compare("power-up reset");
+    #(200.0);
+    rst_n = 1'b1;
+
+    case_normal();
+    case_single_step();
+    case_test_mode();
+    case_test_full_trim();
+    case_pin_changes();
+    case_reset_mid_frame();
+
+    if (frame_count < 100) fail("too few frames ran");
+    $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish(0);
+  end
+
+  initial begin
+    #(5_000_000.0);
+    $display("timeout: the stimulus did not finish");
+    $display("failures = %0d", failures + 1);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish(0);
+  end
+
+endmodule

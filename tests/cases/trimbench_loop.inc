@@ -1,0 +1,4 @@
+* ----------------------------------------------------------------------------
+* trimbench_loop.inc : fixture that includes itself
+* ----------------------------------------------------------------------------
+.include trimbench_loop.inc
