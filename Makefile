@@ -16,7 +16,7 @@ AT     := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 .PHONY: all netlists build typical sim test trim check layout pex model logic flow
 all: build
 
-include mk/logic.mk mk/tcl.mk
+include mk/logic.mk mk/tcl.mk mk/schematic.mk
 
 # ----------------------------------------------------------------------------
 # Netlists from the schematics
@@ -56,7 +56,7 @@ trim: build
 # ----------------------------------------------------------------------------
 # Sign-off
 # ----------------------------------------------------------------------------
-check: build tcl-test logic-test
+check: build schematic-check tcl-test logic-test
 	@start=$$(date +%s); \
 	signoff run $(CONFIG) -j $$(nproc) | tee build/signoff.log; \
 	echo "signoff run took $$(( $$(date +%s) - start )) s"; \

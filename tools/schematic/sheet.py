@@ -5,28 +5,28 @@ import os
 import sys
 from dataclasses import dataclass, field
 
-HERE = os.path.dirname(os.path.abspath(__file__))
+HERE  = os.path.dirname(os.path.abspath(__file__))
 CELLS = os.path.normpath(os.path.join(HERE, "..", "..", "cells"))
 
-HEADER = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-RULE = "-" * 76
+HEADER         = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+RULE           = "-" * 76
 MINIMUM_LENGTH = 0.13
-PIN_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
+PIN_SYMBOLS    = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
 
 # ----------------------------------------------------------------------------
 # Layout grid
 # ----------------------------------------------------------------------------
-PIN_X = 100
-PIN_PITCH = 40
-BODY_X = 600
-TOP_Y = 300
-ROW_PITCH = 180
-TITLE_SIZE = 0.35
+PIN_X          = 100
+PIN_PITCH      = 40
+BODY_X         = 600
+TOP_Y          = 300
+ROW_PITCH      = 180
+TITLE_SIZE     = 0.35
 PARAGRAPH_SIZE = 0.25
-NOTE_SIZE = 0.2
+NOTE_SIZE      = 0.2
 NOTE_CHARACTER = 9      # width of one character of a note, in sheet units
-DEVICE_WIDTH = 260
-LINE_HEIGHT = 30
+DEVICE_WIDTH   = 260
+LINE_HEIGHT    = 30
 
 
 def number(value):
