@@ -12,11 +12,14 @@ BENCH  ?= typical
 CORNER ?= tt
 STEPS  ?= 3
 AT     := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+VDD_tt := 1.2
+VDD_ss := 1.08
+VDD_ff := 1.32
 
-.PHONY: all netlists build typical sim test trim check layout pex model logic flow
+.PHONY: all netlists build typical sim test trim check cpu-report layout pex model logic flow
 all: build
 
-include mk/logic.mk mk/tcl.mk mk/schematic.mk
+include mk/logic.mk mk/tcl.mk mk/schematic.mk mk/plot.mk
 
 # ----------------------------------------------------------------------------
 # Netlists from the schematics
@@ -44,11 +47,11 @@ sim: build
 
 test: build
 	@case "$(STEPS)" in 1) single=1 ;; 3) single=0 ;; *) echo "STEPS is 1 or 3"; exit 2 ;; esac; \
-	mkdir -p build/test; \
-	signoff sim $(CONFIG) test --corner $(CORNER) --samples 0 --at single_step=$$single $(AT) | tee build/test/steps$(STEPS).log; \
-	status=$${PIPESTATUS[0]}; \
-	tclsh tcl/test_report.tcl build/test; \
-	exit $$status
+	mkdir -p build/test; rm -f build/test/steps$(STEPS).frames; \
+	signoff sim $(CONFIG) test --corner $(CORNER) --samples 0 --at single_step=$$single $(AT); \
+	status=$$?; \
+	cp build/signoff/linosa.sim.test/spec/test/*/frames.txt build/test/steps$(STEPS).frames || exit 1; \
+	tclsh tcl/test_report.tcl build/test $(or $(VDD),$(VDD_$(CORNER))) && exit $$status
 
 trim: build
 	signoff sim $(CONFIG) trim --corner tt --samples 0
@@ -60,8 +63,25 @@ check: build schematic-check tcl-test logic-test
 	@start=$$(date +%s); \
 	signoff run $(CONFIG) -j $$(nproc) | tee build/signoff.log; \
 	echo "signoff run took $$(( $$(date +%s) - start )) s"; \
+	$(MAKE) -s cpu-report; \
 	echo "Pending items (signoff/pending):"; cat signoff/pending; \
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+
+# CPU seconds of every ngspice run of the last sign-off run, from the
+# analysis time that each deck prints and the trim bench's own figures.
+cpu-report:
+	@logs=$$(ls build/signoff/linosa/spec/*/*/run.log 2>/dev/null); \
+	[ -n "$$logs" ] || { echo "cpu-report: no run logs in build/signoff/linosa/spec"; exit 1; }; \
+	echo "CPU seconds of each run:"; \
+	for log in $$logs; do \
+	  seconds=$$(sed -n 's/^Total analysis time (seconds) = *//p' $$log | tail -n 1); \
+	  printf '  %-48s %s\n' "$$(dirname $${log#build/signoff/linosa/spec/})" "$${seconds:-not printed}"; \
+	done; \
+	for log in build/signoff/linosa/spec/trim/*/command.log; do \
+	  [ -f "$$log" ] || continue; \
+	  printf '  %-48s %s\n' "$$(dirname $${log#build/signoff/linosa/spec/})" \
+	    "$$(grep -E '^cpu_(trim|corner)_s = ' $$log | tr '\n' ' ')"; \
+	done
 
 # ----------------------------------------------------------------------------
 # Parts not built yet

@@ -13,6 +13,7 @@
 .param tclk=62.5n tframe={64*tclk}
 .param tramp=2u trelease=2.5u
 .param tf0=2.65625u tchange={tf0+1.5*tclk}
+.param crest=900f
 .csparam vdd={vdd}
 .csparam nframes={nframes}
 .csparam tstop={tstop}
@@ -41,11 +42,11 @@ rtrim0  trim0_src trim0 50
 * ----------------------------------------------------------------------------
 * Bench sensor
 * ----------------------------------------------------------------------------
-* Each side is its 900 fF rest capacitance from EXC plus a 10 fF capacitor
+* Each side is its rest capacitance crest from EXC plus a 10 fF capacitor
 * driven by EXC scaled by dC/10 fF, so dC can change between frames, while
 * EXC is low, without moving any charge.
-crest_p exc inp 900f
-crest_n exc inn 900f
+crest_p exc inp {crest}
+crest_n exc inn {crest}
 bsens_p sens_p 0 v = v(exc) * v(dcp) / 10
 bsens_n sens_n 0 v = v(exc) * v(dcn) / 10
 csens_p sens_p inp 10f
@@ -75,11 +76,12 @@ xlinosa vdd_pin 0 clk rst_n test single_step trim4 trim3 trim2 trim1 trim0
 save outp outn valid test trim4 trim3 trim2 trim1 trim0 dcp dcn vsup#branch
 
 * ngspice cuts trtol from 7 to 1 for any XSPICE device, which shortens every
-* time step of the channel. xtrtol keeps the usual 7. With reltol 1e-3 as well
-* vod moved by 0.01% against trtol 1 and reltol 1e-4, at a third of the time.
-set xtrtol=7
+* time step of the channel. xtrtol sets it back, and reltol is 1e-3 here. On
+* the gain bench at tt this read vod 0.023% above trtol 1 with reltol 1e-4,
+* at a sixth of the CPU time (68 s against 387 s).
+set xtrtol=30
 tran 20n $&tstop
-rusage totcputime
+rusage time
 
 let vod = v(outp) - v(outn)
 let voc = (v(outp) + v(outn)) / 2

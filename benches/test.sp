@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 * TRIM is held at full code, which test mode must ignore. single_step = 1
 * gives the one-step result.
-.param nframes=6 tstop=27u
+.param nframes=5 tstop=23u
 .param single_step=0
 .include channel.inc
 

@@ -17,7 +17,7 @@ namespace eval trimbench {
 
     variable keys        {frames dc_ff code}
     variable imbalance   20
-    variable settle      5
+    variable settle      3
     variable die_temp    27
     variable die_vdd     1.2
     variable environment {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CAP
@@ -68,7 +68,7 @@ proc trimbench::expand {schedule} {
 }
 
 # Schedule of the die run. Each run opens with settle frames at the first
-# setting, because the output common mode takes about four frames after
+# setting, because the output common mode takes a frame or two after
 # power-up to come within 1 mV of its final value.
 proc trimbench::die_schedule {} {
     variable imbalance

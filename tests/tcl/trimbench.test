@@ -305,7 +305,7 @@ set corner_schedule [trimbench::corner_schedule -14 11]
 test schedule-3.1 {die and corner runs: settling frames, then the steps and both signs} -body {
     list [lmap frame [trimbench::expand $bench_schedule] {dict values $frame}] \
          [lmap frame [trimbench::expand $corner_schedule] {dict values $frame}]
-} -result {{{20 0} {20 0} {20 0} {20 0} {20 0} {20 -8} {20 -8} {-20 0} {-20 0} {-20 8} {-20 8}} {{20 -14} {20 -14} {20 -14} {20 -14} {20 -14} {-20 11} {-20 11}}}
+} -result {{{20 0} {20 0} {20 0} {20 -8} {20 -8} {-20 0} {-20 0} {-20 8} {-20 8}} {{20 -14} {20 -14} {20 -14} {-20 11} {-20 11}}}
 
 test bench-1.1 {whole bench prints every figure from the two records} -body {
     fake_bench {
@@ -361,27 +361,27 @@ test bench-2.4 {no frame record fails} -body {
 
 test bench-2.5 {fewer frames than scheduled fail} -body {
     fake_bench {
-        write_record [file join $fake trim_die.rec] [lrange [die_rows $bench_schedule 1.0 1.45 1.75 $cf_case] 0 9]
+        write_record [file join $fake trim_die.rec] [lrange [die_rows $bench_schedule 1.0 1.45 1.75 $cf_case] 0 7]
         trimbench::run
     }
-} -returnCodes error -match glob -result {frame record trim_die.frames: 10 frames, 11 scheduled}
+} -returnCodes error -match glob -result {frame record trim_die.frames: 8 frames, 9 scheduled}
 
 test bench-2.6 {a record at other codes than scheduled fails} -body {
     fake_bench {
-        write_record [file join $fake trim_die.rec] [die_rows {{frames 5 dc_ff 20} {frames 2 dc_ff 20 code 8}
+        write_record [file join $fake trim_die.rec] [die_rows {{frames 3 dc_ff 20} {frames 2 dc_ff 20 code 8}
             {frames 2 dc_ff -20} {frames 2 dc_ff -20 code -8}} 1.0 1.45 1.75 $cf_case]
         trimbench::run
     }
-} -returnCodes error -result {frame record trim_die.frames: frame 5 at code 8, -8 scheduled}
+} -returnCodes error -result {frame record trim_die.frames: frame 3 at code 8, -8 scheduled}
 
 test bench-2.7 {a repeated sampling time, as a failed measure leaves, fails} -body {
     fake_bench {
         set rows [die_rows $bench_schedule 1.0 1.45 1.75 $cf_case]
-        lset rows 10 1 [lindex $rows 9 1]
+        lset rows 8 1 [lindex $rows 7 1]
         write_record [file join $fake trim_die.rec] $rows
         trimbench::run
     }
-} -returnCodes error -result {frame record trim_die.frames: frame 10 comes 0.0 ns after the one before}
+} -returnCodes error -result {frame record trim_die.frames: frame 8 comes 0.0 ns after the one before}
 
 test bench-2.8 {a garbled record fails} -body {
     fake_bench {

@@ -48,10 +48,10 @@ sheet.nmos("MN4", "VBNC", "VBNC", "VSS", "VSS", 1, 2, 1, "VBNC about 0.2 V above
 # ----------------------------------------------------------------------------
 # Common-mode dividers
 # ----------------------------------------------------------------------------
-sheet.section("common-mode references: VCMO = 0.5 VDD, VCMI = 0.45 VDD, 400 kOhm in all")
-sheet.res("rhigh", "RT", "VDD", "VCMO", "VSS", 1, 141.1, "200 kOhm")
-sheet.res("rhigh", "RM", "VCMO", "VCMI", "VSS", 1, 14, "20 kOhm")
-sheet.res("rhigh", "RB", "VCMI", "VSS", "VSS", 1, 126.9, "180 kOhm")
+sheet.section("common-mode references: VCMO = 0.5 VDD, VCMI = 0.45 VDD, 200 kOhm in all, so both settle within a frame of power-up")
+sheet.res("rhigh", "RT", "VDD", "VCMO", "VSS", 1, 70.55, "100 kOhm")
+sheet.res("rhigh", "RM", "VCMO", "VCMI", "VSS", 1, 7, "10 kOhm")
+sheet.res("rhigh", "RB", "VCMI", "VSS", "VSS", 1, 63.45, "90 kOhm")
 sheet.cap("CCMO", "VCMO", "VSS", 50, 50, "3.8 pF against switch charge")
 sheet.cap("CCMI", "VCMI", "VSS", 50, 50, "3.8 pF against switch charge")
 

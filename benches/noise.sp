@@ -1,0 +1,179 @@
+* ----------------------------------------------------------------------------
+* noise.sp : input-referred noise of one output sample
+* ----------------------------------------------------------------------------
+.include ../spice/wires.spice
+.param vdd=1.2
+
+* Drawn capacitor sizes in fF at typ, replaced by the corner's values from
+* the reference capacitors below before any noise run
+.param cunit=43.95 cosa=250.13 ccm=225.03 cic=478.11 ctrim=3.208
+
+* ----------------------------------------------------------------------------
+* Supply and static phases
+* ----------------------------------------------------------------------------
+vsup    supply   0  dc {vdd} ac 1
+vrst    rst_src  0  0
+vph1    ph1_src  0  {vdd}
+vph1n   ph1n_src 0  0
+vph2    ph2_src  0  0
+vexc    exc_src  0  0
+vlow    low_src  0  0
+rrst    rst_src  rst    50
+rph1    ph1_src  ph1    50
+rph1n   ph1n_src ph1n   50
+rph2    ph2_src  ph2    50
+rexc    exc_src  exc_en 50
+rlow    low_src  low    50
+
+* ----------------------------------------------------------------------------
+* Channel cells
+* ----------------------------------------------------------------------------
+xbias  supply 0 vbp vbpc vbn vbnc vcmi vcmo bias
+xota   supply 0 bp bn outp outn cmc vbp vbpc vbn vbnc ota
+xcmfb  supply 0 outp outn cmc xp xn vcmi vcmo vbn vbp ph1 ph2 rst cmfb
+xosa   supply 0 xp xn bp bn outp outn vcmi vcmo rst ph1 ph1n ph2 osa
+xcap   supply 0 xp xn exc exc_en low low low low low low low low low low caparray
+xwires 0 xp xn bp bn outp outn cmc vcmi vcmo rst ph1 ph1n ph2 exc_en linosa_wires
+
+* ----------------------------------------------------------------------------
+* Bench sensor at rest and next stage
+* ----------------------------------------------------------------------------
+crest_p exc xp 900f
+crest_n exc xn 900f
+csens_p xp  0  10f
+csens_n xn  0  10f
+cpar_p  xp  0  2.5p
+cpar_n  xn  0  2.5p
+cexc    exc 0  1p
+cload_p outp 0 0.5p
+cload_n outn 0 0.5p
+
+* ----------------------------------------------------------------------------
+* DC helpers
+* ----------------------------------------------------------------------------
+* Noiseless and open above a few hundred hertz, far below the 200 kHz where
+* the integration starts. Through inductors B gets its level from a unity
+* differential feedback, CMC the level that the switched-capacitor CMFB
+* settles to, and G the auto-zero level of Y. X and H get VCMI through
+* resistors while their switches are open.
+ebp     bp_dc  0 vol='v(vcmi) + 0.5*(v(outn) - v(outp))'
+ebn     bn_dc  0 vol='v(vcmi) + 0.5*(v(outp) - v(outn))'
+lbp     bp_dc  bp  1e9
+lbn     bn_dc  bn  1e9
+ecmc    cmc_dc 0 vol='v(vbn) + 0.5*(v(outp) + v(outn)) - v(vcmo)'
+lcmc    cmc_dc cmc 1e9
+lgy     xcmfb.g xcmfb.y 1e9
+rxp     xp vcmi 1e9 noisy=0
+rxn     xn vcmi 1e9 noisy=0
+rhp     xosa.hp vcmi 1e9 noisy=0
+rhn     xosa.hn vcmi 1e9 noisy=0
+
+* ----------------------------------------------------------------------------
+* Reference capacitors, one of each drawn geometry
+* ----------------------------------------------------------------------------
+xref_unit ref_unit 0 cap_cmim w=5.36u   l=5.36u   m=1
+xref_osa  ref_osa  0 cap_cmim w=12.86u  l=12.86u  m=1
+xref_cm   ref_cm   0 cap_cmim w=12.195u l=12.195u m=1
+xref_ic   ref_ic   0 cap_cmim w=17.8u   l=17.8u   m=1
+xref_trim ref_trim 0 cap_cmim w=1.41u   l=1.41u   m=1
+vref_unit ref_unit 0 dc 0 ac 1
+vref_osa  ref_osa  0 dc 0 ac 1
+vref_cm   ref_cm   0 dc 0 ac 1
+vref_ic   ref_ic   0 dc 0 ac 1
+vref_trim ref_trim 0 dc 0 ac 1
+
+* ----------------------------------------------------------------------------
+* Sampled charges, differential, in aC
+* ----------------------------------------------------------------------------
+* The capacitance at each X node (cx) is 3.44 pF of sensor, parasitic and
+* wiring, C_CM, the trim and test plates, C_F, C_OSA, the sensing pair and
+* C_IC. When S_X opens at the end of PH1 the sum of C*(v(X) - v(plate)) over
+* these is frozen, and PH2 moves it onto C_F. When S_C opens at the end of
+* PH1N the voltage across C_OSA is frozen. In PH2 it offsets X against the
+* virtual ground at B, which moves the charge of every other capacitor at X
+* onto C_F.
+.param cx='3440 + 4*ccm + 15*ctrim + 11*cunit + 8*cosa + cic'
+bx        q_x        0 v='((cx - 6*cunit)*(v(xp) - v(xn)) - 8*cosa*(v(bp) - v(bn)))*1e3'
+bcf_reset q_cf_reset 0 v='6*cunit*((v(xp) - v(xosa.fp)) - (v(xn) - v(xosa.fn)))*1e3'
+bplate    q_plate    0 v='-(4*ccm*(v(xcap.cmp) - v(xcap.cmn)) + cunit*(v(xcap.tsp) - v(xcap.tsn))
++ + ctrim*((v(xcap.trp0) - v(xcap.trn0)) + 2*(v(xcap.trp1) - v(xcap.trn1))
++ + 4*(v(xcap.trp2) - v(xcap.trn2)) + 8*(v(xcap.trp3) - v(xcap.trn3))))*1e3'
+bx_reset  q_x_reset  0 v='v(q_x) + v(q_cf_reset) + v(q_plate)'
+bcosa     q_cosa     0 v='(cx - 8*cosa)*((v(bp) - v(xp)) - (v(bn) - v(xn)))*1e3'
+
+.csparam vdd={vdd}
+
+.control
+* ngspice devices make no noise in a transient, so the clocked noise is an
+* estimate from .noise of each phase with its switches held static. Each
+* spectrum is integrated from 200 kHz, because the OSA removes the OTA's
+* slower noise with its offset (the C_OSA sample and the output are 0.78 us
+* apart), to 1 THz, above every switch pole.
+*
+* Terms of the last step, in aF of dC:
+*   x_reset     X charge frozen when S_X opens, kT*C_X with the C_F reset
+*               and the plate drivers of C_CM, trim and test
+*   cf_reset    the C_F reset alone, part of x_reset
+*   plate_phi1  the plate drivers alone, part of x_reset
+*   cosa_sample voltage across C_OSA frozen when S_C opens, which holds
+*               the second sample of X, the OTA and the C_H reset
+*   ota_phi2    differential output in PH2, OTA, switches and plates
+*   noise_af    root sum of squares of x_reset, cosa_sample and ota_phi2,
+*               three samples taken at different times
+* The earlier steps reach the output only through the OSA error factor
+* 1/(1 + A*beta), below 0.1, and are left out.
+
+* capacitors at the corner
+ac lin 1 1meg 1meg
+let omega = 2 * pi * 1e6
+let c_unit = mag(i(vref_unit)) / omega * 1e15
+let c_osa  = mag(i(vref_osa))  / omega * 1e15
+let c_cm   = mag(i(vref_cm))   / omega * 1e15
+let c_ic   = mag(i(vref_ic))   / omega * 1e15
+let c_trim = mag(i(vref_trim)) / omega * 1e15
+alterparam cunit = $&c_unit
+alterparam cosa  = $&c_osa
+alterparam ccm   = $&c_cm
+alterparam cic   = $&c_ic
+alterparam ctrim = $&c_trim
+reset
+let cf_ff = 6 * c_unit
+let cx_ff = 3440 + 4 * c_cm + 15 * c_trim + 11 * c_unit + 8 * c_osa + c_ic
+set cf = "$&cf_ff"
+set cx = "$&cx_ff"
+
+* end of PH1, S_X and S_FR about to open
+noise v(q_x_reset) vsup dec 20 200k 1t
+let term = onoise_total / (2 * vdd)
+set x_reset = "$&term"
+noise v(q_cf_reset) vsup dec 20 200k 1t
+let term = onoise_total / (2 * vdd)
+set cf_reset = "$&term"
+noise v(q_plate) vsup dec 20 200k 1t
+let term = onoise_total / (2 * vdd)
+set plate_phi1 = "$&term"
+
+* end of PH1N, S_C about to open
+alter vph1n dc = $&vdd
+noise v(q_cosa) vsup dec 20 200k 1t
+let term = onoise_total / (2 * vdd)
+set cosa_sample = "$&term"
+
+* end of PH2, output sampled
+alter vph1 dc = 0
+alter vph1n dc = 0
+alter vph2 dc = $&vdd
+alter vexc dc = $&vdd
+noise v(outp, outn) vsup dec 20 200k 1t
+let ota_phi2_af = onoise_total * $cf * 1e3 / (2 * vdd)
+let x_reset_af = $x_reset
+let cf_reset_af = $cf_reset
+let plate_phi1_af = $plate_phi1
+let cosa_sample_af = $cosa_sample
+let cf_ff = $cf
+let cx_ff = $cx
+
+let noise_af = sqrt(x_reset_af^2 + cosa_sample_af^2 + ota_phi2_af^2)
+print cf_ff cx_ff x_reset_af cf_reset_af plate_phi1_af cosa_sample_af ota_phi2_af noise_af
+.endc
+.end

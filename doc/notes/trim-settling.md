@@ -10,4 +10,4 @@ Each frame removes about four fifths of the remaining common-mode error after po
 
 ## 3 Fix
 
-Both runs of the trim bench now open with five frames at their first setting (11 frames on the die, 7 at the corner). With the record above, frames 3 and 4 would then be kept at code 0.
+Both runs of the trim bench opened with five frames at their first setting (11 frames on the die, 7 at the corner). With the record above, frames 3 and 4 were then kept at code 0. Once the bias dividers were made stiffer (doc/notes/cmfb-reset-settling.md), the common mode settled after one frame, and both runs now open with three frames (9 on the die, 5 at the corner).
