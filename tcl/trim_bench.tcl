@@ -199,18 +199,10 @@ proc trimbench::stop_us {count} {
 proc trimbench::inline {path {seen {}}} {
     variable root
     set path [file normalize $path]
-    if {![file isfile $path]} {
-        error "deck: included file $path does not exist"
-    }
     if {$path in $seen} {
         error "deck: $path includes itself"
     }
-    set channel [open $path r]
-    try {
-        set text [read $channel]
-    } finally {
-        close $channel
-    }
+    set text [linosa::read_text $path "deck: included file $path"]
     set text [string map [list {${ROOT}} $root {$ROOT} $root] $text]
 
     set lines {}
@@ -283,13 +275,7 @@ proc trimbench::deck {title schedule header netlist stdcells conditions} {
 # ----------------------------------------------------------------------------
 # First line of an ngspice log that voids the run, or "" for none.
 proc trimbench::log_trouble {path} {
-    set channel [open $path r]
-    try {
-        set text [read $channel]
-    } finally {
-        close $channel
-    }
-    foreach line [split $text \n] {
+    foreach line [split [linosa::read_text $path "ngspice log $path"] \n] {
         if {[regexp {Error|ERROR|error:|^\s*Fatal|Timestep too small|simulation\(s\) aborted} $line]} {
             return [string trim $line]
         }

@@ -9,21 +9,24 @@ namespace eval linosa::frames {
 # ----------------------------------------------------------------------------
 # Reading
 # ----------------------------------------------------------------------------
+# Text of a file. A missing file fails with "<what>: no such file".
+proc linosa::read_text {path what} {
+    if {![file isfile $path]} {
+        error "$what: no such file"
+    }
+    set channel [open $path r]
+    try {
+        return [::read $channel]
+    } finally {
+        close $channel
+    }
+}
+
 # Reads a frame record. Returns its frames in order, each a dict of the
 # record columns plus polarity (0 or 1 in test frames, -1 otherwise).
 proc linosa::frames::read {path} {
     variable columns
-    if {![file isfile $path]} {
-        error "frame record $path: no such file"
-    }
-    set channel [open $path r]
-    try {
-        set text [::read $channel]
-    } finally {
-        close $channel
-    }
-
-    set lines [split $text \n]
+    set lines [split [linosa::read_text $path "frame record $path"] \n]
     set header [string trim [lindex $lines 0]]
     if {[string index $header 0] ne "#"} {
         error "frame record $path: missing header line \"# $columns\""
@@ -177,6 +180,15 @@ proc linosa::frames::select {frames args} {
         }
     }
     return $chosen
+}
+
+# Returns the frames outside test mode, or fails naming what needed them.
+proc linosa::frames::normal {frames what} {
+    set normal [select $frames test 0]
+    if {[llength $normal] == 0} {
+        error "$what: no frames outside test mode"
+    }
+    return $normal
 }
 
 # Returns one field of every frame as a list.

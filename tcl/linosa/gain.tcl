@@ -37,15 +37,7 @@ proc linosa::gain::spice_number {text} {
 
 # Lines of one subcircuit, with continuation lines joined and comments gone.
 proc linosa::gain::subckt_lines {path name} {
-    if {![file isfile $path]} {
-        error "netlist $path: no such file"
-    }
-    set channel [open $path r]
-    try {
-        set text [read $channel]
-    } finally {
-        close $channel
-    }
+    set text [linosa::read_text $path "netlist $path"]
 
     set joined {}
     foreach line [split $text \n] {
@@ -165,10 +157,7 @@ proc linosa::gain::error_pct {frames cf_ff vdd} {
     linosa::frames::require_positive $cf_ff cf_ff $what
     linosa::frames::require_positive $vdd vdd $what
 
-    set normal [linosa::frames::select $frames test 0]
-    if {[llength $normal] == 0} {
-        error "$what: no frames outside test mode"
-    }
+    set normal [linosa::frames::normal $frames $what]
     set largest 0.0
     foreach value [linosa::frames::column $normal dc_ff] {
         set largest [expr {max($largest, abs($value))}]

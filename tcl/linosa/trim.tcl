@@ -12,10 +12,7 @@ proc linosa::trim::offset_ff {frames cf_ff vdd} {
     set what "offset"
     linosa::frames::require_positive $cf_ff cf_ff $what
     linosa::frames::require_positive $vdd vdd $what
-    set normal [linosa::frames::select $frames test 0]
-    if {[llength $normal] == 0} {
-        error "$what: no frames outside test mode"
-    }
+    set normal [linosa::frames::normal $frames $what]
     linosa::frames::common $normal trim $what
     linosa::frames::common $normal dc_ff $what
     set vod [linosa::frames::mean [linosa::frames::column $normal vod]]

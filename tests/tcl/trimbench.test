@@ -113,7 +113,7 @@ test inline-1.1 {nested includes read in, $ROOT replaced, .end dropped} -body {
 
 test inline-2.1 {a missing include fails} -body {
     trimbench::inline [file join $cases trimbench_missing.inc]
-} -returnCodes error -match glob -result {deck: included file */trimbench_absent.inc does not exist}
+} -returnCodes error -match glob -result {deck: included file */trimbench_absent.inc: no such file}
 
 test inline-2.2 {a file that includes itself fails} -body {
     trimbench::inline [file join $cases trimbench_loop.inc]
