@@ -67,12 +67,13 @@ check: build schematic-check tcl-test logic-test
 	echo "Pending items (signoff/pending):"; cat signoff/pending; \
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
 
-# CPU seconds of every ngspice run of the last sign-off run, from the
-# analysis time that each deck prints and the trim bench's own figures.
+# CPU seconds of every ngspice run of the last sign-off run: the analysis
+# time that ngspice prints after a deck's last analysis (the transient of a
+# channel bench), and the trim bench's own figures for its two transients.
 cpu-report:
 	@logs=$$(ls build/signoff/linosa/spec/*/*/run.log 2>/dev/null); \
 	[ -n "$$logs" ] || { echo "cpu-report: no run logs in build/signoff/linosa/spec"; exit 1; }; \
-	echo "CPU seconds of each run:"; \
+	echo "CPU seconds of each run (last analysis of a deck, both transients of trim):"; \
 	for log in $$logs; do \
 	  seconds=$$(sed -n 's/^Total analysis time (seconds) = *//p' $$log | tail -n 1); \
 	  printf '  %-48s %s\n' "$$(dirname $${log#build/signoff/linosa/spec/})" "$${seconds:-not printed}"; \

@@ -40,5 +40,6 @@ meas tran vbnc_v find v(vbnc) at=40u
 meas tran idd_final find i(vdd) at=40u
 let idd_ua = -idd_final*1e6
 print startup_us iref_ua idd_ua vcmi_v vcmo_v vbp_v vbpc_v vbn_v vbnc_v
+rusage time
 .endc
 .end

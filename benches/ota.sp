@@ -160,5 +160,6 @@ if $swing_reached eq 1
   let margin_mv = 1e3 * $worst
   print margin_mv
 end
+rusage time
 .endc
 .end

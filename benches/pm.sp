@@ -203,5 +203,6 @@ let fc_cmout_mhz = fc_cmout/1e6
 let fc_cmin_mhz = fc_cmin/1e6
 print pm_phi1_deg pm_phi2_deg pm_deg cm_out_pm_deg cm_in_pm_deg cm_pm_deg
 print fc_phi1_mhz fc_phi2_mhz fc_cmout_mhz fc_cmin_mhz
+rusage time
 .endc
 .end

@@ -30,13 +30,17 @@ foreach frame $frames {
 
 switch -- $mode {
     gain {
+        # The sensor swings about its static imbalance, halfway between the
+        # extreme dC of the run.
+        set levels [lsort -real [linosa::frames::column $kept dc_ff]]
+        set center [expr {([lindex $levels 0] + [lindex $levels end]) / 2.0}]
         set cf [linosa::gain::cf_ff $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_CAP) $::env(SIGNOFF_TEMP)]
         figure c_f_ff $cf
-        figure gain_error_pct [linosa::gain::error_pct $kept $cf $vdd]
+        figure gain_error_pct [linosa::gain::error_pct $kept $cf $vdd $center]
         foreach sign {1 -1} name {vod_plus_v vod_minus_v} {
             set chosen {}
             foreach frame $kept {
-                if {[dict get $frame dc_ff] * $sign > 0} {
+                if {([dict get $frame dc_ff] - $center) * $sign > 0} {
                     lappend chosen [dict get $frame vod]
                 }
             }

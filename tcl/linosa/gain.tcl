@@ -150,34 +150,39 @@ proc linosa::gain::cf_ff {netlist cap_corner temp_c {prefix XCFP}} {
 # ----------------------------------------------------------------------------
 # Gain error
 # ----------------------------------------------------------------------------
-# Gain error in percent of the usable normal frames at dC = +d and -d (d the
-# largest |dc_ff|) against the ideal differential gain 2*VDD/C_F.
-proc linosa::gain::error_pct {frames cf_ff vdd} {
+# Gain error in percent of the usable normal frames at dC = c + d and c - d
+# (c the static imbalance center_ff, d the largest |dc_ff - c|) against the
+# ideal differential gain 2*VDD/C_F.
+proc linosa::gain::error_pct {frames cf_ff vdd {center_ff 0}} {
     set what "gain error"
     linosa::frames::require_positive $cf_ff cf_ff $what
     linosa::frames::require_positive $vdd vdd $what
+    if {![string is double -strict $center_ff]} {
+        error "$what: center \"$center_ff\" is not a number"
+    }
 
     set normal [linosa::frames::normal $frames $what]
     set largest 0.0
     foreach value [linosa::frames::column $normal dc_ff] {
-        set largest [expr {max($largest, abs($value))}]
+        set largest [expr {max($largest, abs($value - $center_ff))}]
     }
     if {$largest == 0} {
-        error "$what: every frame has dC = 0"
+        error "$what: every frame has dC = $center_ff fF"
     }
 
     set plus {}
     set minus {}
     foreach frame $normal {
-        set dc [dict get $frame dc_ff]
-        if {abs($dc - $largest) <= 1e-9 * $largest} {
+        set offset [expr {[dict get $frame dc_ff] - $center_ff}]
+        if {abs($offset - $largest) <= 1e-9 * $largest} {
             lappend plus $frame
-        } elseif {abs($dc + $largest) <= 1e-9 * $largest} {
+        } elseif {abs($offset + $largest) <= 1e-9 * $largest} {
             lappend minus $frame
         }
     }
     if {[llength $plus] == 0 || [llength $minus] == 0} {
-        error "$what: frames at both +$largest fF and -$largest fF are needed"
+        set about [expr {$center_ff == 0 ? "" : " about $center_ff fF"}]
+        error "$what: frames at both +$largest fF and -$largest fF$about are needed"
     }
     linosa::frames::common [concat $plus $minus] trim $what
 

@@ -189,6 +189,24 @@ test gain-1.6 {the gain record, read and made usable} -body {
     linosa::gain::error_pct $frames 264 1.2
 } -match near -result -0.28
 
+# The same frames about a static imbalance of -24 fF, as a die trimmed to
+# cancel it reads them; 0.5035 and -0.4935 V again give -0.3%.
+test gain-1.7 {known error about an imbalance} -body {
+    linosa::gain::error_pct [gain_frames 0 0.5035 31 -0.4935 -79 0.5035 31 -0.4935 -79] 264 1.2 -24
+} -match near -result -0.3
+
+test gain-1.8 {swapped signs about an imbalance read a negative gain} -body {
+    linosa::gain::error_pct [gain_frames 0 -0.4935 31 0.5035 -79] 264 1.2 -24
+} -match near -result -199.7
+
+test gain-1.9 {a center that is not a number fails} -body {
+    linosa::gain::error_pct [gain_frames 0 0.5035 55 -0.4935 -55] 264 1.2 twelve
+} -returnCodes error -match glob -result {*center "twelve" is not a number}
+
+test gain-2.4 {frames about another center than given fail} -body {
+    linosa::gain::error_pct [gain_frames 0 0.5035 31 -0.4935 -79] 264 1.2 0
+} -returnCodes error -match glob -result {*both +79.0 fF and -79.0 fF are needed}
+
 test gain-2.1 {frames of one sign only fail} -body {
     linosa::gain::error_pct [gain_frames 0 0.5 55 0.25 27.5] 264 1.2
 } -returnCodes error -match glob -result {*both +55.0 fF and -55.0 fF*}

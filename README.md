@@ -39,7 +39,50 @@ top level (spice/linosa.spice). Every net marked +/- is a pair.
 
 ## 2 Results
 
-RESULTS_TABLE
+The table below gives every row of the specification with its figure at the
+three corners of the sign-off run (tt: 1.2 V, 27 C; ss: 1.08 V, -40 C, cap
+wcs; ff: 1.32 V, 85 C, cap bcs). Every figure comes from the schematic
+(transistor netlists from xschem with estimated wire loads and the kit's
+device models, no layout), from the sign-off run `signoff run
+signoff/linosa.toml` that `make check` started on 2026-12-20. Rows with
+mismatch give the range of their five fixed-seed samples.
+
+| row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| typical_function, gain error (%) | within 0.5 | -0.186 | | | met |
+| supply_current (uA) | at most 250 | 116.2 | | | met |
+| gain_error (%) | within 0.5 | -0.187 | -0.565 | -0.168 | missed at ss |
+| gain_error_goal (%), stretch | within 0.1 | -0.187 | -0.565 | -0.168 | missed |
+| ota_gain (dB) | at least 42 | 57.1 | 56.0 | 57.2 | met |
+| phase_margin (deg) | at least 60 | 91.5 | 93.6 | 91.6 | met |
+| cm_phase_margin (deg) | at least 45 | 88.6 | 82.6 | 91.0 | met |
+| bias_startup (us) | at most 10 | 0.24 | 0.45 | 0.04 | met |
+| test_response (%) | within 3 | -0.36 to -0.15 | -0.88 to -0.29 | -0.26 to -0.10 | met |
+| trim_residual (fF) | within 1.5 | -0.65 to 0.78 | -0.78 to 0.94 | -0.90 to 0.68 | met |
+| pretrim_offset (fF), reported | none | -0.67 to 0.05 | -0.68 to 0.00 | -0.71 to 0.17 | measured |
+| noise (aF), at 85 C | at most 300 | NOISE_TT | NOISE_SS | NOISE_FF | NOISE_STATUS |
+| logic_bench, logic_reset | 0 | 0, 0 | | | met |
+| model_gain, nonlinearity | within 0.3, 0.2 | | | | model not built |
+| flow_setup_slack, flow_hold_slack, flow_violations | 0 | | | | flow not built |
+
+At tt the typical run gives OUTP - OUTN = +0.4996 V at +1 g and -0.4996 V at
+-1 g, 0.25 V per side, with C_F = 263.7 fF from its drawn units. At ss the gain
+error comes from PH2 settling, not from the OTA's gain: with 1 pF of C_H the
+output settles to about 3.8 time constants, so 0.55% of the last step is left
+(doc/notes/gain-ss-error.md). The plot of the three steps at tt shows the last
+step still settling at the end of PH2 as well. The project's own rows
+hold the review cases: the gain error is -0.197% to -0.187% with the sensor's
+rest capacitance at 810 fF and 990 fF, -0.186% at TRIM code +15 against a
+-24 fF imbalance (`signoff sim signoff/linosa.toml gain --corner tt --at
+trim_full=1 --at imbalance=-24`), and -0.214% to -0.153% with three mismatch
+samples at ff. The plots in doc/plots/ show the typical run and the error of
+the three OSA steps.
+
+![typical run](doc/plots/typical.png)
+
+The sign-off run took 725 s on 8 cores. One whole-channel transient, the
+typical bench with power-up and five frames, took 71 CPU seconds.
+
 
 ## 3 Use
 
@@ -62,6 +105,7 @@ The other commands are listed in the table below.
 | `make trim` | the tester's trim procedure at tt and 27 C: trim step measured on the die, 5-bit code, residual |
 | `make netlists`, `make schematics` | netlists from cells/*.sch; schematics from tools/schematic/*.py |
 | `make logic-test`, `make tcl-test` | sequencer testbench in Icarus; tcltest cases of the measurement code |
+| `make plots` | the plots of doc/plots/ from a fresh typical run (needs gnuplot) |
 | `make layout`, `make pex`, `make model`, `make logic` | parts not built yet; each stops with a message |
 
 ## 4 Tools
@@ -78,6 +122,7 @@ missing, and fails when one of the others is missing.
 | Icarus Verilog 13 | sequencer testbench and co-simulation |
 | Tcl 8.6 with tcltest | measurement code and its tests |
 | Python 3 | schematic generators |
+| gnuplot | the plots only; not used by CI |
 | IHP SG13G2 PDK under PDK_ROOT | devices, models and standard cells |
 
 ## 5 Files
