@@ -63,9 +63,10 @@ check: build schematic-check tcl-test logic-test
 	@start=$$(date +%s); \
 	signoff run $(CONFIG) -j $$(nproc) | tee build/signoff.log; \
 	echo "signoff run took $$(( $$(date +%s) - start )) s"; \
-	$(MAKE) -s cpu-report; \
 	echo "Pending items (signoff/pending):"; cat signoff/pending; \
-	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+	$(MAKE) -s cpu-report || exit 1; \
+	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' \
+	  || { echo "make check: the sign-off verdict is neither PASS nor OPEN"; exit 1; }
 
 # CPU seconds of every ngspice run of the last sign-off run: the analysis
 # time that ngspice prints after a deck's last analysis (the transient of a
