@@ -69,6 +69,37 @@ rhp     xosa.hp vcmi 1e9 noisy=0
 rhn     xosa.hn vcmi 1e9 noisy=0
 
 * ----------------------------------------------------------------------------
+* Starting levels
+* ----------------------------------------------------------------------------
+* From 0 V the bias lines, the OTA and the cmfb amplifier start switched off,
+* their inner nodes float, and the first Newton step overflows the device
+* models (NaN on every node). Gmin and source stepping then fail, and the
+* transient fallback cannot settle the inductor helpers. These nodes start at
+* their known levels instead, within 60 mV of the solution at every corner.
+
+* bias lines and references
+.nodeset v(vbn)=0.25 v(vbp)={vdd-0.42} v(vbpc)={vdd-0.63} v(vbnc)=0.51
+.nodeset v(vcmi)={0.45*vdd} v(vcmo)={0.5*vdd}
+
+* OTA ports and inner nodes
+.nodeset v(bp)={0.45*vdd} v(bn)={0.45*vdd} v(outp)={0.5*vdd} v(outn)={0.5*vdd}
+.nodeset v(cmc)=0.24 v(xota.tail)={0.45*vdd-0.27} v(xota.sn)=0.23 v(xota.sp)=0.23
+.nodeset v(xota.fn)={vdd-0.21} v(xota.fp)={vdd-0.21}
+
+* C_F plates and CMFB refresh capacitors
+.nodeset v(xosa.fp)={0.5*vdd} v(xosa.fn)={0.5*vdd}
+.nodeset v(xcmfb.rap)={0.5*vdd} v(xcmfb.ran)={0.5*vdd}
+.nodeset v(xcmfb.rbp)=0.25 v(xcmfb.rbn)=0.25
+
+* input common-mode amplifier at its auto-zero point
+.nodeset v(xcmfb.g)={vdd-0.42} v(xcmfb.y)={vdd-0.42} v(xcmfb.a1)={vdd-0.27}
+.nodeset v(xcmfb.a4)=0.39 v(xcmfb.vpc)={vdd-0.78} v(xcmfb.vnc)=0.68
+
+* S_C driver, five inverters in a row, which alone overflow from 0 V. One
+* node is started at its level outside PH1N.
+.nodeset v(xosa.sc_dn)={vdd}
+
+* ----------------------------------------------------------------------------
 * Reference capacitors, one of each drawn geometry
 * ----------------------------------------------------------------------------
 xref_unit ref_unit 0 cap_cmim w=5.36u   l=5.36u   m=1

@@ -60,7 +60,7 @@ mismatch give the range of their five fixed-seed samples.
 | test_response (%) | within 3 | -0.36 to -0.15 | -0.88 to -0.29 | -0.26 to -0.10 | met |
 | trim_residual (fF) | within 1.5 | -0.65 to 0.78 | -0.78 to 0.94 | -0.90 to 0.68 | met |
 | pretrim_offset (fF), reported | none | -0.67 to 0.05 | -0.68 to 0.00 | -0.71 to 0.17 | measured |
-| noise (aF), at 85 C | at most 300 | NOISE_TT | NOISE_SS | NOISE_FF | NOISE_STATUS |
+| noise (aF), at 85 C | at most 300 | 221 | 251 | 198 | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | met |
 | model_gain, nonlinearity | within 0.3, 0.2 | | | | model not built |
 | flow_setup_slack, flow_hold_slack, flow_violations | 0 | | | | flow not built |
