@@ -27,7 +27,7 @@ run that made it.
      - high
      - An input common-mode loop in cmfb holds (X+ + X-)/2 at its PH1 level during PH2 through a 0.48 pF C_IC pair, with a loop gain of 34 dB at tt. F is reset to VCMO.
      - Row gain_error at tt, ss and ff; rows gain_error_rest_capacitance (sensor at 810 fF and 990 fF) and gain_error_full_trim (TRIM at +15 against a -24 fF imbalance); pm bench figure cm_in_pm_deg.
-     - Rest capacitance -0.20% and -0.19%, full trim -0.19%, both at tt (sign-off run). cm_in_pm_deg 88.6 deg at tt. The loop gain falls to 9.7 dB at ff (doc/notes/cmfb-input-loop-gain.md), which is open for the corner work.
+     - Rest capacitance -0.197% and -0.187%, full trim -0.186%, both at tt (sign-off run). cm_in_pm_deg 88.6 deg at tt. The loop gain falls to 9.7 dB at ff (doc/notes/cmfb-input-loop-gain.md), which is open for the corner work.
    * - R2
      - An ideal gain taken from the nominal 264 fF makes a perfect channel read -8.9% at ss and +10.9% at ff, because the sensor is not cap_cmim.
      - high
@@ -75,7 +75,7 @@ run that made it.
      - medium
      - One transient holds both polarities in successive frames (gain at +55 fF and -55 fF, trim at +20 fF and -20 fF). The channel decks restore ngspice's truncation tolerance (doc/notes/trim-run-time.md).
      - make check prints the CPU time of every run of the sign-off run, and the duration of the run.
-     - The sign-off run took 725 s on 8 cores with 52 whole-channel transients of 70 to 100 CPU seconds each (power-up and five frames), and the trim bench 190 to 230 CPU seconds for its two transients.
+     - The sign-off run took 629 s on 8 cores with 55 whole-channel transients: 25 bench runs of power-up and five frames at 70 to 100 CPU seconds each, and 15 trim runs at 176 to 201 CPU seconds for their two transients (make check's CPU report).
    * - C1
      - An offset of the input common-mode amplifier (3 mV on an ff die) becomes a gain error of 0.23% that no row sees, because no capacitor stores it.
      - medium

@@ -73,15 +73,14 @@ output settles to about 3.8 time constants, so 0.55% of the last step is left
 step still settling at the end of PH2 as well. The project's own rows
 hold the review cases: the gain error is -0.197% to -0.187% with the sensor's
 rest capacitance at 810 fF and 990 fF, -0.186% at TRIM code +15 against a
--24 fF imbalance (`signoff sim signoff/linosa.toml gain --corner tt --at
-trim_full=1 --at imbalance=-24`), and -0.214% to -0.153% with three mismatch
-samples at ff. The plots in doc/plots/ show the typical run and the error of
+-24 fF imbalance, and -0.214% to -0.153% with three mismatch samples at ff,
+all from the same sign-off run. The plots in doc/plots/ show the typical run and the error of
 the three OSA steps.
 
 ![typical run](doc/plots/typical.png)
 
-The sign-off run took 725 s on 8 cores. One whole-channel transient, the
-typical bench with power-up and five frames, took 71 CPU seconds.
+The sign-off run took 629 s on 8 cores. One whole-channel transient, the
+typical bench with power-up and five frames, took 75 CPU seconds.
 
 
 ## 3 Use
@@ -93,8 +92,8 @@ and 2.5 pF of parasitic capacitance per side, 55 fF/g) at +1 g, 0 g and -1 g fro
 a 16 MHz clock, one output sample every 4 us (250 kS/s). `make check` is the
 test command: it builds everything from source, checks that the schematics
 match their generators, runs the tcltest cases and the sequencer testbench, runs
-`signoff run` on signoff/linosa.toml, and prints the pending list and the
-run's duration.
+`signoff run` on signoff/linosa.toml, and prints the pending list, the run's
+duration and the CPU seconds of each simulation.
 
 The other commands are listed in the table below.
 
