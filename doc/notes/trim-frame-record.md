@@ -10,4 +10,4 @@ In the ngspice control language `>` and `<` redirect output, also inside `let`. 
 
 ## 3 Fix
 
-The comparisons in the bench fixture's control block must use the operator `gt` (for example `let testbit = testk gt half`). In ngspice-45, `let code = 5 * (1 - 2 * (sign gt half))` with sign = 1.2 and half = 0.6 gives -5, as expected.
+The comparisons in the control block of benches/channel.inc now use the operator `gt` (for example `let testbit = testk gt half`), and the frame record holds the codes. In ngspice-45, `let code = 5 * (1 - 2 * (sign gt half))` with sign = 1.2 and half = 0.6 gives -5, as expected.
