@@ -28,15 +28,23 @@ foreach frame $frames {
     figure voc_frame[dict get $frame frame] [dict get $frame voc]
 }
 
+# ----------------------------------------------------------------------------
+# Gain against C_F from its drawn units at the corner
+# ----------------------------------------------------------------------------
+# The sensor swings about its static imbalance, halfway between the extreme
+# dC of the run. Prints C_F and the gain error; returns the imbalance.
+proc gain_figures {kept vdd} {
+    set levels [lsort -real [linosa::frames::column $kept dc_ff]]
+    set center [expr {([lindex $levels 0] + [lindex $levels end]) / 2.0}]
+    set cf [linosa::gain::cf_ff $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_CAP) $::env(SIGNOFF_TEMP)]
+    figure c_f_ff $cf
+    figure gain_error_pct [linosa::gain::error_pct $kept $cf $vdd $center]
+    return $center
+}
+
 switch -- $mode {
     gain {
-        # The sensor swings about its static imbalance, halfway between the
-        # extreme dC of the run.
-        set levels [lsort -real [linosa::frames::column $kept dc_ff]]
-        set center [expr {([lindex $levels 0] + [lindex $levels end]) / 2.0}]
-        set cf [linosa::gain::cf_ff $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_CAP) $::env(SIGNOFF_TEMP)]
-        figure c_f_ff $cf
-        figure gain_error_pct [linosa::gain::error_pct $kept $cf $vdd $center]
+        set center [gain_figures $kept $vdd]
         foreach sign {1 -1} name {vod_plus_v vod_minus_v} {
             set chosen {}
             foreach frame $kept {
@@ -48,9 +56,7 @@ switch -- $mode {
         }
     }
     typical {
-        set cf [linosa::gain::cf_ff $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_CAP) $::env(SIGNOFF_TEMP)]
-        figure c_f_ff $cf
-        figure gain_error_pct [linosa::gain::error_pct $kept $cf $vdd]
+        gain_figures $kept $vdd
         foreach frame $kept {
             set g [expr {round([dict get $frame dc_ff] / 55.0)}]
             figure vod_[string map {- minus} $g]g_v [dict get $frame vod]
