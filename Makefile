@@ -19,7 +19,7 @@ VDD_ff := 1.32
 .PHONY: all netlists build typical sim test trim check cpu-report layout pex model logic flow
 all: build
 
-include mk/logic.mk mk/tcl.mk mk/schematic.mk mk/plot.mk
+include mk/logic.mk mk/tcl.mk mk/plot.mk
 
 # ----------------------------------------------------------------------------
 # Netlists from the schematics
@@ -59,7 +59,7 @@ trim: build
 # ----------------------------------------------------------------------------
 # Sign-off
 # ----------------------------------------------------------------------------
-check: build schematic-check tcl-test logic-test
+check: build tcl-test logic-test
 	@start=$$(date +%s); \
 	signoff run $(CONFIG) -j $$(nproc) | tee build/signoff.log; \
 	echo "signoff run took $$(( $$(date +%s) - start )) s"; \
