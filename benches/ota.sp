@@ -31,8 +31,8 @@ ehold cmcdc 0 vol='v(vbn) + (v(outp)+v(outn))/2 - v(vcmo)'
 lhold cmcdc cmc 1e9
 
 * OSA load of each side: C_H to H at VCMI, C_F into X, next stage
-xchp outp vcmi cap_cmim w=25.8u l=25.8u m=1
-xchn outn vcmi cap_cmim w=25.8u l=25.8u m=1
+xchp outp vcmi cap_cmim w=12.86u l=12.86u m=2
+xchn outn vcmi cap_cmim w=12.86u l=12.86u m=2
 xcfp outp xp cap_cmim w=5.36u l=5.36u m=6
 xcfn outn xn cap_cmim w=5.36u l=5.36u m=6
 cxp xp 0 4.6p

@@ -17,8 +17,8 @@ vtna onla ona dc 0 ac 0
 itpa 0 opla dc 0 ac 0
 itna 0 onla dc 0 ac 0
 
-xchpa onla bpa cap_cmim w=25.8u l=25.8u m=1
-xchna opla bna cap_cmim w=25.8u l=25.8u m=1
+xchpa onla bpa cap_cmim w=12.86u l=12.86u m=2
+xchna opla bna cap_cmim w=12.86u l=12.86u m=2
 xcosapa xpa bpa cap_cmim w=36.5u l=36.5u m=1
 xcosana xna bna cap_cmim w=36.5u l=36.5u m=1
 xcfpa xpa vcmo cap_cmim w=5.36u l=5.36u m=6
@@ -61,8 +61,8 @@ itnb 0 onlb dc 0 ac 0
 vtc cmcob cmcfb dc 0 ac 0
 itc 0 cmcob dc 0 ac 0
 
-xchpb onlb vcmi cap_cmim w=25.8u l=25.8u m=1
-xchnb oplb vcmi cap_cmim w=25.8u l=25.8u m=1
+xchpb onlb vcmi cap_cmim w=12.86u l=12.86u m=2
+xchnb oplb vcmi cap_cmim w=12.86u l=12.86u m=2
 xcosapb xpb bpb cap_cmim w=36.5u l=36.5u m=1
 xcosanb xnb bnb cap_cmim w=36.5u l=36.5u m=1
 xcfpb onlb xpb cap_cmim w=5.36u l=5.36u m=6
