@@ -10,23 +10,23 @@
 vvdd  vdd  0 {vdd}
 
 * edge tests, then one frame with cycle 0 at 1375 ns: excitation in cycles
-* 14 to 24, 34 to 44 and 54 to 63, with full trim on P
+* 11 to 24, 31 to 44 and 51 to 63, with full trim on P
 vexc  exc_en_s 0 pwl(0 0 100n 0 100.5n {vdd} 300n {vdd} 300.5n 0
-+ 2250n 0 2250.5n {vdd} 2937.5n {vdd} 2938n 0
-+ 3500n 0 3500.5n {vdd} 4187.5n {vdd} 4188n 0
-+ 4750n 0 4750.5n {vdd} 5375n {vdd} 5375.5n 0)
++ 2062.5n 0 2063n {vdd} 2937.5n {vdd} 2938n 0
++ 3312.5n 0 3313n {vdd} 4187.5n {vdd} 4188n 0
++ 4562.5n 0 4563n {vdd} 5375n {vdd} 5375.5n 0)
 vtp0  trimp0_s 0 pwl(0 0 400n 0 400.5n {vdd} 500n {vdd} 500.5n 0
-+ 2250n 0 2250.5n {vdd} 2937.5n {vdd} 2938n 0
-+ 3500n 0 3500.5n {vdd} 4187.5n {vdd} 4188n 0
-+ 4750n 0 4750.5n {vdd} 5375n {vdd} 5375.5n 0)
++ 2062.5n 0 2063n {vdd} 2937.5n {vdd} 2938n 0
++ 3312.5n 0 3313n {vdd} 4187.5n {vdd} 4188n 0
++ 4562.5n 0 4563n {vdd} 5375n {vdd} 5375.5n 0)
 vtp3  trimp3_s 0 pwl(0 0 550n 0 550.5n {vdd} 650n {vdd} 650.5n 0
-+ 2250n 0 2250.5n {vdd} 2937.5n {vdd} 2938n 0
-+ 3500n 0 3500.5n {vdd} 4187.5n {vdd} 4188n 0
-+ 4750n 0 4750.5n {vdd} 5375n {vdd} 5375.5n 0)
++ 2062.5n 0 2063n {vdd} 2937.5n {vdd} 2938n 0
++ 3312.5n 0 3313n {vdd} 4187.5n {vdd} 4188n 0
++ 4562.5n 0 4563n {vdd} 5375n {vdd} 5375.5n 0)
 vtp12 trimp12_s 0 pwl(0 0
-+ 2250n 0 2250.5n {vdd} 2937.5n {vdd} 2938n 0
-+ 3500n 0 3500.5n {vdd} 4187.5n {vdd} 4188n 0
-+ 4750n 0 4750.5n {vdd} 5375n {vdd} 5375.5n 0)
++ 2062.5n 0 2063n {vdd} 2937.5n {vdd} 2938n 0
++ 3312.5n 0 3313n {vdd} 4187.5n {vdd} 4188n 0
++ 4562.5n 0 4563n {vdd} 5375n {vdd} 5375.5n 0)
 vtn0  trimn0_s 0 pwl(0 0 850n 0 850.5n {vdd} 950n {vdd} 950.5n 0)
 vtsp  testp_s 0 pwl(0 0 700n 0 700.5n {vdd} 800n {vdd} 800.5n 0)
 vtsn  testn_s 0 pwl(0 0 1000n 0 1000.5n {vdd} 1100n {vdd} 1100.5n 0)

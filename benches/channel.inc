@@ -8,6 +8,7 @@
 * from frame k + 1, because the pins are registered in cycle 0. It writes the
 * frame record frames.txt and prints the supply current over whole frames.
 .include ../spice/linosa.spice
+.include sensor.inc
 
 .param vdd=1.2
 .param tclk=62.5n tframe={64*tclk}
@@ -16,8 +17,9 @@
 .param crest=900f
 .csparam vdd={vdd}
 .csparam nframes={nframes}
+.param loose=1
 .csparam tstop={tstop}
-.option reltol=1e-3
+.csparam loose={loose}
 
 * ----------------------------------------------------------------------------
 * Supply, clock and reset
@@ -42,15 +44,8 @@ rtrim0  trim0_src trim0 50
 * ----------------------------------------------------------------------------
 * Bench sensor
 * ----------------------------------------------------------------------------
-* Each side is its rest capacitance crest from EXC plus a 10 fF capacitor
-* driven by EXC scaled by dC/10 fF, so dC can change between frames, while
-* EXC is low, without moving any charge.
-crest_p exc inp {crest}
-crest_n exc inn {crest}
-bsens_p sens_p 0 v = v(exc) * v(dcp) / 10
-bsens_n sens_n 0 v = v(exc) * v(dcn) / 10
-csens_p sens_p inp 10f
-csens_n sens_n inn 10f
+xsens_p exc inp dcp bench_sensor crest={crest}
+xsens_n exc inn dcn bench_sensor crest={crest}
 cpar_p  inp 0 2.5p
 cpar_n  inn 0 2.5p
 cexc    exc 0 1p
@@ -73,19 +68,26 @@ xlinosa vdd_pin 0 clk rst_n test single_step trim4 trim3 trim2 trim1 trim0
 * Pins are read just before the edge that starts cycle 0 of each frame, and
 * the sensor in the middle of the frame.
 .control
-save outp outn valid test trim4 trim3 trim2 trim1 trim0 dcp dcn vsup#branch
+save outp outn inp inn valid test trim4 trim3 trim2 trim1 trim0 dcp dcn vsup#branch
 
-* ngspice cuts trtol from 7 to 1 for any XSPICE device, which shortens every
-* time step of the channel. xtrtol sets it back, and reltol is 1e-3 here. On
-* the gain bench at tt this read vod 0.023% above trtol 1 with reltol 1e-4,
-* at a sixth of the CPU time (68 s against 387 s).
-set xtrtol=30
+* Transient numerics. With loose = 1 (the default) reltol is 1e-3 and
+* xtrtol 30, four times looser than ngspice's trtol of 7, because the sign-off
+* configuration's reltol of 1e-4 with the trtol of 1 that ngspice sets for
+* XSPICE devices takes about six times the CPU time. loose = 0 keeps the
+* configuration's settings; doc/notes/channel-numerics.md compares the two at
+* every corner.
+if loose
+  option reltol=1e-3
+  set xtrtol=30
+end
 tran 20n $&tstop
 rusage time
 
 let vod = v(outp) - v(outn)
 let voc = (v(outp) + v(outn)) / 2
 let half = vdd / 2
+let xcm = (v(inp) + v(inn)) / 2
+let xcm_error_mv = 0
 echo "# frame t_ns vod voc test trim dc_ff" > frames.txt
 let k = 0
 while k < nframes
@@ -109,6 +111,18 @@ while k < nframes
   let dck = (dcpk - dcnk) / 2
   let tns = tvalid * 1e9
   echo "$&k $&tns $&vodk $&vock $&testbit $&code $&dck" >> frames.txt
+
+  * X common mode at the sampling edge against its level just before PH1 of
+  * the last step ends, worst of the last two frames
+  let tph1 = tvalid - 13 * 62.5e-9 - 2e-9
+  meas tran xcmk find xcm when v(valid)=$&half fall=$&edge
+  meas tran xcmh find xcm at=$&tph1
+  let xcmd = 1000 * (xcmk - xcmh)
+  if k ge nframes - 2
+    if abs(xcmd) gt abs(xcm_error_mv)
+      let xcm_error_mv = xcmd
+    end
+  end
   let k = k + 1
 end
 
@@ -117,5 +131,5 @@ meas tran tfirst when v(valid)=$&half fall=2
 meas tran tlast when v(valid)=$&half fall=$&nframes
 meas tran iavg avg vsup#branch from=$&tfirst to=$&tlast
 let idd_ua = -iavg * 1e6
-print idd_ua
+print idd_ua xcm_error_mv
 .endc

@@ -105,15 +105,15 @@ module sequencer (
 
     next_rst    = (next_cycle >= 6'd1 && next_cycle <= 6'd3)
                   || (next_cycle >= 6'd4 && !step_runs);
-    next_ph1    = step_runs && position <= 6'd8;
-    next_ph1n   = step_runs && position >= 6'd2 && position <= 6'd6;
-    next_ph2    = step_runs && ((position >= 6'd10 && position <= 6'd18)
+    next_ph1    = step_runs && position <= 6'd5;
+    next_ph1n   = step_runs && position >= 6'd2 && position <= 6'd4;
+    next_ph2    = step_runs && ((position >= 6'd7 && position <= 6'd18)
                                 || (step == 2'd2 && position == 6'd19));
     next_valid  = (next_cycle == 6'd62);
 
     // Excitation is held over into step + 0 only behind a step that ran, so
     // the first running step starts with it low.
-    next_excite = step_runs && (position >= 6'd10
+    next_excite = step_runs && (position >= 6'd7
                                 || (position == 6'd0 && step != 2'd0 && !next_single));
   end
 

@@ -45,10 +45,10 @@ module tb_sequencer;
       for (int c = 1; c <= 3; c++) frame_table[single][c][5] = 1'b1;
       for (int k = 0; k < 3; k++) begin
         int s = 4 + 20 * k;
-        for (int c = s; c <= s + 8; c++)  frame_table[single][c][4] = 1'b1;
-        for (int c = s + 2; c <= s + 6; c++) frame_table[single][c][3] = 1'b1;
-        for (int c = s + 10; c <= s + 18; c++) frame_table[single][c][2] = 1'b1;
-        for (int c = s + 10; c <= s + 19; c++) frame_table[single][c][1] = 1'b1;
+        for (int c = s; c <= s + 5; c++)  frame_table[single][c][4] = 1'b1;
+        for (int c = s + 2; c <= s + 4; c++) frame_table[single][c][3] = 1'b1;
+        for (int c = s + 7; c <= s + 18; c++) frame_table[single][c][2] = 1'b1;
+        for (int c = s + 7; c <= s + 19; c++) frame_table[single][c][1] = 1'b1;
         if (k > 0) frame_table[single][s][1] = 1'b1;
       end
       frame_table[single][63][2] = 1'b1;
@@ -173,6 +173,53 @@ module tb_sequencer;
       if (rst_n === 1'b1 && observed[15:1] !== before_sample)
         fail("output moved at the sampling edge");
     end
+  end
+
+  // --------------------------------------------------------------------------
+  // Order rules of a step
+  // --------------------------------------------------------------------------
+  // Checked edge by edge on the outputs alone, apart from the frame table, so
+  // that a table and an RTL changed together in the same wrong way still fail.
+  // Counts are whole cycles that a level has held before the edge.
+  int ph1_high = 0, ph1_low = 0, ph1n_low = 0, ph2_low = 0;
+  logic [15:0] before_edge;
+
+  always @(posedge clk) begin
+    before_edge = observed;
+    #1;
+    if (checking && rst_n === 1'b1 && model_running) begin
+      // PH1N edges move nothing else
+      if (observed[13] !== before_edge[13]
+          && {observed[15:14], observed[12:1]} !== {before_edge[15:14], before_edge[12:1]})
+        fail("a plate or phase moved on a PH1N edge");
+
+      // PH1N rises after two cycles of PH1, and one cycle of PH1 follows it
+      if (observed[13] && !before_edge[13] && !(observed[14] && ph1_high >= 2))
+        fail("PH1N rose less than two cycles into PH1");
+      if (!observed[14] && before_edge[14] && ph1n_low < 1)
+        fail("PH1 fell less than one cycle after PH1N");
+
+      // one gap cycle each way between PH1 and PH2
+      if (observed[12] && !before_edge[12] && ph1_low < 1)
+        fail("PH2 rose without a gap cycle after PH1");
+      if (observed[14] && !before_edge[14] && ph2_low < 1)
+        fail("PH1 rose without a gap cycle after PH2");
+
+      // excitation rises with PH2, and falls one cycle into PH1 or at the
+      // end of the frame
+      if (!model_test) begin
+        if (observed[12] && !before_edge[12] && !(observed[11] && !before_edge[11]))
+          fail("excitation did not rise with PH2");
+        if (before_edge[11] && !observed[11] && model_cycle != 0
+            && !(before_edge[14] && observed[14] && ph1_high == 1))
+          fail("excitation fell outside the second cycle of PH1");
+      end
+    end
+
+    ph1_high = observed[14] ? ph1_high + 1 : 0;
+    ph1_low  = observed[14] ? 0 : ph1_low + 1;
+    ph1n_low = observed[13] ? 0 : ph1n_low + 1;
+    ph2_low  = observed[12] ? 0 : ph2_low + 1;
   end
 
   // --------------------------------------------------------------------------
