@@ -51,8 +51,8 @@ cload_n outn 0 0.5p
 * ----------------------------------------------------------------------------
 * DC helpers
 * ----------------------------------------------------------------------------
-* Noiseless and open above a few hundred hertz, far below the 200 kHz where
-* the integration starts. Through inductors B gets its level from a unity
+* Noiseless and open above a few hundred hertz, below the 1 kHz where the
+* integration starts. Through inductors B gets its level from a unity
 * differential feedback, CMC the level that the switched-capacitor CMFB
 * settles to, and G the auto-zero level of Y. X and H get VCMI through
 * resistors while their switches are open.
@@ -119,12 +119,15 @@ vref_trim ref_trim 0 dc 0 ac 1
 * The capacitance at each X node (cx) is 3.44 pF of sensor, parasitic and
 * wiring, C_CM, the trim and test plates, C_F, C_OSA, the sensing pair and
 * C_IC. When S_X opens at the end of PH1 the sum of C*(v(X) - v(plate)) over
-* these is frozen, and PH2 moves it onto C_F. When S_C opens at the end of
-* PH1N the voltage across C_OSA is frozen. In PH2 it offsets X against the
+* these is frozen, and PH2 moves it onto C_F. B floats from the end of PH1N,
+* so C_OSA is taken as following X in the X charge. In this configuration B
+* carries the leakage of the open switches integrated without limit, and its
+* own sample belongs to the C_OSA term. When S_C opens at the end of PH1N
+* the voltage across C_OSA is frozen. In PH2 it offsets X against the
 * virtual ground at B, which moves the charge of every other capacitor at X
 * onto C_F.
 .param cx='3440 + 4*ccm + 15*ctrim + 11*cunit + 8*cosa + cic'
-bx        q_x        0 v='((cx - 6*cunit)*(v(xp) - v(xn)) - 8*cosa*(v(bp) - v(bn)))*1e3'
+bx        q_x        0 v='(cx - 6*cunit - 8*cosa)*(v(xp) - v(xn))*1e3'
 bcf_reset q_cf_reset 0 v='6*cunit*((v(xp) - v(xosa.fp)) - (v(xn) - v(xosa.fn)))*1e3'
 bplate    q_plate    0 v='-(4*ccm*(v(xcap.cmp) - v(xcap.cmn)) + cunit*(v(xcap.tsp) - v(xcap.tsn))
 + + ctrim*((v(xcap.trp0) - v(xcap.trn0)) + 2*(v(xcap.trp1) - v(xcap.trn1))
@@ -135,26 +138,71 @@ bcosa     q_cosa     0 v='(cx - 8*cosa)*((v(bp) - v(xp)) - (v(bn) - v(xn)))*1e3'
 .csparam vdd={vdd}
 
 .control
-* ngspice devices make no noise in a transient, so the clocked noise is an
-* estimate from .noise of each phase with its switches held static. Each
-* spectrum is integrated from 200 kHz, because the OSA removes the OTA's
-* slower noise with its offset (the C_OSA sample and the output are 0.78 us
-* apart), to 1 THz, above every switch pole.
-*
-* Terms of the last step, in aF of dC:
-*   x_reset     X charge frozen when S_X opens, kT*C_X with the C_F reset
-*               and the plate drivers of C_CM, trim and test
-*   cf_reset    the C_F reset alone, part of x_reset
-*   plate_phi1  the plate drivers alone, part of x_reset
-*   cosa_sample voltage across C_OSA frozen when S_C opens, which holds
-*               the second sample of X, the OTA and the C_H reset
-*   ota_phi2    differential output in PH2, OTA, switches and plates
-*   noise_af    root sum of squares of x_reset, cosa_sample and ota_phi2,
-*               three samples taken at different times
-* The earlier steps reach the output only through the OSA error factor
-* 1/(1 + A*beta), below 0.1, and are left out.
+set num_threads=1
 
-* capacitors at the corner
+* ----------------------------------------------------------------------------
+* Estimate and its limits
+* ----------------------------------------------------------------------------
+* ngspice devices make no noise in a transient, so the noise of one output
+* sample is estimated from .noise of each phase with its switches held
+* static. Every spectrum runs from 1 kHz to 1 THz. The DC helpers act below
+* 1 kHz, where the CDS weight below is under 3e-5 and the white terms keep
+* less than a thousandth of their bandwidth.
+*
+* The sample is the last step's output at the end of cycle 62. S_C opened
+* 14 cycles (875 ns) earlier, at the end of PH1N in cycle 48, and S_X one
+* cycle after that. The OTA's noise reaches the output twice: through the
+* C_OSA sample, and through B in PH2. The two are subtracted, as in the
+* LINOSA architecture, section 6.2, and in "Differential Capacitive Readout
+* Circuit using Oversampling Successive Approximation Technique", section
+* II.D. For every OTA device the two spectra are combined as
+*   S_cosa + S_phi2 - 2*sqrt(S_cosa*S_phi2)*cos(2*pi*f*T), T = 875 ns,
+* which takes the two transfers as in phase. That holds below both loop
+* bandwidths, where the flicker noise lies, and above them the cosine
+* averages the cross term out. Each bin's cosine is integrated in closed
+* form, so the grid need not resolve it. Below about 100 kHz the C_OSA
+* sample sees the OTA 10% to 20% weaker than PH2 does, because B's own
+* capacitance is missing from q_cosa and the two loops have gain errors
+* that the OSA removes from step to step. Each device's C_OSA spectrum is
+* therefore scaled up to its PH2 level at 10 kHz, so the slow noise cancels
+* as it does in the circuit.
+*
+* The junction and gate leakage of the devices (ibd, ibs, igd, igs) and
+* every source outside the OTA reach the PH2 output mostly as charge on X
+* and B, which float from the end of PH1N. The PH2 spectrum of these is
+* weighted with 4*sin(pi*f*T)^2, the charge gathered between the two
+* samples. The white part of the switches in PH2 is then counted up to
+* twice, which errs high. The C_OSA sample and the X sample are taken from
+* held nodes and are not weighted.
+*
+* Left out: the earlier steps, which reach the output only through the OSA
+* error factor 1/(1 + A*beta), below 0.1; the noise of the C_H sample taken
+* at the end of the previous PH2, which the PH1N loop divides by the OTA's
+* gain; charge that the open-loop OTA couples onto B through the open S_C
+* between PH1N and PH2; the correlation of sources outside the OTA between
+* the two configurations.
+*
+* Terms, in aF of dC:
+*   x_reset       X charge frozen when S_X opens, kT*C_X with the C_F reset
+*                 and the plate drivers of C_CM, trim and test
+*   cf_reset      the C_F reset alone, part of x_reset
+*   plate_phi1    the plate drivers alone, part of x_reset
+*   cosa_sample   voltage across C_OSA frozen when S_C opens, every source
+*                 but the OTA: S_C, C_H, the second sample of X
+*   phi2_charge   PH2 output from every source but the OTA, weighted
+*   ota_cds       OTA in the C_OSA sample and the PH2 output, subtracted
+*   noise_af      root sum of squares of x_reset, cosa_sample, phi2_charge
+*                 and ota_cds
+*
+* Numerics: the configuration's method=gear and reltol=1e-4 with ngspice's
+* other defaults, one thread. This deck sets no option of its own, and the
+* solver stays SPARSE because KLU breaks .noise. The X terms use ngspice's
+* own integral over 20 points a decade. The C_OSA and PH2 spectra take 100
+* points a decade and are summed bin by bin below.
+
+* ----------------------------------------------------------------------------
+* Capacitors at the corner
+* ----------------------------------------------------------------------------
 ac lin 1 1meg 1meg
 let omega = 2 * pi * 1e6
 let c_unit = mag(i(vref_unit)) / omega * 1e15
@@ -173,38 +221,131 @@ let cx_ff = 3440 + 4 * c_cm + 15 * c_trim + 11 * c_unit + 8 * c_osa + c_ic
 set cf = "$&cf_ff"
 set cx = "$&cx_ff"
 
-* end of PH1, S_X and S_FR about to open
-noise v(q_x_reset) vsup dec 20 200k 1t
+set cds_window = 875e-9
+set ota_nmos = ( xm0 xm1 xm2 xm7 xm8 xm9 xm10 )
+set ota_pmos = ( xm3 xm4 xm5 xm6 )
+
+* ----------------------------------------------------------------------------
+* End of PH1, S_X and S_FR about to open
+* ----------------------------------------------------------------------------
+noise v(q_x_reset) vsup dec 20 1k 1t
 let term = onoise_total / (2 * vdd)
 set x_reset = "$&term"
-noise v(q_cf_reset) vsup dec 20 200k 1t
+noise v(q_cf_reset) vsup dec 20 1k 1t
 let term = onoise_total / (2 * vdd)
 set cf_reset = "$&term"
-noise v(q_plate) vsup dec 20 200k 1t
+noise v(q_plate) vsup dec 20 1k 1t
 let term = onoise_total / (2 * vdd)
 set plate_phi1 = "$&term"
 
-* end of PH1N, S_C about to open
+* ----------------------------------------------------------------------------
+* End of PH1N, S_C about to open
+* ----------------------------------------------------------------------------
+* The summary count of 1 keeps the spectrum of every device.
 alter vph1n dc = $&vdd
-noise v(q_cosa) vsup dec 20 200k 1t
-let term = onoise_total / (2 * vdd)
-set cosa_sample = "$&term"
+noise v(q_cosa) vsup dec 100 1k 1t 1
+setplot previous
+set cosa_plot = $curplot
+let to_af = 1 / (2 * vdd)
+let ota = 0 * frequency
+foreach dev $ota_nmos
+  let dev_total = onoise_n.xota.{$dev}.nsg13_lv_nmos^2
+  let leakage = onoise_n.xota.{$dev}.nsg13_lv_nmos_ibd^2 + onoise_n.xota.{$dev}.nsg13_lv_nmos_ibs^2
+  let leakage = leakage + onoise_n.xota.{$dev}.nsg13_lv_nmos_igd^2 + onoise_n.xota.{$dev}.nsg13_lv_nmos_igs^2
+  let s_$dev = (dev_total - leakage) * to_af^2
+  let ota = ota + s_$dev
+end
+foreach dev $ota_pmos
+  let dev_total = onoise_n.xota.{$dev}.nsg13_lv_pmos^2
+  let leakage = onoise_n.xota.{$dev}.nsg13_lv_pmos_ibd^2 + onoise_n.xota.{$dev}.nsg13_lv_pmos_ibs^2
+  let leakage = leakage + onoise_n.xota.{$dev}.nsg13_lv_pmos_igd^2 + onoise_n.xota.{$dev}.nsg13_lv_pmos_igs^2
+  let s_$dev = (dev_total - leakage) * to_af^2
+  let ota = ota + s_$dev
+end
+let rest = onoise_spectrum^2 * to_af^2 - ota
 
-* end of PH2, output sampled
+* ----------------------------------------------------------------------------
+* End of PH2, output sampled
+* ----------------------------------------------------------------------------
 alter vph1 dc = 0
 alter vph1n dc = 0
 alter vph2 dc = $&vdd
 alter vexc dc = $&vdd
-noise v(outp, outn) vsup dec 20 200k 1t
-let ota_phi2_af = onoise_total * $cf * 1e3 / (2 * vdd)
+noise v(outp, outn) vsup dec 100 1k 1t 1
+setplot previous
+let to_af = $cf * 1e3 / (2 * vdd)
+let window = $cds_window
+
+* bins of the grid, point 100 at 10 kHz
+let last = length(frequency) - 1
+let f_lo = frequency[0, last - 1]
+let f_hi = frequency[1, last]
+let width = f_hi - f_lo
+let swing = (sin(2 * pi * f_hi * window) - sin(2 * pi * f_lo * window)) / (2 * pi * window)
+let level = 100
+
+* OTA in both samples
+* The tail makes almost no differential noise, so its ratio gets a floor.
+let ota = 0 * frequency
+let ota_cosa = 0 * frequency
+let ota_cds_sq = 0 * width
+foreach dev $ota_nmos
+  let dev_total = onoise_n.xota.{$dev}.nsg13_lv_nmos^2
+  let leakage = onoise_n.xota.{$dev}.nsg13_lv_nmos_ibd^2 + onoise_n.xota.{$dev}.nsg13_lv_nmos_ibs^2
+  let leakage = leakage + onoise_n.xota.{$dev}.nsg13_lv_nmos_igd^2 + onoise_n.xota.{$dev}.nsg13_lv_nmos_igs^2
+  let phi2 = (dev_total - leakage) * to_af^2
+  let cosa = {$cosa_plot}.s_$dev
+  let scale = phi2[level] / (cosa[level] + 1e-30)
+  let direct = phi2 + scale * cosa
+  let cross = 2 * sqrt(scale * phi2 * cosa)
+  let ota_cds_sq = ota_cds_sq + (direct[0, last - 1] + direct[1, last]) / 2 * width
+  let ota_cds_sq = ota_cds_sq - (cross[0, last - 1] + cross[1, last]) / 2 * swing
+  let ota = ota + phi2
+  let ota_cosa = ota_cosa + scale * cosa
+end
+foreach dev $ota_pmos
+  let dev_total = onoise_n.xota.{$dev}.nsg13_lv_pmos^2
+  let leakage = onoise_n.xota.{$dev}.nsg13_lv_pmos_ibd^2 + onoise_n.xota.{$dev}.nsg13_lv_pmos_ibs^2
+  let leakage = leakage + onoise_n.xota.{$dev}.nsg13_lv_pmos_igd^2 + onoise_n.xota.{$dev}.nsg13_lv_pmos_igs^2
+  let phi2 = (dev_total - leakage) * to_af^2
+  let cosa = {$cosa_plot}.s_$dev
+  let scale = phi2[level] / (cosa[level] + 1e-30)
+  let direct = phi2 + scale * cosa
+  let cross = 2 * sqrt(scale * phi2 * cosa)
+  let ota_cds_sq = ota_cds_sq + (direct[0, last - 1] + direct[1, last]) / 2 * width
+  let ota_cds_sq = ota_cds_sq - (cross[0, last - 1] + cross[1, last]) / 2 * swing
+  let ota = ota + phi2
+  let ota_cosa = ota_cosa + scale * cosa
+end
+
+* everything else in PH2, charge gathered over the window
+let rest = onoise_spectrum^2 * to_af^2 - ota
+let phi2_sq = (rest[0, last - 1] + rest[1, last]) / 2 * (2 * width - 2 * swing)
+
+* C_OSA sample without the OTA
+let rest = {$cosa_plot}.rest
+let cosa_sq = (rest[0, last - 1] + rest[1, last]) / 2 * width
+
+* OTA alone in each sample
+let ota_cosa_sq = (ota_cosa[0, last - 1] + ota_cosa[1, last]) / 2 * width
+let ota_phi2_sq = (ota[0, last - 1] + ota[1, last]) / 2 * width
+
+* ----------------------------------------------------------------------------
+* Terms and total
+* ----------------------------------------------------------------------------
 let x_reset_af = $x_reset
 let cf_reset_af = $cf_reset
 let plate_phi1_af = $plate_phi1
-let cosa_sample_af = $cosa_sample
+let cosa_sample_af = sqrt(mean(cosa_sq) * length(cosa_sq))
+let phi2_charge_af = sqrt(mean(phi2_sq) * length(phi2_sq))
+let ota_cds_af = sqrt(mean(ota_cds_sq) * length(ota_cds_sq))
+let ota_cosa_af = sqrt(mean(ota_cosa_sq) * length(ota_cosa_sq))
+let ota_phi2_af = sqrt(mean(ota_phi2_sq) * length(ota_phi2_sq))
 let cf_ff = $cf
 let cx_ff = $cx
 
-let noise_af = sqrt(x_reset_af^2 + cosa_sample_af^2 + ota_phi2_af^2)
-print cf_ff cx_ff x_reset_af cf_reset_af plate_phi1_af cosa_sample_af ota_phi2_af noise_af
+let noise_af = sqrt(x_reset_af^2 + cosa_sample_af^2 + phi2_charge_af^2 + ota_cds_af^2)
+print cf_ff cx_ff x_reset_af cf_reset_af plate_phi1_af cosa_sample_af phi2_charge_af
+print ota_cosa_af ota_phi2_af ota_cds_af noise_af
 .endc
 .end
