@@ -145,8 +145,9 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 * ngspice devices make no noise in a transient, so the noise of one output
 * sample is estimated from .noise of each phase with its switches held
-* static. Every spectrum runs from 1 kHz to 1 THz. The DC helpers act below
-* 1 kHz, where the CDS weight below is under 3e-5 and the white terms keep
+* static. Every spectrum runs from 1 kHz to 1 THz. The DC helpers resonate
+* with the loops near 30 Hz, and the spectra are theirs below about 100 Hz.
+* Below 1 kHz the CDS weight below is under 3e-5, and the white terms keep
 * less than a thousandth of their bandwidth.
 *
 * The sample is the last step's output at the end of cycle 62. S_C opened
