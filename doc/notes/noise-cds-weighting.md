@@ -1,7 +1,7 @@
 # noise: figure set by the integration cut
 
 ## 1 Failure
-The noise bench integrated every spectrum from 200 kHz to 1 THz and added the three terms without weighting. At 200 kHz the CDS weight 4·sin²(π·f·T) is still close to 1, so the figure depended on where the integration started rather than on the circuit. A hand rerun of the deck of `signoff sim signoff/linosa.toml noise --corner tt --samples 0 -j 1 --at temp=85` (bench at the commit that halved C_H, noise_af = 206.4 aF) with every spectrum from 1 kHz gave 151.5 aF for the PH2 output instead of 69.2 aF, and 111.5 aF for the X sample instead of 107.6 aF. From 1 Hz the PH2 output reached 1830 aF. All figures in this note come from the schematic at 85 C.
+The noise bench integrated every spectrum from 200 kHz to 1 THz and added the three terms without weighting. At 200 kHz the CDS weight 4·sin²(π·f·T) is still close to 1, so the figure depended on where the integration started rather than on the circuit. A hand rerun of the deck of `signoff sim signoff/linosa.toml noise --corner tt --samples 0 -j 1 --at temp=85` (bench at the commit that halved C_H, noise_af = 206.4 aF) with every spectrum from 1 kHz (10 points a decade, summed outside ngspice) gave 151.5 aF for the PH2 output instead of 69.2 aF, and 111.5 aF for the X sample instead of 107.6 aF. From 1 Hz the PH2 output reached 1830 aF. All figures in this note come from the schematic at 85 C.
 
 ## 2 Cause
 Two effects made the low end grow, and the bench handled neither.
