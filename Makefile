@@ -16,10 +16,10 @@ VDD_tt := 1.2
 VDD_ss := 1.08
 VDD_ff := 1.32
 
-.PHONY: all netlists build typical sim test trim check cpu-report layout pex model logic flow
+.PHONY: all netlists build typical sim test trim check cpu-report crossings model logic flow
 all: build
 
-include mk/logic.mk mk/tcl.mk mk/plot.mk
+include mk/logic.mk mk/tcl.mk mk/plot.mk mk/layout.mk
 
 # ----------------------------------------------------------------------------
 # Netlists from the schematics
@@ -88,5 +88,13 @@ cpu-report:
 # ----------------------------------------------------------------------------
 # Parts not built yet
 # ----------------------------------------------------------------------------
-layout pex model logic flow:
+model logic flow:
 	@echo "make $@: this part of LINOSA is not built yet (listed in signoff/pending)"; exit 1
+
+# ----------------------------------------------------------------------------
+# Crossings of the ranges, outside CI
+# ----------------------------------------------------------------------------
+# Each block's shortest bench at the crossings; the results are recorded in
+# doc/notes/crossings.md.
+crossings: build
+	signoff run crossings/crossings.toml -j $$(nproc) | tee build/crossings.log

@@ -1,0 +1,29 @@
+# ----------------------------------------------------------------------------
+# layout.mk : drawn cells from their Magic scripts, and their extraction
+# ----------------------------------------------------------------------------
+MAGIC        ?= magic
+MAGIC_RC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_DIR   := build/layout
+LAYOUT_CELLS ?= $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUT_VIEWS := $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.mag)
+
+# Each script draws its cell in the current folder and writes every cell it
+# made with `writeall force`; Magic runs in the layout folder so the
+# generated device cells land beside the top cell.
+$(LAYOUT_DIR)/%.mag: layout/%.tcl
+	@mkdir -p $(LAYOUT_DIR)
+	cd $(LAYOUT_DIR) && MAGTYPE=mag $(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) \
+	  $(CURDIR)/$< >$*.log 2>&1 </dev/null \
+	  || { cat $*.log; echo "layout of $* failed"; exit 1; }
+	@test -f $@ || { cat $(LAYOUT_DIR)/$*.log; echo "layout of $* wrote no $@"; exit 1; }
+
+layout: $(LAYOUT_VIEWS)
+
+# Extracted netlists in build/extracted, through the match of each cell's
+# own configuration.
+pex: layout netlists
+	@for cell in $(LAYOUT_CELLS); do \
+	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	done
+
+.PHONY: layout pex
