@@ -15,7 +15,7 @@ C {opin.sym} 100 460 0 0 {name=p5 lab=VBN}
 C {opin.sym} 100 500 0 0 {name=p6 lab=VBNC}
 C {opin.sym} 100 540 0 0 {name=p7 lab=VCMI}
 C {opin.sym} 100 580 0 0 {name=p8 lab=VCMO}
-T {beta multiplier, 5 uA per branch. VBN and VBP are the gates of the NMOS unit (6u/1u) and PMOS unit (6u/0.5u) at 5 uA. VBPC and VBNC are the cascode gates of the OTA, about 0.6 V below VDD and 0.2 V above VBN} 600 300 0 0 0.35 0.35 {}
+T {beta multiplier, 5 uA per branch. VBN and VBP are the gates of the NMOS unit (6u/1u) and PMOS unit (6u/0.5u) at 5 uA. VBPC and VBNC are the cascode gates of the OTA, from replica stacks that hold the folding sources and sinks about 50 to 110 mV above VDSAT at every corner} 600 300 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 440 0 0 {name=MN1 l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.04p ad=2.04p ps=12.68u pd=12.68u}
@@ -48,10 +48,10 @@ C {lab_pin.sym} 1629 410 2 0 {name=l14 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1629 440 2 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1629 470 2 0 {name=l16 sig_type=std_logic lab=VBP}
 T {PMOS unit, diode} 1549 485 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1869 440 0 0 {name=RS w=1u l=57u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1869 440 0 0 {name=RS w=0.5u l=105u model=rsil body=VSS spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 1869 410 0 0 {name=l17 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 1869 470 0 0 {name=l18 sig_type=std_logic lab=VSS}
-T {15 kOhm, sets 5 uA and a constant gm} 1809 485 0 0 0.2 0.2 {}
+T {rsil, 15 kOhm in ten legs; its +3100 ppm/K cancels most of the PTAT rise of the multiplier, so the current spreads 3.8 to 6.7 uA over ss to ff, not 3.0 to 7.4 uA} 1809 485 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2253 440 0 0 {name=CBN model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 2253 410 0 0 {name=l19 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 2253 470 0 0 {name=l20 sig_type=std_logic lab=VSS}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 1443 770 2 0 {name=l32 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1443 800 2 0 {name=l33 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1443 830 2 0 {name=l34 sig_type=std_logic lab=VSS}
 T {start-up injector, off in operation} 1363 845 0 0 0.2 0.2 {}
-T {cascode gate voltages} 600 1020 0 0 0.35 0.35 {}
+T {cascode gate voltages: replica stacks of the output stack (cascode copy as a diode on a short device at the cascode gate, which sits a corner-tracking 0.2 to 0.3 V from its rail)} 600 1020 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1160 0 0 {name=MN3 l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.04p ad=2.04p ps=12.68u pd=12.68u}
@@ -94,14 +94,14 @@ C {lab_pin.sym} 720 1130 2 0 {name=l36 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 720 1160 2 0 {name=l37 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 1190 2 0 {name=l38 sig_type=std_logic lab=VSS}
 T {unit, 5 uA into MP3} 640 1205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1160 0 0 {name=MP3 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1160 0 0 {name=MP3 l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=8.16p ad=8.16p ps=50.72u pd=50.72u}
 C {lab_pin.sym} 940 1160 0 0 {name=l39 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 980 1130 2 0 {name=l40 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 980 1130 2 0 {name=l40 sig_type=std_logic lab=PX}
 C {lab_pin.sym} 980 1160 2 0 {name=l41 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 1190 2 0 {name=l42 sig_type=std_logic lab=VBPC}
-T {VBPC about 0.6 V below VDD at 5 uA} 900 1205 0 0 0.2 0.2 {}
+T {PMOS cascode replica, diode, same current density as M5/M6} 900 1205 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1326 1160 0 0 {name=MP4 l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.04p ad=2.04p ps=12.68u pd=12.68u}
@@ -110,14 +110,30 @@ C {lab_pin.sym} 1346 1130 2 0 {name=l44 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1346 1160 2 0 {name=l45 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1346 1190 2 0 {name=l46 sig_type=std_logic lab=VBNC}
 T {unit, 5 uA into MN4} 1266 1205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1586 1160 0 0 {name=MN4 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1586 1160 0 0 {name=MN4 l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {lab_pin.sym} 1566 1160 0 0 {name=l47 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 1606 1130 2 0 {name=l48 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 1606 1160 2 0 {name=l49 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1606 1190 2 0 {name=l50 sig_type=std_logic lab=VSS}
-T {VBNC about 0.2 V above VBN at 5 uA} 1526 1205 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1606 1190 2 0 {name=l50 sig_type=std_logic lab=NX}
+T {NMOS cascode replica, diode, same current density as M7/M8} 1526 1205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1160 0 0 {name=MP5 l=0.3u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.238p ad=0.238p ps=2.08u pd=2.08u}
+C {lab_pin.sym} 1880 1160 0 0 {name=l61 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 1920 1130 2 0 {name=l62 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1920 1160 2 0 {name=l63 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1920 1190 2 0 {name=l64 sig_type=std_logic lab=PX}
+T {replica of the folding source, short of saturation: VDD - PX sets M3/M4} 1840 1205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1160 0 0 {name=MN5 l=0.5u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.153p ad=0.153p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 2180 1160 0 0 {name=l65 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 2220 1130 2 0 {name=l66 sig_type=std_logic lab=NX}
+C {lab_pin.sym} 2220 1160 2 0 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 1190 2 0 {name=l68 sig_type=std_logic lab=VSS}
+T {replica of the sink, short of saturation: NX sets M9/M10} 2140 1205 0 0 0.2 0.2 {}
 T {common-mode references: VCMO = 0.5 VDD, VCMI = 0.45 VDD, 200 kOhm in all, so both settle within a frame of power-up} 600 1380 0 0 0.35 0.35 {}
 C {sg13g2_pr/rhigh.sym} 700 1520 0 0 {name=RT w=1u l=70.55u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 1490 0 0 {name=l51 sig_type=std_logic lab=VDD}

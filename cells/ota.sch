@@ -60,22 +60,22 @@ C {lab_pin.sym} 980 770 2 0 {name=l18 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 800 2 0 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 830 2 0 {name=l20 sig_type=std_logic lab=FP}
 T {folding source, 40 uA} 900 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1220 800 0 0 {name=M5 l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 800 0 0 {name=M5 l=0.5u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.16p ad=8.16p ps=50.72u pd=50.72u}
+as=16.32p ad=16.32p ps=101.4u pd=101.4u}
 C {lab_pin.sym} 1200 800 0 0 {name=l21 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 1240 770 2 0 {name=l22 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 1240 800 2 0 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1240 830 2 0 {name=l24 sig_type=std_logic lab=OUTN}
-T {cascode, 15 uA, wide for a low saturation voltage} 1160 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1721 800 0 0 {name=M6 l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+T {cascode, about 10 uA, wide for a low saturation voltage; VBPC from its replica} 1160 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1721 800 0 0 {name=M6 l=0.5u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.16p ad=8.16p ps=50.72u pd=50.72u}
+as=16.32p ad=16.32p ps=101.4u pd=101.4u}
 C {lab_pin.sym} 1701 800 0 0 {name=l25 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 1741 770 2 0 {name=l26 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 1741 800 2 0 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1741 830 2 0 {name=l28 sig_type=std_logic lab=OUTP}
-T {cascode, 15 uA, wide for a low saturation voltage} 1661 845 0 0 0.2 0.2 {}
+T {cascode, about 10 uA, wide for a low saturation voltage; VBPC from its replica} 1661 845 0 0 0.2 0.2 {}
 T {NMOS cascodes and sinks (CMC sets the sinks)} 600 1020 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1160 0 0 {name=M7 l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -84,7 +84,7 @@ C {lab_pin.sym} 680 1160 0 0 {name=l29 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 720 1130 2 0 {name=l30 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 720 1160 2 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 1190 2 0 {name=l32 sig_type=std_logic lab=SN}
-T {cascode, 15 uA} 640 1205 0 0 0.2 0.2 {}
+T {cascode, about 10 uA; VBNC from its replica} 640 1205 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 1160 0 0 {name=M8 l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.08p ad=4.08p ps=25.36u pd=25.36u}
@@ -92,20 +92,20 @@ C {lab_pin.sym} 940 1160 0 0 {name=l33 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 980 1130 2 0 {name=l34 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 980 1160 2 0 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 1190 2 0 {name=l36 sig_type=std_logic lab=SP}
-T {cascode, 15 uA} 900 1205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1220 1160 0 0 {name=M9 l=1u w=18u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
+T {cascode, about 10 uA; VBNC from its replica} 900 1205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 1160 0 0 {name=M9 l=1u w=18u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.12p ad=6.12p ps=38.04u pd=38.04u}
+as=6.12p ad=6.12p ps=37.36u pd=37.36u}
 C {lab_pin.sym} 1200 1160 0 0 {name=l37 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 1240 1130 2 0 {name=l38 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 1240 1160 2 0 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1240 1190 2 0 {name=l40 sig_type=std_logic lab=VSS}
-T {sink, 15 uA, three units of the VBN reference} 1160 1205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1685 1160 0 0 {name=M10 l=1u w=18u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
+T {sink, about 10 uA, three units of the VBN reference in two 9u fingers} 1160 1205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1685 1160 0 0 {name=M10 l=1u w=18u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.12p ad=6.12p ps=38.04u pd=38.04u}
+as=6.12p ad=6.12p ps=37.36u pd=37.36u}
 C {lab_pin.sym} 1665 1160 0 0 {name=l41 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 1705 1130 2 0 {name=l42 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 1705 1160 2 0 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1705 1190 2 0 {name=l44 sig_type=std_logic lab=VSS}
-T {sink, 15 uA, three units of the VBN reference} 1625 1205 0 0 0.2 0.2 {}
+T {sink, about 10 uA, three units of the VBN reference in two 9u fingers} 1625 1205 0 0 0.2 0.2 {}

@@ -26,3 +26,13 @@ The crossing run at 85 C and 1.08 V (process ff, cap bcs) gives the figures belo
 | output common mode | 0.517 | 0.626 | V |
 
 Row ota_gain is met at the crossing. The gain at full scale (100) is the weakest of all corners, and the output common mode sits 23 mV below VCMO (0.54 V), which takes that much from the NMOS side of the stack. Whether 40 dB at full scale keeps the gain error within 0.5% has to be shown by the gain bench at the same crossing.
+
+## Update with the replica-biased cascodes and the rsil reference
+The same crossing run after the changes of ota-swing-margin.md and
+bias-current-spread.md gives a0_db 55.61, swing_max_v 0.434, a_swing_db 31.2,
+OTA current 89.6 uA (tail 62.9 uA) and output common mode 0.512 V. The margin
+at rest is 59 mV, and at 0.31 V per side it is -121 mV (PMOS cascode -111,
+NMOS cascode -121). At 1.08 V and 85 C the two stacks have 460 mV between
+them at that swing, against about 800 mV needed, so 0.31 V per side can't be
+reached there. pm at the crossing: pm_deg 91.9 (PH1 95.3, PH2 91.9),
+cm_pm_deg 88.0, fc_phi2 2.27 MHz.
