@@ -80,6 +80,7 @@ rhn     xosa.hn vcmi 1e9 noisy=0
 * bias lines and references
 .nodeset v(vbn)=0.25 v(vbp)={vdd-0.42} v(vbpc)={vdd-0.63} v(vbnc)=0.51
 .nodeset v(vcmi)={0.45*vdd} v(vcmo)={0.5*vdd}
+.nodeset v(xbias.px)={vdd-0.17} v(xbias.nx)=0.16
 
 * OTA ports and inner nodes
 .nodeset v(bp)={0.45*vdd} v(bn)={0.45*vdd} v(outp)={0.5*vdd} v(outn)={0.5*vdd}
