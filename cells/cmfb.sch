@@ -21,7 +21,7 @@ C {ipin.sym} 100 700 0 0 {name=p11 lab=VBP}
 C {ipin.sym} 100 740 0 0 {name=p12 lab=PH1}
 C {ipin.sym} 100 780 0 0 {name=p13 lab=PH2}
 C {ipin.sym} 100 820 0 0 {name=p14 lab=RST}
-T {local phase logic: REF = RST or PH1, with complements} 600 300 0 0 0.35 0.35 {}
+T {local phase logic: REF = RST or PH1 for the auto-zero, non-overlapping OUE and RFE from RST or PH2 for the refresh capacitors} 600 300 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 440 0 0 {name=MPNA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -73,19 +73,147 @@ T {inverter, minimum size} 1940 485 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2260 440 0 0 {name=MNI2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 2240 440 0 0 {name=l25 sig_type=std_logic lab=PH2}
-C {lab_pin.sym} 2280 410 2 0 {name=l26 sig_type=std_logic lab=PH2B}
+C {lab_pin.sym} 2240 440 0 0 {name=l25 sig_type=std_logic lab=OUE}
+C {lab_pin.sym} 2280 410 2 0 {name=l26 sig_type=std_logic lab=OUEB}
 C {lab_pin.sym} 2280 440 2 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2280 470 2 0 {name=l28 sig_type=std_logic lab=VSS}
 T {inverter, minimum size} 2200 485 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 440 0 0 {name=MPI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 2500 440 0 0 {name=l29 sig_type=std_logic lab=PH2}
+C {lab_pin.sym} 2500 440 0 0 {name=l29 sig_type=std_logic lab=OUE}
 C {lab_pin.sym} 2540 410 2 0 {name=l30 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2540 440 2 0 {name=l31 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2540 470 2 0 {name=l32 sig_type=std_logic lab=PH2B}
+C {lab_pin.sym} 2540 470 2 0 {name=l32 sig_type=std_logic lab=OUEB}
 T {inverter, minimum size} 2460 485 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 560 0 0 {name=MPNC l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 680 560 0 0 {name=l173 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 720 530 2 0 {name=l174 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 720 560 2 0 {name=l175 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 720 590 2 0 {name=l176 sig_type=std_logic lab=NOR2}
+T {NOR of RST and PH2} 640 605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 560 0 0 {name=MPND l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 940 560 0 0 {name=l177 sig_type=std_logic lab=PH2}
+C {lab_pin.sym} 980 530 2 0 {name=l178 sig_type=std_logic lab=NOR2}
+C {lab_pin.sym} 980 560 2 0 {name=l179 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 980 590 2 0 {name=l180 sig_type=std_logic lab=CONB}
+T {NOR of RST and PH2} 900 605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 560 0 0 {name=MNNC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 1200 560 0 0 {name=l181 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1240 530 2 0 {name=l182 sig_type=std_logic lab=CONB}
+C {lab_pin.sym} 1240 560 2 0 {name=l183 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1240 590 2 0 {name=l184 sig_type=std_logic lab=VSS}
+T {NOR of RST and PH2} 1160 605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 560 0 0 {name=MNND l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 1460 560 0 0 {name=l185 sig_type=std_logic lab=PH2}
+C {lab_pin.sym} 1500 530 2 0 {name=l186 sig_type=std_logic lab=CONB}
+C {lab_pin.sym} 1500 560 2 0 {name=l187 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1500 590 2 0 {name=l188 sig_type=std_logic lab=VSS}
+T {NOR of RST and PH2} 1420 605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1740 560 0 0 {name=MNI3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 1720 560 0 0 {name=l189 sig_type=std_logic lab=CONB}
+C {lab_pin.sym} 1760 530 2 0 {name=l190 sig_type=std_logic lab=CON}
+C {lab_pin.sym} 1760 560 2 0 {name=l191 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1760 590 2 0 {name=l192 sig_type=std_logic lab=VSS}
+T {inverter, minimum size} 1680 605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 560 0 0 {name=MPI3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1980 560 0 0 {name=l193 sig_type=std_logic lab=CONB}
+C {lab_pin.sym} 2020 530 2 0 {name=l194 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 560 2 0 {name=l195 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 590 2 0 {name=l196 sig_type=std_logic lab=CON}
+T {inverter, minimum size} 1940 605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2260 560 0 0 {name=MPNE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2240 560 0 0 {name=l197 sig_type=std_logic lab=CONB}
+C {lab_pin.sym} 2280 530 2 0 {name=l198 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2280 560 2 0 {name=l199 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2280 590 2 0 {name=l200 sig_type=std_logic lab=NOR3}
+T {OUE, NOR of CONB and RFE} 2200 605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 560 0 0 {name=MPNF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2500 560 0 0 {name=l201 sig_type=std_logic lab=RFE}
+C {lab_pin.sym} 2540 530 2 0 {name=l202 sig_type=std_logic lab=NOR3}
+C {lab_pin.sym} 2540 560 2 0 {name=l203 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2540 590 2 0 {name=l204 sig_type=std_logic lab=OUE}
+T {OUE, NOR of CONB and RFE} 2460 605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2780 560 0 0 {name=MNNE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 2760 560 0 0 {name=l205 sig_type=std_logic lab=CONB}
+C {lab_pin.sym} 2800 530 2 0 {name=l206 sig_type=std_logic lab=OUE}
+C {lab_pin.sym} 2800 560 2 0 {name=l207 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2800 590 2 0 {name=l208 sig_type=std_logic lab=VSS}
+T {OUE, NOR of CONB and RFE} 2720 605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3040 560 0 0 {name=MNNF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 3020 560 0 0 {name=l209 sig_type=std_logic lab=RFE}
+C {lab_pin.sym} 3060 530 2 0 {name=l210 sig_type=std_logic lab=OUE}
+C {lab_pin.sym} 3060 560 2 0 {name=l211 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3060 590 2 0 {name=l212 sig_type=std_logic lab=VSS}
+T {OUE, NOR of CONB and RFE} 2980 605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 560 0 0 {name=MPNG l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 3280 560 0 0 {name=l213 sig_type=std_logic lab=CON}
+C {lab_pin.sym} 3320 530 2 0 {name=l214 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3320 560 2 0 {name=l215 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3320 590 2 0 {name=l216 sig_type=std_logic lab=NOR4}
+T {RFE, NOR of CON and OUE} 3240 605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3560 560 0 0 {name=MPNH l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 3540 560 0 0 {name=l217 sig_type=std_logic lab=OUE}
+C {lab_pin.sym} 3580 530 2 0 {name=l218 sig_type=std_logic lab=NOR4}
+C {lab_pin.sym} 3580 560 2 0 {name=l219 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3580 590 2 0 {name=l220 sig_type=std_logic lab=RFE}
+T {RFE, NOR of CON and OUE} 3500 605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3820 560 0 0 {name=MNNG l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 3800 560 0 0 {name=l221 sig_type=std_logic lab=CON}
+C {lab_pin.sym} 3840 530 2 0 {name=l222 sig_type=std_logic lab=RFE}
+C {lab_pin.sym} 3840 560 2 0 {name=l223 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3840 590 2 0 {name=l224 sig_type=std_logic lab=VSS}
+T {RFE, NOR of CON and OUE} 3760 605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4080 560 0 0 {name=MNNH l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 4060 560 0 0 {name=l225 sig_type=std_logic lab=OUE}
+C {lab_pin.sym} 4100 530 2 0 {name=l226 sig_type=std_logic lab=RFE}
+C {lab_pin.sym} 4100 560 2 0 {name=l227 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4100 590 2 0 {name=l228 sig_type=std_logic lab=VSS}
+T {RFE, NOR of CON and OUE} 4020 605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4340 560 0 0 {name=MNI4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 4320 560 0 0 {name=l229 sig_type=std_logic lab=RFE}
+C {lab_pin.sym} 4360 530 2 0 {name=l230 sig_type=std_logic lab=RFEB}
+C {lab_pin.sym} 4360 560 2 0 {name=l231 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4360 590 2 0 {name=l232 sig_type=std_logic lab=VSS}
+T {inverter, minimum size} 4280 605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 560 0 0 {name=MPI4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 4580 560 0 0 {name=l233 sig_type=std_logic lab=RFE}
+C {lab_pin.sym} 4620 530 2 0 {name=l234 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4620 560 2 0 {name=l235 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4620 590 2 0 {name=l236 sig_type=std_logic lab=RFEB}
+T {inverter, minimum size} 4540 605 0 0 0.2 0.2 {}
 T {output CMFB: fixed capacitors, two 44 fF units a side} 600 660 0 0 0.35 0.35 {}
 C {sg13g2_pr/cap_cmim.sym} 700 800 0 0 {name=CCP1 model=cap_cmim w=5.36u l=5.36u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 770 0 0 {name=l33 sig_type=std_logic lab=CMC}
@@ -103,7 +231,7 @@ C {sg13g2_pr/cap_cmim.sym} 1480 800 0 0 {name=CCN2 model=cap_cmim w=5.36u l=5.36
 C {lab_pin.sym} 1480 770 0 0 {name=l39 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 1480 830 0 0 {name=l40 sig_type=std_logic lab=OUTN}
 T {44 fF unit, fixed} 1420 845 0 0 0.2 0.2 {}
-T {output CMFB: refreshed capacitors, four units a side, VCMO to VBN during REF, beside the fixed ones in PH2} 600 1020 0 0 0.35 0.35 {}
+T {output CMFB: refreshed capacitors, four units a side, VCMO to VBN during RFE, beside the fixed ones during OUE (RST and PH2)} 600 1020 0 0 0.35 0.35 {}
 C {sg13g2_pr/cap_cmim.sym} 700 1160 0 0 {name=CRP1 model=cap_cmim w=5.36u l=5.36u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 1130 0 0 {name=l41 sig_type=std_logic lab=RBP}
 C {lab_pin.sym} 700 1190 0 0 {name=l42 sig_type=std_logic lab=RAP}
@@ -139,7 +267,7 @@ T {44 fF unit, refreshed} 2846 1205 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1340 0 0 {name=MNRAP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 680 1340 0 0 {name=l57 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 680 1340 0 0 {name=l57 sig_type=std_logic lab=RFE}
 C {lab_pin.sym} 720 1310 2 0 {name=l58 sig_type=std_logic lab=RAP}
 C {lab_pin.sym} 720 1340 2 0 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 1370 2 0 {name=l60 sig_type=std_logic lab=VCMO}
@@ -147,7 +275,7 @@ T {refresh to VCMO} 640 1385 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1075 1340 0 0 {name=MPRAP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1055 1340 0 0 {name=l61 sig_type=std_logic lab=REFB}
+C {lab_pin.sym} 1055 1340 0 0 {name=l61 sig_type=std_logic lab=RFEB}
 C {lab_pin.sym} 1095 1310 2 0 {name=l62 sig_type=std_logic lab=VCMO}
 C {lab_pin.sym} 1095 1340 2 0 {name=l63 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1095 1370 2 0 {name=l64 sig_type=std_logic lab=RAP}
@@ -155,7 +283,7 @@ T {refresh to VCMO} 1015 1385 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1387 1340 0 0 {name=MNRBP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 1367 1340 0 0 {name=l65 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 1367 1340 0 0 {name=l65 sig_type=std_logic lab=RFE}
 C {lab_pin.sym} 1407 1310 2 0 {name=l66 sig_type=std_logic lab=RBP}
 C {lab_pin.sym} 1407 1340 2 0 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1407 1370 2 0 {name=l68 sig_type=std_logic lab=VBN}
@@ -163,31 +291,31 @@ T {refresh to VBN, NMOS alone at 0.3 V} 1327 1385 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1762 1340 0 0 {name=MNCAP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 1742 1340 0 0 {name=l69 sig_type=std_logic lab=PH2}
+C {lab_pin.sym} 1742 1340 0 0 {name=l69 sig_type=std_logic lab=OUE}
 C {lab_pin.sym} 1782 1310 2 0 {name=l70 sig_type=std_logic lab=RAP}
 C {lab_pin.sym} 1782 1340 2 0 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1782 1370 2 0 {name=l72 sig_type=std_logic lab=OUTP}
-T {connect to the output in PH2} 1702 1385 0 0 0.2 0.2 {}
+T {connect to the output during OUE} 1702 1385 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2074 1340 0 0 {name=MPCAP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 2054 1340 0 0 {name=l73 sig_type=std_logic lab=PH2B}
+C {lab_pin.sym} 2054 1340 0 0 {name=l73 sig_type=std_logic lab=OUEB}
 C {lab_pin.sym} 2094 1310 2 0 {name=l74 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 2094 1340 2 0 {name=l75 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2094 1370 2 0 {name=l76 sig_type=std_logic lab=RAP}
-T {connect to the output in PH2} 2014 1385 0 0 0.2 0.2 {}
+T {connect to the output during OUE} 2014 1385 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2386 1340 0 0 {name=MNCBP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 2366 1340 0 0 {name=l77 sig_type=std_logic lab=PH2}
+C {lab_pin.sym} 2366 1340 0 0 {name=l77 sig_type=std_logic lab=OUE}
 C {lab_pin.sym} 2406 1310 2 0 {name=l78 sig_type=std_logic lab=RBP}
 C {lab_pin.sym} 2406 1340 2 0 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2406 1370 2 0 {name=l80 sig_type=std_logic lab=CMC}
-T {connect to CMC in PH2} 2326 1385 0 0 0.2 0.2 {}
+T {connect to CMC during OUE} 2326 1385 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2646 1340 0 0 {name=MNRAN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 2626 1340 0 0 {name=l81 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 2626 1340 0 0 {name=l81 sig_type=std_logic lab=RFE}
 C {lab_pin.sym} 2666 1310 2 0 {name=l82 sig_type=std_logic lab=RAN}
 C {lab_pin.sym} 2666 1340 2 0 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2666 1370 2 0 {name=l84 sig_type=std_logic lab=VCMO}
@@ -195,7 +323,7 @@ T {refresh to VCMO} 2586 1385 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2906 1340 0 0 {name=MPRAN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 2886 1340 0 0 {name=l85 sig_type=std_logic lab=REFB}
+C {lab_pin.sym} 2886 1340 0 0 {name=l85 sig_type=std_logic lab=RFEB}
 C {lab_pin.sym} 2926 1310 2 0 {name=l86 sig_type=std_logic lab=VCMO}
 C {lab_pin.sym} 2926 1340 2 0 {name=l87 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2926 1370 2 0 {name=l88 sig_type=std_logic lab=RAN}
@@ -203,7 +331,7 @@ T {refresh to VCMO} 2846 1385 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1520 0 0 {name=MNRBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 680 1520 0 0 {name=l89 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 680 1520 0 0 {name=l89 sig_type=std_logic lab=RFE}
 C {lab_pin.sym} 720 1490 2 0 {name=l90 sig_type=std_logic lab=RBN}
 C {lab_pin.sym} 720 1520 2 0 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 1550 2 0 {name=l92 sig_type=std_logic lab=VBN}
@@ -211,28 +339,28 @@ T {refresh to VBN, NMOS alone at 0.3 V} 640 1565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1075 1520 0 0 {name=MNCAN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 1055 1520 0 0 {name=l93 sig_type=std_logic lab=PH2}
+C {lab_pin.sym} 1055 1520 0 0 {name=l93 sig_type=std_logic lab=OUE}
 C {lab_pin.sym} 1095 1490 2 0 {name=l94 sig_type=std_logic lab=RAN}
 C {lab_pin.sym} 1095 1520 2 0 {name=l95 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1095 1550 2 0 {name=l96 sig_type=std_logic lab=OUTN}
-T {connect to the output in PH2} 1015 1565 0 0 0.2 0.2 {}
+T {connect to the output during OUE} 1015 1565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1387 1520 0 0 {name=MPCAN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1367 1520 0 0 {name=l97 sig_type=std_logic lab=PH2B}
+C {lab_pin.sym} 1367 1520 0 0 {name=l97 sig_type=std_logic lab=OUEB}
 C {lab_pin.sym} 1407 1490 2 0 {name=l98 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1407 1520 2 0 {name=l99 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1407 1550 2 0 {name=l100 sig_type=std_logic lab=RAN}
-T {connect to the output in PH2} 1327 1565 0 0 0.2 0.2 {}
+T {connect to the output during OUE} 1327 1565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1762 1520 0 0 {name=MNCBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 1742 1520 0 0 {name=l101 sig_type=std_logic lab=PH2}
+C {lab_pin.sym} 1742 1520 0 0 {name=l101 sig_type=std_logic lab=OUE}
 C {lab_pin.sym} 1782 1490 2 0 {name=l102 sig_type=std_logic lab=RBN}
 C {lab_pin.sym} 1782 1520 2 0 {name=l103 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1782 1550 2 0 {name=l104 sig_type=std_logic lab=CMC}
-T {connect to CMC in PH2} 1702 1565 0 0 0.2 0.2 {}
-T {input common-mode loop: sensing capacitors, C_IC pair and auto-zero switch} 600 1740 0 0 0.35 0.35 {}
+T {connect to CMC during OUE} 1702 1565 0 0 0.2 0.2 {}
+T {input common-mode loop: sensing capacitors, C_IC pair and auto-zero switch with dummies} 600 1740 0 0 0.35 0.35 {}
 C {sg13g2_pr/cap_cmim.sym} 700 1880 0 0 {name=CSP1 model=cap_cmim w=5.36u l=5.36u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 1850 0 0 {name=l105 sig_type=std_logic lab=G}
 C {lab_pin.sym} 700 1910 0 0 {name=l106 sig_type=std_logic lab=XP}
@@ -289,6 +417,22 @@ C {lab_pin.sym} 1935 2030 2 0 {name=l130 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1935 2060 2 0 {name=l131 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1935 2090 2 0 {name=l132 sig_type=std_logic lab=G}
 T {auto-zero, small against charge injection} 1855 2105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2344 2060 0 0 {name=MPAD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 2324 2060 0 0 {name=l240 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 2364 2030 2 0 {name=l241 sig_type=std_logic lab=G}
+C {lab_pin.sym} 2364 2060 2 0 {name=l242 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2364 2090 2 0 {name=l243 sig_type=std_logic lab=G}
+T {half-size dummy, takes back the charge of MPAZ} 2284 2105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2728 2060 0 0 {name=MNAD l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 2708 2060 0 0 {name=l244 sig_type=std_logic lab=REFB}
+C {lab_pin.sym} 2748 2030 2 0 {name=l245 sig_type=std_logic lab=G}
+C {lab_pin.sym} 2748 2060 2 0 {name=l246 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2748 2090 2 0 {name=l247 sig_type=std_logic lab=G}
+T {half-size dummy, takes back the charge of MNAZ} 2668 2105 0 0 0.2 0.2 {}
 T {input common-mode amplifier: cascoded common source, PMOS input at 15 uA} 600 2280 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 2420 0 0 {name=MA1 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
