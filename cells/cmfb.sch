@@ -482,35 +482,35 @@ C {lab_pin.sym} 2626 2390 2 0 {name=l154 sig_type=std_logic lab=VNC}
 C {lab_pin.sym} 2626 2420 2 0 {name=l155 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2626 2450 2 0 {name=l156 sig_type=std_logic lab=VSS}
 T {diode, VNC about 0.2 V above VBN} 2546 2465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2954 2420 0 0 {name=MB3 l=1u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2954 2420 0 0 {name=MB3 l=1u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.408p ad=0.408p ps=3.08u pd=3.08u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 2934 2420 0 0 {name=l157 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 2974 2390 2 0 {name=l158 sig_type=std_logic lab=YR}
 C {lab_pin.sym} 2974 2420 2 0 {name=l159 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2974 2450 2 0 {name=l160 sig_type=std_logic lab=VSS}
-T {one fifth of an NMOS unit, 1 uA into the replica} 2894 2465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3293 2420 0 0 {name=MB4 l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {one tenth of an NMOS unit, 0.5 uA into the replica} 2894 2465 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3293 2420 0 0 {name=MB4 l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.408p ad=0.408p ps=3.08u pd=3.08u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 3273 2420 0 0 {name=l161 sig_type=std_logic lab=YR}
 C {lab_pin.sym} 3313 2390 2 0 {name=l162 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3313 2420 2 0 {name=l163 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3313 2450 2 0 {name=l164 sig_type=std_logic lab=YR}
 T {replica of MA1 at its current density, YR rests where Y rests} 3233 2465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3632 2420 0 0 {name=MB5 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 3632 2420 0 0 {name=MB5 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=13.6p ad=13.6p ps=85.44u pd=85.44u}
+as=6.8p ad=6.8p ps=42.72u pd=42.72u}
 C {lab_pin.sym} 3612 2420 0 0 {name=l165 sig_type=std_logic lab=YR}
 C {lab_pin.sym} 3652 2390 2 0 {name=l166 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3652 2420 2 0 {name=l167 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3652 2450 2 0 {name=l168 sig_type=std_logic lab=VPC}
 T {follower in weak inversion, VPC one VGS below YR so that MA1 and MA2 share VSG of MA1} 3572 2465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3971 2420 0 0 {name=MB6 l=1u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 3971 2420 0 0 {name=MB6 l=1u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.408p ad=0.408p ps=3.08u pd=3.08u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 3951 2420 0 0 {name=l169 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 3991 2390 2 0 {name=l170 sig_type=std_logic lab=VPC}
 C {lab_pin.sym} 3991 2420 2 0 {name=l171 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3991 2450 2 0 {name=l172 sig_type=std_logic lab=VSS}
-T {one fifth of an NMOS unit, 1 uA for the follower} 3911 2465 0 0 0.2 0.2 {}
+T {one tenth of an NMOS unit, 0.5 uA for the follower} 3911 2465 0 0 0.2 0.2 {}
