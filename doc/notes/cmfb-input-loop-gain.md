@@ -8,3 +8,6 @@ VPC was lowered with a longer diode (MB4 0.3u/3u), both cascodes were drawn at t
 
 ## Open
 At ff (1.32 V, 85 C) the loop gain falls to 9.7 dB, because VPC drops to 0.42 V and the PMOS cascode MA2 leaves saturation (VDS 0.09 V, VDSAT 0.21 V). At ss it is 29.1 dB. VPC needs a bias that tracks the PMOS threshold more closely. The crossover of 2.5 MHz gives a time constant near 65 ns, so the loop settles to about 15% of a charge step in 125 ns rather than to 0.6 mV. A faster loop needs more than the 20 uA allowed, because the amplifier drives both X nodes (about 5.2 pF each) through C_IC.
+
+## Status
+VPC now comes from a replica of MA1 and a follower, and the cascode was widened. The pm bench gives 37.6 dB at tt, 38.8 dB at ss and 30.7 dB at ff, with every amplifier device saturated at rest. The figures are in doc/notes/cmfb-input-loop-bias.md.

@@ -14,3 +14,6 @@ Three effects add up, read from CMC, VBN and VCMO at each sampling edge.
 
 ## Status
 With the divider resistors halved (6 uA) the first frame reads 0.5751 V and frames 1 to 3 are within 1 mV (0.5892, 0.5902, 0.5902 V), so one frame must be discarded. The variant was not kept. A settled first frame needs the output common mode held near VCMO during RST without a DC path into VCMO, and the CMC reference moved to the level the OTA needs (a replica of the output branch, or the sink width trimmed by about 12 mV of gate drive).
+
+## Later runs
+With the refresh capacitors also on the outputs during RST (doc/notes/cmfb-refresh-in-reset.md), the test bench at tt (`signoff sim signoff/linosa.toml test --corner tt --samples 0 -j 1`) settles after one frame at 0.5851 V, 14.4 mV below VCMO. The cell before that change read 0.5898 V on the same bench. The offset has not been corrected. A CMC reference that replicates the OTA output branch would need about six devices that copy the drain voltages of the folding source, the tail and the sink, so it was not added.
