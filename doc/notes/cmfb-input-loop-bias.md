@@ -46,7 +46,7 @@ The crossings were run with the hand operating point only.
 
 ## 4 Charge steps
 
-The cmloop bench (benches/cmloop.sp, the cmfb cell alone with its X loads) injects 60 fC into each X node 20 ns after PH2 rises and reads the X common mode at the end of a 750 ns PH2 against its level when PH1 falls. It is not listed in the configuration yet, so it was run by hand with ngspice, with the corner's model sections and numerics in front of the deck.
+The cmloop bench (benches/cmloop.sp, the cmfb cell alone with its X loads) injects 60 fC into each X node 20 ns after PH2 rises and reads the X common mode at the end of a 750 ns PH2 against its level when PH1 falls. It is not listed in the configuration yet. The tt, ss and ff rows come from `signoff sim CONFIG cmloop --corner C --samples 0 -j 1` with CONFIG a copy of signoff/linosa.toml that adds the bench, and the crossings from hand runs of the deck with the crossing's model sections and the same numerics in front of it.
 
 | corner | loop gain (dB) | margin (deg) | +60 fC (mV) | -60 fC (mV) |
 |---|---|---|---|---|
