@@ -10,13 +10,17 @@ vdd vdd 0 {vdd}
 * ============================================================================
 * Bias references on the bench side
 * ============================================================================
-* A copy of the bias cell's beta multiplier, so that the currents follow the
-* corner as in the channel, and the VCMI and VCMO ratios of its divider
+* A copy of the bias cell's beta multiplier with its start-up, so that the
+* currents follow the corner as in the channel, and the VCMI and VCMO ratios
+* of its divider
 xrn1 vbn vbn 0 0 sg13_lv_nmos w=6u l=1u ng=1 m=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xrn2 vbp vbn nr 0 sg13_lv_nmos w=24u l=1u ng=4 m=1 as=8.16p ad=8.16p ps=50.72u pd=50.72u
 xrp1 vbn vbp vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 m=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xrp2 vbp vbp vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 m=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xrs nr 0 0 rppd w=1u l=57u m=1 b=0
+xrs1 su 0 vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrs2 su vbn 0 0 sg13_lv_nmos w=6u l=1u ng=1 m=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xrs3 vbp su 0 0 sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 vcmi vcmi 0 {0.45*vdd}
 vcmo vcmo 0 {0.4996*vdd}
 
