@@ -67,3 +67,15 @@ Its input-loop margin agrees with the pm bench within 0.4 degrees and its loop g
 2. The same held for a low-voltage cascode bias of two stacked diodes (Sooch type): MA1 at -11 mV at ss and MA2 at -7 mV at ff in the best case.
 3. Shifting the auto-zero level of G about 0.1 V above Y (0.5 uA through 150 kOhm to 250 kOhm) was tried to make room for Y to rise. The loop gain fell to 8.3 dB and -7.6 dB at ff, so it was dropped.
 4. The plan's 0.5 mV at the sampling edge is missed at ff for -60 fC (-1.10 mV, and -0.85 mV at 1.08 V). A negative charge lifts Y by Q/C_IC, about 125 mV, while MA2 has only 28 mV of margin at rest at ff, so MA2 enters triode during the step. The 34 dB aim is missed at ff by 3.3 dB for the same reason. Closing it needs more headroom above Y than a cascoded PMOS input gives at 85 C, for example a folded input stage.
+
+## 6 Gain bench at ss
+
+The gain bench at ss (`signoff sim signoff/linosa.toml gain --corner ss --samples 0 -j 1`, schematic, with the sequencer's nine-cycle PH2 of this tree) reads the gain errors below. The earlier cell and the new amplifier with the earlier refresh phases were run through copies of the configuration that pointed at their netlists.
+
+| cell | plain (%) | rest capacitance 810 and 990 fF (%) | full trim (%) |
+|---|---|---|---|
+| earlier cell | -0.221 | -0.246 to -0.239 | -0.242 |
+| new amplifier, earlier refresh phases | -0.233 | -0.252 to -0.243 | -0.231 |
+| this cell | -0.234 | -0.254 to -0.244 | -0.233 |
+
+The new amplifier moves the plain figure by -0.012%, and the cause has not been found. The bench does not print the X common mode yet, so the effect of the loop on it could not be read there.
