@@ -2,10 +2,9 @@
 * test.sp : production test mode, test pair at alternating polarity
 * ----------------------------------------------------------------------------
 * TRIM is held at full code, which test mode must ignore. single_step = 1
-* gives the one-step result, with three more frames because the output
-* common mode is then corrected in one PH2 a frame instead of three.
+* gives the one-step result.
 .param single_step=0
-.param nframes={5+3*single_step} tstop={2.96875u+nframes*4u}
+.param nframes=5 tstop={2.96875u+nframes*4u}
 .include channel.inc
 
 * ----------------------------------------------------------------------------
