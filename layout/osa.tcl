@@ -5,6 +5,11 @@ load osa
 units microns
 drc off
 
+# start from an empty cell, because load reads a view left by an earlier run
+box -1000 -1000 1000 1000
+select area
+delete
+
 # ----------------------------------------------------------------------------
 # Drawing helpers
 # ----------------------------------------------------------------------------
@@ -22,6 +27,7 @@ proc cut {layer x y size} {
 # metal3 stub from a via2 at y1 to a via3 on the track of its net
 proc stub {x y1 net} {
     global track
+    reach $net $x
     set yt [expr {[dict get $track $net] + 0.15}]
     cut via2 $x $y1 0.2
     cut via3 $x $yt 0.2
@@ -35,6 +41,7 @@ proc stub {x y1 net} {
 # topmetal2 exit of the array down or up to the track of its net
 proc tm2_drop {x yfrom net} {
     global track
+    reach $net $x
     set yc [expr {[dict get $track $net] + 0.15}]
     if {$yfrom > $yc} {
         rect metal7 [expr {$x - 1.0}] [expr {$yc - 1.0}] [expr {$x + 1.0}] $yfrom
@@ -51,6 +58,7 @@ proc tm2_drop {x yfrom net} {
 # metal5 run from (x, yfrom) to the track of its net
 proc m5_drop {x yfrom net} {
     global track
+    reach $net $x
     set yc [expr {[dict get $track $net] + 0.15}]
     if {$yfrom > $yc} {
         rect metal5 [expr {$x - 0.25}] [expr {$yc - 0.25}] [expr {$x + 0.25}] [expr {$yfrom + 0.25}]
@@ -167,6 +175,19 @@ proc group {type devices x ybase dir supply} {
     return [expr {$xend + 2.5}]
 }
 
+# x range that each track must span
+proc reach {net x} {
+    global track span
+    set key "[dict get $track $net] $net"
+    if {[dict exists $span $key]} {
+        lassign [dict get $span $key] x1 x2
+        dict set span $key [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+    } else {
+        dict set span $key [list $x $x]
+    }
+}
+set span {}
+
 proc tracks {nets y0 step} {
     set result {}
     set i 0
@@ -230,9 +251,11 @@ foreach side $columns {
         continue
     }
 
-    # X plate, with its via4 below the first C_F row
-    rect metal5 [expr {$x0 - 0.6}] [expr {$yf1 - 2.1}] [expr {$x0 + $big + 0.6}] [expr {$yo4 + $big + 0.6}]
-    cut via4 [expr {$x0 + 1.05}] [expr {$yf1 - 1.85}] 0.3
+    # X plate, narrow under C_F to keep its fringe to F small, with its
+    # via4 between the C_F and C_OSA rows
+    rect metal5 [expr {$xs - 0.6}] [expr {$yf1 - 0.6}] [expr {$xs + $small + 0.6}] [expr {$yf3 + $small + 0.6}]
+    rect metal5 [expr {$x0 - 0.6}] [expr {$yf3 + $small + 0.6}] [expr {$x0 + $big + 0.6}] [expr {$yo4 + $big + 0.6}]
+    cut via4 [expr {$x0 + 1.05}] [expr {$yf3 + $small + 1.2}] 0.3
 
     # C_F top plates and their exit
     rect metal6 [expr {$xc - 2.48}] [expr {$yf1 + 0.2}] [expr {$xc + 2.48}] [expr {$yf3 + $small - 0.2}]
@@ -306,7 +329,7 @@ foreach side {P N N P} col {1 2 3 4} {
     set x0 [expr {$col * $pitch}]
     set xc [expr {$x0 + $big / 2.0}]
     tm2_drop $xc [expr {$yf1 - 0.4}] F$side
-    rect metal4 [expr {$x0 + 0.8}] [expr {$jump - 0.25}] [expr {$x0 + 1.3}] [expr {$yf1 - 1.6}]
+    rect metal4 [expr {$x0 + 0.8}] [expr {$jump - 0.25}] [expr {$x0 + 1.3}] [expr {$yf3 + $small + 1.45}]
     cut via4 [expr {$x0 + 1.05}] $jump 0.3
     m5_drop [expr {$x0 + 1.05}] $jump X$side
 }
@@ -387,14 +410,8 @@ foreach side {P N N P} col {1 2 3 4} {
 # ----------------------------------------------------------------------------
 # Tracks, shared nets and ports
 # ----------------------------------------------------------------------------
+# shared nets run on metal3 at the left edge, ports sit on their tracks
 set xleft -44.0
-set xright [expr {max($xlow_end, $xup_end)}]
-foreach block [list $lower $upper] {
-    dict for {net y} $block {
-        rect metal4 $xleft $y $xright [expr {$y + 0.3}]
-    }
-}
-
 set k 0
 foreach net {VDD VSS VCMI RST PH2 OP ON} {
     set xb [expr {$xleft + 0.3 + $k * 0.6}]
@@ -403,12 +420,30 @@ foreach net {VDD VSS VCMI RST PH2 OP ON} {
     rect metal3 [expr {$xb - 0.13}] [expr {$y1 - 0.15}] [expr {$xb + 0.13}] [expr {$y2 + 0.15}]
     cut via3 $xb $y1 0.2
     cut via3 $xb $y2 0.2
+    set track $lower
+    reach $net $xb
+    set track $upper
+    reach $net $xb
     incr k
+}
+foreach net {VDD VSS XP XN BP BN OP ON VCMI VCMO RST PH1 PH1N PH2} {
+    foreach block [list $lower $upper] {
+        if {[dict exists $block $net]} {
+            set track $block
+            reach $net $xleft
+        }
+    }
+}
+
+dict for {key range} $span {
+    lassign $key y net
+    lassign $range x1 x2
+    rect metal4 [expr {$x1 - 0.3}] $y [expr {$x2 + 0.3}] [expr {$y + 0.3}]
 }
 
 foreach net {VDD VSS XP XN BP BN OP ON VCMI VCMO RST PH1 PH1N PH2} {
     if {[dict exists $lower $net]} {set y [dict get $lower $net]} else {set y [dict get $upper $net]}
-    box [expr {$xleft + 5.0}] $y [expr {$xleft + 6.0}] [expr {$y + 0.3}]
+    box [expr {$xleft - 0.3}] $y [expr {$xleft + 0.7}] [expr {$y + 0.3}]
     label $net c metal4
     port make
 }
