@@ -221,9 +221,9 @@ set rows_small [list $yf1 $yf2 $yf3]
 set rows_big   [list $yo1 [expr {$yo1 + $big + 1.0}] [expr {$yo1 + 2 * ($big + 1.0)}] $yo4]
 set columns    {D P N N P D}
 
-proc unit {name size x y} {
+proc unit {name size x y {cover 100}} {
     box [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x - 0.6}] [expr {$y - 0.6}]
-    magic::gencell sg13g2::cap_cmim $name w $size l $size
+    magic::gencell sg13g2::cap_cmim $name w $size l $size ccov $cover
 }
 
 set count 0
@@ -237,7 +237,7 @@ foreach side $columns {
     set k 0
     foreach y $rows_small {
         incr k
-        if {$side eq "D"} {unit CDF${count}_$k $small $xs $y} else {unit CF${side}${count}_$k $small $xs $y}
+        if {$side eq "D"} {unit CDF${count}_$k $small $xs $y} else {unit CF${side}${count}_$k $small $xs $y 40}
     }
     set k 0
     foreach y [concat $rows_big $yh] {
@@ -258,7 +258,7 @@ foreach side $columns {
     cut via4 [expr {$x0 + 1.05}] [expr {$yf3 + $small + 1.2}] 0.3
 
     # C_F top plates and their exit
-    rect metal6 [expr {$xc - 2.48}] [expr {$yf1 + 0.2}] [expr {$xc + 2.48}] [expr {$yf3 + $small - 0.2}]
+    rect metal6 [expr {$xc - 1.0}] [expr {$yf1 + 0.2}] [expr {$xc + 1.0}] [expr {$yf3 + $small - 0.2}]
     rect metal6 [expr {$xc - 1.0}] [expr {$yf1 - 2.4}] [expr {$xc + 1.0}] [expr {$yf1 + 0.2}]
     cut via6 $xc [expr {$yf1 - 1.4}] 1.9
 
