@@ -18,9 +18,10 @@ vvcmo vcmo 0 {vcmo}
 * ----------------------------------------------------------------------------
 * Phases of step 0 at 16 MHz, 0.5 ns edges through 50 ohm
 * ----------------------------------------------------------------------------
-* RST in cycles 1 to 3, PH1 in cycles 4 to 12, PH1N in cycles 6 to 10; PH1N
-* falls at 687.5 ns.
-vrst  rst_s  0 pwl(0 0 {1*tc} 0 {1*tc+0.5n} {vdd} {4*tc} {vdd} {4*tc+0.5n} 0)
+* RST up to cycle 3, PH1 in cycles 4 to 12, PH1N in cycles 6 to 10; PH1N
+* falls at 687.5 ns. RST is high from the start instead of from cycle 1, so
+* that every plate has a DC path in the operating point.
+vrst  rst_s  0 pwl(0 {vdd} {4*tc} {vdd} {4*tc+0.5n} 0)
 vph1  ph1_s  0 pwl(0 0 {4*tc} 0 {4*tc+0.5n} {vdd} {13*tc} {vdd} {13*tc+0.5n} 0)
 vph1n ph1n_s 0 pwl(0 0 {6*tc} 0 {6*tc+0.5n} {vdd} {11*tc} {vdd} {11*tc+0.5n} 0)
 vph2  ph2_s  0 0
