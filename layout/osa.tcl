@@ -221,6 +221,11 @@ set rows_small [list $yf1 $yf2 $yf3]
 set rows_big   [list $yo1 [expr {$yo1 + $big + 1.0}] [expr {$yo1 + 2 * ($big + 1.0)}] $yo4]
 set columns    {D P N N P D}
 
+# B and H leave each column 5 um apart and well clear of the next column's
+# exits, so that every B exit sees the same H exit beside it
+set bexit 4.0
+set hexit 9.0
+
 proc unit {name size x y {cover 100}} {
     box [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x - 0.6}] [expr {$y - 0.6}]
     magic::gencell sg13g2::cap_cmim $name w $size l $size ccov $cover
@@ -264,12 +269,12 @@ foreach side $columns {
 
     # C_OSA top plates and their exit beside C_H
     rect metal6 [expr {$x0 + 0.2}] [expr {$yo1 + 0.2}] [expr {$x0 + $big - 0.2}] [expr {$yo4 + $big - 0.2}]
-    rect metal6 [expr {$x0 + 0.5}] [expr {$yo4 + $big - 0.2}] [expr {$x0 + 2.5}] [expr {$yo4 + $big + 2.4}]
-    cut via6 [expr {$x0 + 1.5}] [expr {$yo4 + $big + 1.35}] 1.9
+    rect metal6 [expr {$x0 + $bexit - 1.0}] [expr {$yo4 + $big - 0.2}] [expr {$x0 + $bexit + 1.0}] [expr {$yo4 + $big + 2.4}]
+    cut via6 [expr {$x0 + $bexit}] [expr {$yo4 + $big + 1.35}] 1.9
 
     # C_H top plate exit, and its own bottom plate
-    rect metal6 [expr {$x0 + 10.36}] [expr {$yh + $big - 0.2}] [expr {$x0 + 12.36}] [expr {$yh + $big + 2.4}]
-    cut via6 [expr {$x0 + 11.36}] [expr {$yh + $big + 1.35}] 1.9
+    rect metal6 [expr {$x0 + $hexit - 1.0}] [expr {$yh + $big - 0.2}] [expr {$x0 + $hexit + 1.0}] [expr {$yh + $big + 2.4}]
+    cut via6 [expr {$x0 + $hexit}] [expr {$yh + $big + 1.35}] 1.9
     rect metal5 [expr {$x0 - 0.6}] [expr {$yh - 0.6}] [expr {$x0 + $big + 0.6}] [expr {$yh + $big + 2.0}]
     cut via4 [expr {$xc}] [expr {$yh + $big + 1.15}] 0.3
     rect metal4 [expr {$xc - 0.25}] [expr {$yh + $big + 0.9}] [expr {$xc + 0.25}] [expr {$ytop + 1.05}]
@@ -338,9 +343,11 @@ m5_drop -0.1 [expr {$ydum0 - 0.6}] VSS
 # ----------------------------------------------------------------------------
 # Upper block: S_C with its dummies, S_HR, S_BR, S_OR and their drivers
 # ----------------------------------------------------------------------------
-set utop [expr {$ytop + 2.1 + 23 * 0.6}]
+# VSS/2 and VSS/3 are shields, so that each B and H track has the same
+# neighbours as its partner
+set utop [expr {$ytop + 2.1 + 25 * 0.6}]
 set track [tracks {SHR_MID SHR_ENB SHR_EN SBR_ENB SBR_EN SOR_ENB SOR_EN SC_A
-    SC_DP SC_DN SC_N SC_P PH1N RST PH2 VCMI OP ON VDD HP HN VSS BP BN} $utop -0.6]
+    SC_DP SC_DN SC_N SC_P PH1N RST PH2 VCMI OP ON VDD VSS HP HN VSS/2 BP BN VSS/3} $utop -0.6]
 set upper $track
 set ybase_up [expr {$utop + 0.3 + 1.2 + 0.6 + 5.0}]
 
@@ -363,11 +370,11 @@ set x [group sg13_lv_pmos {
     {MDSC3P  12 4 SC_DN   SC_DP   VDD}
     {MDSC4P   6 2 SC_N    SC_DN   VDD}
     {MDSC5P   6 2 SC_P    SC_N    VDD}
-    {MSCNPH  20 4 HN      SC_DP   HN}
-    {MSCNP   40 8 BN      SC_P    HN}
-    {MSCNPB  20 4 BN      SC_DP   BN}
-    {MSBRNP   4 1 VCMI    SBR_ENB BN}
     {MSHRNP   8 2 VCMI    SHR_ENB HN}
+    {MSBRNP   4 1 VCMI    SBR_ENB BN}
+    {MSCNPB  20 4 BN      SC_DP   BN}
+    {MSCNP   40 8 BN      SC_P    HN}
+    {MSCNPH  20 4 HN      SC_DP   HN}
 } -38.0 $ybase_up -1 VDD]
 set xup_end [group sg13_lv_nmos {
     {MSHRPN  16 4 HP      SHR_EN  VCMI}
@@ -388,12 +395,25 @@ set xup_end [group sg13_lv_nmos {
     {MDSC3N   6 2 SC_DN   SC_DP   VSS}
     {MDSC4N   3 1 SC_N    SC_DN   VSS}
     {MDSC5N   3 1 SC_P    SC_N    VSS}
-    {MSCNNH  20 4 HN      SC_DN   HN}
-    {MSCNN   40 8 HN      SC_N    BN}
-    {MSCNNB  20 4 BN      SC_DN   BN}
-    {MSBRNN   8 2 BN      SBR_EN  VCMI}
     {MSHRNN  16 4 HN      SHR_EN  VCMI}
+    {MSBRNN   8 2 BN      SBR_EN  VCMI}
+    {MSCNNB  20 4 BN      SC_DN   BN}
+    {MSCNN   40 8 HN      SC_N    BN}
+    {MSCNNH  20 4 HN      SC_DN   HN}
 } $x $ybase_up -1 VSS]
+
+# The S_C clocks, B and H span the whole row, so that the stubs and exits of
+# both sides cross the same tracks and take the same coupling.
+foreach net {SC_A SC_DP SC_DN SC_N SC_P PH1N HP HN BP BN VSS/2 VSS/3} {
+    reach $net -38.0
+    reach $net $xup_end
+}
+set xshield -38.9
+foreach net {VSS VSS/2 VSS/3} {
+    reach $net $xshield
+    cut via3 $xshield [expr {[dict get $track $net] + 0.15}] 0.2
+}
+rect metal3 [expr {$xshield - 0.13}] [expr {[dict get $track VSS/3]}] [expr {$xshield + 0.13}] [expr {[dict get $track VSS] + 0.3}]
 
 # array exits into the upper channel
 set jump [expr {$ytop + 0.8}]
@@ -401,8 +421,8 @@ foreach side {P N N P} col {1 2 3 4} {
     set x0 [expr {$col * $pitch}]
     set xc [expr {$x0 + $big / 2.0}]
     set other [expr {$side eq "P" ? "N" : "P"}]
-    tm2_drop [expr {$x0 + 1.5}] [expr {$yo4 + $big + 0.4}] B$side
-    tm2_drop [expr {$x0 + 11.36}] [expr {$yh + $big + 0.4}] H$side
+    tm2_drop [expr {$x0 + $bexit}] [expr {$yo4 + $big + 0.4}] B$side
+    tm2_drop [expr {$x0 + $hexit}] [expr {$yh + $big + 0.4}] H$side
     cut via4 $xc $jump 0.3
     m5_drop $xc $jump O$other
 }
@@ -426,14 +446,6 @@ foreach net {VDD VSS VCMI RST PH2 OP ON} {
     reach $net $xb
     incr k
 }
-foreach net {VDD VSS XP XN BP BN OP ON VCMI VCMO RST PH1 PH1N PH2} {
-    foreach block [list $lower $upper] {
-        if {[dict exists $block $net]} {
-            set track $block
-            reach $net $xleft
-        }
-    }
-}
 
 dict for {key range} $span {
     lassign $key y net
@@ -443,7 +455,8 @@ dict for {key range} $span {
 
 foreach net {VDD VSS XP XN BP BN OP ON VCMI VCMO RST PH1 PH1N PH2} {
     if {[dict exists $lower $net]} {set y [dict get $lower $net]} else {set y [dict get $upper $net]}
-    box [expr {$xleft - 0.3}] $y [expr {$xleft + 0.7}] [expr {$y + 0.3}]
+    set x1 [lindex [dict get $span "$y $net"] 0]
+    box [expr {$x1 - 0.3}] $y [expr {$x1 + 0.7}] [expr {$y + 0.3}]
     label $net c metal4
     port make
 }
