@@ -1,0 +1,72 @@
+# osa: drawn OSA network
+
+## 1 Layout
+
+The cell is drawn by layout/osa.tcl, which writes build/layout/osa.mag. It measures 181.9 um by 169.2 um (osa.area_um2 = 30173 in the sign-off run). The capacitor array sits in the middle, with the upper block (S_C with its dummies, S_HR, S_BR, S_OR and their drivers) above it and the lower block (S_X, S_FR, S_FO and their drivers) below it. Each block is one row of transistors, PMOS on the left and NMOS on the right, with a channel of metal4 tracks between the row and the array. Every device terminal reaches its track through a metal3 stub, and the array reaches the channels through TopMetal2 (top plates) and metal4 (bottom plates). VDD, VSS, VCMI, RST, PH2, OP and ON run on metal3 along the left edge between the two channels. Every port is a metal4 label on its track.
+
+The array has six columns (dummy, P, N, N, P, dummy). The columns are listed in the table below from bottom to top.
+
+| rows | units | top plate | bottom plate |
+|---|---|---|---|
+| 1 | dummy, 5.36 um | VSS | VSS |
+| 2 to 4 | C_F, 5.36 um | F | X |
+| 5 to 8 | C_OSA, 12.86 um | B | X |
+| 9 | C_H, 12.86 um | H | opposite output |
+| 10 | dummy, 12.86 um | VSS | VSS |
+
+The dummy columns and rows form a ring of 16 large and 12 small units with both plates on VSS. LVS drops them as shorted devices, so the schematic sheet is unchanged.
+
+## 2 Matching
+
+Both sides have two columns each, in the order P N N P, so their C_F, C_OSA and C_H units share one centroid, and the dummy ring keeps the array's edge away from every active unit. C_F and C_OSA share one X plate per column, which is narrowed to the C_F units' own enclosure under C_F. The C_F units use a top contact of 40% coverage, which moves the TopMetal1 edge 1.7 um inside the MIM edge and cuts its fringe onto X.
+
+The S_C main device, its B-side dummy and its H-side dummy sit next to each other in the order dummy, main, dummy, for both types and both sides. Both sides' devices are placed in the same order, so that each S_C device has the same neighbours as its partner. The S_C clock tracks, the B and H tracks and two VSS shield tracks span the whole upper row, so that the B stubs and the array exits of both sides cross the same tracks. The B and H exits leave each column 5 um apart and about 10 um from the next column's exits.
+
+## 3 Results
+
+Every figure below comes from the extracted layout (Magic, capacitance only), not from the schematic. DRC has no violation in the kit's KLayout deck (`signoff run signoff/osa.toml --only drc`), and LVS matches 106 devices and 14 ports (`signoff extract signoff/osa.toml osa`).
+
+The wiring capacitance between F and X adds to C_F. It is read from build/extracted/osa.spice, written by `signoff extract signoff/osa.toml osa`, against the 263.7 fF of the six drawn units.
+
+| side | F to X wiring (fF) | share of C_F |
+|---|---|---|
+| P | 2.07 | 0.78% |
+| N | 2.15 | 0.81% |
+
+The pedestal bench holds the outputs at VCMO with ideal sources, loads B with 0.2 pF and X with 3.4 pF, and runs one step with PH1N falling at 687.5 ns. It prints offset_ff, the differential step on B across the fall of PH1N referred to the input as (dV_BP - dV_BN)/2 * C_X/VDD with C_X = 5.4 pF. The table gives the five fixed-seed mismatch samples of `signoff sim signoff/osa.toml pedestal --corner C -j 2` at each corner, against the limit of +-1.5 fF.
+
+| corner | offset_ff (fF) |
+|---|---|
+| tt | -0.208 to +0.015 |
+| ss | -0.175 to -0.111 |
+| ff | -0.244 to +0.196 |
+
+Without mismatch (`signoff sim signoff/osa.toml pedestal --corner tt --samples 0 -j 1`) the layout gives -0.134 fF, the schematic 0.000 fF (same command with `--schematic`).
+
+## 4 Failures and fixes
+
+### 4.1 Earlier views left in the cell
+
+`load osa` reads the view that an earlier run left in build/layout, so every run painted over the last one and the extraction kept the old shapes. The script now deletes everything in the cell after loading it. The F to X figure of the narrowed X plate was only correct after this fix.
+
+### 4.2 Fringe of the C_F top plates onto X
+
+The first layout had the X plate at full column width under C_F, and `signoff extract signoff/osa.toml osa` gave 6.35 fF from FP to XP and 6.58 fF from FN to XN, 2.4% of C_F. Most of it is the fringe from the TopMetal1 edge of each unit's top contact down to the 0.6 um bottom-plate enclosure that MIM.c requires (65.9 aF/um in the kit's extraction rules). Narrowing the X plate under C_F gave 3.57 fF and 3.68 fF. The 40% top contact then gave 2.07 fF and 2.15 fF.
+
+### 4.3 Systematic pedestal offset from the wiring
+
+The first drawn cell gave offset_ff = -0.477 fF at tt without mismatch (`signoff sim signoff/osa.toml pedestal --corner tt --samples 0 -j 1`), against 0.000 fF from the schematic. The B nets of the two sides coupled differently to the S_C clocks (for example 0.224 fF from BP to PH1N against 0.102 fF from BN), because the tracks and stubs of the two sides crossed different sets of tracks. The steps below were each run with the same command.
+
+| change | offset_ff at tt (fF) |
+|---|---|
+| first drawn cell | -0.477 |
+| N-side S_C devices in the same order as the P side | -0.403 |
+| port tracks end at their last connection | -0.215 |
+| S_C clocks across the whole row | +0.163 |
+| B and H tracks across the whole row | -0.173 |
+| VSS shields beside the B and H tracks | -0.135 |
+| B and H exits moved into the column | -0.134 |
+
+## 5 Open points
+
+The F to X wiring adds 0.8% to C_F, which the channel's gain error takes in full once osa is simulated from its layout. It is not closed here.
