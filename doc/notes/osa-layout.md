@@ -2,7 +2,7 @@
 
 ## 1 Layout
 
-The cell is drawn by layout/osa.tcl, which writes build/layout/osa.mag. It measures 181.9 um by 169.2 um (osa.area_um2 = 30173 in the sign-off run). The capacitor array sits in the middle, with the upper block (S_C with its dummies, S_HR, S_BR, S_OR and their drivers) above it and the lower block (S_X, S_FR, S_FO and their drivers) below it. Each block is one row of transistors, PMOS on the left and NMOS on the right, with a channel of metal4 tracks between the row and the array. Every device terminal reaches its track through a metal3 stub, and the array reaches the channels through TopMetal2 (top plates) and metal4 (bottom plates). VDD, VSS, VCMI, RST, PH2, OP and ON run on metal3 along the left edge between the two channels. Every port is a metal4 label on its track.
+The cell is drawn by layout/osa.tcl, which writes build/layout/osa.mag. It measures 181.9 um by 169.2 um (osa.area_um2 = 30769 in the sign-off run). The capacitor array sits in the middle, with the upper block (S_C with its dummies, S_HR, S_BR, S_OR and their drivers) above it and the lower block (S_X, S_FR, S_FO and their drivers) below it. Each block is one row of transistors, PMOS on the left and NMOS on the right, with a channel of metal4 tracks between the row and the array. Every device terminal reaches its track through a metal3 stub, and the array reaches the channels through TopMetal2 (top plates) and metal4 (bottom plates). VDD, VSS, VCMI, RST, PH2, OP and ON run on metal3 along the left edge between the two channels. Every port is a metal4 label on its track.
 
 The array has six columns (dummy, P, N, N, P, dummy). The columns are listed in the table below from bottom to top.
 
