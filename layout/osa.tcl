@@ -202,9 +202,9 @@ proc tracks {nets y0 step} {
 # Capacitor array
 # ----------------------------------------------------------------------------
 # Six columns, dummy P N N P dummy, each with three C_F units, four C_OSA
-# units and one C_H unit, and a dummy row below and above. Bottom plates
-# (metal5) of C_F and C_OSA form one X plate per column; C_H sits on its own
-# plate on the opposite output.
+# units and one C_H unit, and a dummy row below and above. The bottom plates
+# (metal5) of C_F and C_OSA form one X plate per column, and C_H sits on its
+# own plate on the opposite output.
 set big   12.86
 set small 5.36
 set pitch 14.86
@@ -239,6 +239,8 @@ foreach side $columns {
     incr count
     unit CDB$count $small $xs $ydum0
     unit CDT$count $big $x0 $ydum1
+    # C_F units take a 40% top contact, which keeps the TopMetal1 edge
+    # 1.7 um inside the MIM edge and its fringe off the X plate
     set k 0
     foreach y $rows_small {
         incr k
@@ -267,7 +269,7 @@ foreach side $columns {
     rect metal6 [expr {$xc - 1.0}] [expr {$yf1 - 2.4}] [expr {$xc + 1.0}] [expr {$yf1 + 0.2}]
     cut via6 $xc [expr {$yf1 - 1.4}] 1.9
 
-    # C_OSA top plates and their exit beside C_H
+    # C_OSA top plates and their exit over C_H
     rect metal6 [expr {$x0 + 0.2}] [expr {$yo1 + 0.2}] [expr {$x0 + $big - 0.2}] [expr {$yo4 + $big - 0.2}]
     rect metal6 [expr {$x0 + $bexit - 1.0}] [expr {$yo4 + $big - 0.2}] [expr {$x0 + $bexit + 1.0}] [expr {$yo4 + $big + 2.4}]
     cut via6 [expr {$x0 + $bexit}] [expr {$yo4 + $big + 1.35}] 1.9
