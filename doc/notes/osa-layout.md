@@ -69,4 +69,4 @@ The first drawn cell gave offset_ff = -0.477 fF at tt without mismatch (`signoff
 
 ## 5 Open points
 
-The F to X wiring adds 0.8% to C_F, and the wiring from X to the opposite output adds about 0.2% more (0.63 fF from XP to ON, 0.69 fF from XN to OP). The channel's gain bench was run once at tt with osa from its layout, through a temporary copy of the channel configuration with the layout key, which is not part of the project. The bench's post-processing could not read C_F from the extracted netlist, because the extracted units are not named XCFP1 to XCFP6. Rerun by hand with the schematic's C_F of 263.7 fF, it gave a gain error of -1.06%, against +0.018% from the schematic in the same kind of run (`signoff sim signoff/linosa.toml gain --corner tt --samples 0 -j 1`). The channel therefore misses its 0.5% gain limit once osa is simulated from this layout, unless C_F is corrected for its wiring. It is not closed here.
+The F to X wiring adds 0.8% to C_F, and the wiring from X to the opposite output adds about 0.2% more (0.64 fF from XP to ON, 0.67 fF from XN to OP). The channel's gain bench was run once at tt with osa from its layout, through a temporary copy of the channel configuration with the layout key, which is not part of the project. The bench's post-processing could not read C_F from the extracted netlist, because the extracted units are not named XCFP1 to XCFP6. Rerun by hand with the schematic's C_F of 263.7 fF, it gave a gain error of -1.06%, against +0.018% from the schematic in the same kind of run (`signoff sim signoff/linosa.toml gain --corner tt --samples 0 -j 1`). The channel therefore misses its 0.5% gain limit once osa is simulated from this layout, unless C_F is corrected for its wiring. It is not closed here.
