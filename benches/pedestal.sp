@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
 * pedestal.sp : S_C pedestal of osa referred to the input
 * ----------------------------------------------------------------------------
-* Runs at the numerics of the configuration's [spice] options (gear,
-* reltol 1e-4); the deck sets none of its own.
+* The deck sets no numerics of its own and runs at the configuration's
+* [spice] options (gear, reltol 1e-4).
 .param vdd=1.2
 .param vcmi={0.45*vdd}
 .param vcmo={0.5*vdd}
