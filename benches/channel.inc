@@ -88,6 +88,7 @@ let voc = (v(outp) + v(outn)) / 2
 let half = vdd / 2
 let xcm = (v(inp) + v(inn)) / 2
 let xcm_error_mv = 0
+let settle_step_mv = 0
 echo "# frame t_ns vod voc test trim dc_ff" > frames.txt
 let k = 0
 while k < nframes
@@ -118,9 +119,17 @@ while k < nframes
   meas tran xcmk find xcm when v(valid)=$&half fall=$&edge
   meas tran xcmh find xcm at=$&tph1
   let xcmd = 1000 * (xcmk - xcmh)
+  * movement of vod over the last 100 ns of PH2, which bounds the settling
+  * residue while the time constant is under 144 ns
+  let tlate = tvalid - 100e-9
+  meas tran vodl find vod at=$&tlate
+  let stepd = 1000 * (vodk - vodl)
   if k ge nframes - 2
     if abs(xcmd) gt abs(xcm_error_mv)
       let xcm_error_mv = xcmd
+    end
+    if abs(stepd) gt abs(settle_step_mv)
+      let settle_step_mv = stepd
     end
   end
   let k = k + 1
@@ -131,5 +140,5 @@ meas tran tfirst when v(valid)=$&half fall=2
 meas tran tlast when v(valid)=$&half fall=$&nframes
 meas tran iavg avg vsup#branch from=$&tfirst to=$&tlast
 let idd_ua = -iavg * 1e6
-print idd_ua xcm_error_mv
+print idd_ua xcm_error_mv settle_step_mv
 .endc

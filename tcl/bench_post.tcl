@@ -36,7 +36,7 @@ foreach frame $frames {
 proc gain_figures {kept vdd} {
     set levels [lsort -real [linosa::frames::column $kept dc_ff]]
     set center [expr {([lindex $levels 0] + [lindex $levels end]) / 2.0}]
-    set cf [linosa::gain::cf_ff $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_CAP) $::env(SIGNOFF_TEMP)]
+    set cf [linosa::gain::cf_mean_ff $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_CAP) $::env(SIGNOFF_TEMP)]
     figure c_f_ff $cf
     figure gain_error_pct [linosa::gain::error_pct $kept $cf $vdd $center]
     return $center

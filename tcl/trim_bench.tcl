@@ -444,7 +444,7 @@ proc trimbench::run {} {
         $die_schedule $header $netlist $library [list temp $die_temp vdd $die_vdd]]
     set cpu_die [simulate trim_die]
     set frames [record trim_die.frames $die_schedule]
-    set cf_die [linosa::gain::cf_ff $netlist $::env(SIGNOFF_CAP) $die_temp]
+    set cf_die [linosa::gain::cf_mean_ff $netlist $::env(SIGNOFF_CAP) $die_temp]
     set die [trim_die $frames $cf_die $die_vdd]
     lassign [dict get $die code] code_plus code_minus
 
@@ -455,7 +455,7 @@ proc trimbench::run {} {
         $corner_schedule $header $netlist $library [list vdd $vdd]]
     set cpu_corner [simulate trim_corner]
     set frames [record trim_corner.frames $corner_schedule]
-    set cf_corner [linosa::gain::cf_ff $netlist $::env(SIGNOFF_CAP) $::env(SIGNOFF_TEMP)]
+    set cf_corner [linosa::gain::cf_mean_ff $netlist $::env(SIGNOFF_CAP) $::env(SIGNOFF_TEMP)]
     set corner [residuals $frames $cf_corner $vdd]
 
     figure frames_discarded [dict get $die discarded]

@@ -71,10 +71,13 @@ proc linosa::gain::subckt_lines {path name} {
 # ----------------------------------------------------------------------------
 # Feedback capacitor
 # ----------------------------------------------------------------------------
-# C_F of one side in fF from the drawn units XCFP1 to XCFP6 of the osa
-# subcircuit in a netlist, at a capacitor corner (typ, bcs or wcs) and a
-# temperature in C. Another side can be read with prefix XCFN.
-proc linosa::gain::cf_ff {netlist cap_corner temp_c {prefix XCFP}} {
+# C_F of one side (P or N) in fF: the cap_cmim units between F and X of the
+# osa subcircuit in a netlist, at a capacitor corner (typ, bcs or wcs) and a
+# temperature in C, plus every plain capacitor between the same two nets.
+# The units are found by their nets, so the schematic and the extracted
+# layout read alike; an extracted netlist adds the wiring between F and X,
+# which is reset and charged with C_F.
+proc linosa::gain::cf_ff {netlist cap_corner temp_c {side P}} {
     variable area_f_per_um2
     variable fringe_f_per_um
     variable tc1
@@ -88,25 +91,45 @@ proc linosa::gain::cf_ff {netlist cap_corner temp_c {prefix XCFP}} {
     if {![string is double -strict $temp_c] || abs($temp_c) > 1000} {
         error "C_F: temperature \"$temp_c\" is not a number in C"
     }
+    if {$side ni {P N}} {
+        error "C_F: unknown side \"$side\", expected P or N"
+    }
+    set pair [lsort [list F$side X$side]]
 
     set units {}
+    set wiring 0.0
     foreach line [subckt_lines $netlist osa] {
         set line [regsub -all {\s*=\s*} $line =]
         set words [regexp -all -inline {\S+} $line]
         set name [lindex $words 0]
-        if {![regexp -nocase "^${prefix}(\[0-9\]+)\$" $name -> index]} continue
+        set nodes [lsort [string toupper [lrange $words 1 2]]]
+        if {$nodes ne $pair} continue
 
         set parameters {}
         set plain {}
-        foreach word [lrange $words 1 end] {
+        foreach word [lrange $words 3 end] {
             if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
                 dict set parameters [string tolower $key] $value
             } else {
                 lappend plain $word
             }
         }
+
+        switch -glob -nocase -- $name {
+            C* {
+                if {[llength $plain] != 1 || [catch {spice_number [lindex $plain 0]} value]} {
+                    error "C_F: capacitor $name has no plain value"
+                }
+                set wiring [expr {$wiring + $value}]
+                continue
+            }
+            X* {}
+            default {
+                error "C_F: $name between [join $pair { and }] is neither a capacitor nor a cap_cmim unit"
+            }
+        }
         if {![string equal -nocase [lindex $plain end] cap_cmim]} {
-            error "C_F: $name is not a cap_cmim unit"
+            error "C_F: $name between [join $pair { and }] is not a cap_cmim unit"
         }
         foreach key {w l} {
             if {![dict exists $parameters $key]} {
@@ -124,31 +147,45 @@ proc linosa::gain::cf_ff {netlist cap_corner temp_c {prefix XCFP}} {
         if {[dict exists $parameters m]} {
             set multiplier [spice_number [dict get $parameters m]]
         }
-        if {[dict exists $units $index]} {
-            error "C_F: unit $name appears twice"
-        }
-        dict set units $index [list $size(w) $size(l) $multiplier]
+        lappend units [list $size(w) $size(l) $multiplier]
     }
 
-    set found [lsort -integer [dict keys $units]]
-    if {$found ne {1 2 3 4 5 6}} {
-        error "C_F: netlist $netlist holds units [expr {[llength $found] ? $found : {none}}] of ${prefix}, expected ${prefix}1 to ${prefix}6"
+    set count 0
+    foreach unit $units {
+        incr count [expr {int([lindex $unit 2])}]
+    }
+    if {$count != 6} {
+        error "C_F: netlist $netlist holds $count cap_cmim units between [join $pair { and }], expected 6"
     }
 
     set area [expr {$area_f_per_um2 * [dict get $corner_scale $cap_corner]}]
     set delta [expr {$temp_c - $tnom}]
     set temperature [expr {1.0 + $tc1 * $delta + $tc2 * $delta * $delta}]
     set total 0.0
-    dict for {index unit} $units {
+    foreach unit $units {
         lassign $unit width length multiplier
         set total [expr {$total + $multiplier
                          * ($area * $width * $length + $fringe_f_per_um * 2.0 * ($width + $length))}]
     }
-    return [expr {$total * $temperature * 1e15}]
+    return [expr {($total * $temperature + $wiring) * 1e15}]
+}
+
+# Mean C_F of the two sides in fF, which sets the differential gain.
+proc linosa::gain::cf_mean_ff {netlist cap_corner temp_c} {
+    set plus  [cf_ff $netlist $cap_corner $temp_c P]
+    set minus [cf_ff $netlist $cap_corner $temp_c N]
+    return [expr {($plus + $minus) / 2.0}]
 }
 
 # ----------------------------------------------------------------------------
 # Gain error
+# Mean C_F of the two sides in fF, which sets the differential gain.
+proc linosa::gain::cf_mean_ff {netlist cap_corner temp_c} {
+    set plus  [cf_ff $netlist $cap_corner $temp_c P]
+    set minus [cf_ff $netlist $cap_corner $temp_c N]
+    return [expr {($plus + $minus) / 2.0}]
+}
+
 # ----------------------------------------------------------------------------
 # Gain error in percent of the usable normal frames at dC = c + d and c - d
 # (c the static imbalance center_ff, d the largest |dc_ff - c|) against the

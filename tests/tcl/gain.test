@@ -50,9 +50,40 @@ test cf-1.3 {temperature factor of the cmim model, hot and cold} -body {
         [linosa::gain::cf_ff $netlist bcs 85]
 } -match near -result {263.9832835291392 289.7157460028851 238.12107069923331}
 
-test cf-1.4 {the other side is read with its own prefix} -body {
-    linosa::gain::cf_ff $netlist typ 27 XCFN
+test cf-1.4 {the other side is read by its own nets} -body {
+    linosa::gain::cf_ff $netlist typ 27 N
 } -match near -result [expr {6 * (1.5 * 25 + 0.04 * 20)}]
+
+test cf-1.5 {the mean of both sides} -body {
+    linosa::gain::cf_mean_ff $netlist typ 27
+} -match near -result [expr {(263.9264 + 6 * (1.5 * 25 + 0.04 * 20)) / 2.0}]
+
+test cf-1.6 {wiring between F and X adds at its extracted value, at every corner} -setup {
+    set path [makeFile {
+* osa, extracted by Magic
+.subckt osa VDD VSS XP XN BP BN OP ON VCMI VCMO RST PH1 PH1N PH2
+X3 fp XP cap_cmim l=5.36u w=5.36u
+X9 fp XP cap_cmim l=5.36u w=5.36u
+X11 fp XP cap_cmim l=5.36u w=5.36u
+X17 fp XP cap_cmim l=5.36u w=5.36u
+X20 fp XP cap_cmim l=5.36u w=5.36u
+X31 fp XP cap_cmim l=5.36u w=5.36u
+Cw310 XP fp 2.0e-15
+Cw311 fp XP 0.5f
+Cw59 ON XP 6.38e-16
+Cw60 fp VSS 2.2e-14
+.ends
+} extracted.spice]
+} -body {
+    list [linosa::gain::cf_ff $path typ 27] [linosa::gain::cf_ff $path bcs 27]
+} -cleanup {
+    removeFile extracted.spice
+} -match near -result [list [expr {6 * (1.5 * 5.36 * 5.36 + 0.04 * 4 * 5.36) + 2.5}] \
+                            [expr {6 * (1.35 * 5.36 * 5.36 + 0.04 * 4 * 5.36) + 2.5}]]
+
+test cf-2.0 {an unknown side fails} -body {
+    linosa::gain::cf_ff $netlist typ 27 Q
+} -returnCodes error -match glob -result {*unknown side "Q"*}
 
 test cf-2.1 {an unknown corner fails} -body {
     linosa::gain::cf_ff $netlist ff 27
@@ -76,7 +107,7 @@ XCFP5 XP FP cap_cmim w=5.36e-6 l=5.36e-6 m=1
     linosa::gain::cf_ff $path typ 27
 } -cleanup {
     removeFile five.spice
-} -returnCodes error -match glob -result {*holds units 1 2 3 4 5 of XCFP*}
+} -returnCodes error -match glob -result {*holds 5 cap_cmim units between FP and XP, expected 6}
 
 test cf-2.4 {seven units fail} -setup {
     set path [makeFile {
@@ -94,7 +125,7 @@ XCFP7 XP FP cap_cmim w=5.36e-6 l=5.36e-6 m=1
     linosa::gain::cf_ff $path typ 27
 } -cleanup {
     removeFile seven.spice
-} -returnCodes error -match glob -result {*expected XCFP1 to XCFP6}
+} -returnCodes error -match glob -result {*holds 7 cap_cmim units between FP and XP, expected 6}
 
 test cf-2.5 {no units fail} -setup {
     set path [makeFile {
@@ -106,7 +137,7 @@ XCH1 HP BP cap_cmim w=20e-6 l=20e-6 m=1
     linosa::gain::cf_ff $path typ 27
 } -cleanup {
     removeFile none.spice
-} -returnCodes error -match glob -result {*holds units none of XCFP*}
+} -returnCodes error -match glob -result {*holds 0 cap_cmim units between FP and XP*}
 
 test cf-2.6 {a netlist without the osa cell fails} -setup {
     set path [makeFile {
@@ -147,7 +178,7 @@ XCFP1 XP FP rppd w=5.36e-6 l=5.36e-6 m=1
     linosa::gain::cf_ff $path typ 27
 } -cleanup {
     removeFile resistor.spice
-} -returnCodes error -match glob -result {*XCFP1 is not a cap_cmim unit}
+} -returnCodes error -match glob -result {*XCFP1 between FP and XP is not a cap_cmim unit}
 
 test spice-1.1 {scale suffixes} -body {
     lmap text {5.36u 5.36e-6 2meg 3M 10fF 1.5 -2n} {linosa::gain::spice_number $text}

@@ -298,7 +298,7 @@ proc fake_bench {body} {
     }
 }
 
-set cf_case [linosa::gain::cf_ff [file join $cases osa_cf.spice] typ 27]
+set cf_case [linosa::gain::cf_mean_ff [file join $cases osa_cf.spice] typ 27]
 set bench_schedule [trimbench::die_schedule]
 set corner_schedule [trimbench::corner_schedule -14 11]
 

@@ -99,7 +99,7 @@ lappend step_values [list $frame_end $vod_final]
 # ----------------------------------------------------------------------------
 # Ideal output from the drawn C_F at tt
 # ----------------------------------------------------------------------------
-set cf_ff [linosa::gain::cf_ff $netlist typ 27.0]
+set cf_ff [linosa::gain::cf_mean_ff $netlist typ 27.0]
 set ideal [expr {2.0 * $vdd * $dc_ff / $cf_ff}]
 
 # ----------------------------------------------------------------------------
