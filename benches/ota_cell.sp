@@ -6,8 +6,8 @@
 * and replica stacks of bias.sch, drawn here as bench devices), VCMI and VCMO
 * are ideal at 0.45 VDD and 0.5 VDD, and an ideal common-mode loop holds the
 * output common mode at VCMO through the sinks' gate CMC. The load is the OSA
-* load of benches/ota.sp. Once the OTA is drawn, its extracted netlist takes
-* the place of the schematic and nothing else in this deck changes.
+* load of benches/ota.sp. The drawn OTA's extracted netlist takes the place
+* of the schematic unless the run asks for the schematic.
 .param vdd=1.2
 * reference current of one unit, the bias cell's figure at tt (bias bench)
 .param iref=5.1u
@@ -66,12 +66,13 @@ meas dc a_cm find gain when vod=0
 let a0_db = db(a_cm)
 print a0_db
 
+* operating point by nets and supply current only, because the extracted
+* netlist renumbers the devices
 op
-let itail_ua = @n.xota.xm0.nsg13_lv_nmos[ids]*1e6
 let iota_ua = -i(vdda)*1e6
 let vocm_v = (v(outp) + v(outn))/2
 let cmc_v = v(cmc)
-print itail_ua iota_ua vocm_v cmc_v
+print iota_ua vocm_v cmc_v
 rusage time
 .endc
 .end
