@@ -59,7 +59,8 @@ set trunk_w   0.4
 # Row of matched units
 # ----------------------------------------------------------------------------
 # pattern: one letter a unit, X for a dummy; roles: letter -> {drain source
-# gate side}; straps: net -> y offset from the middle of the diffusion
+# gate side}; straps: net -> y offset from the middle of the diffusion, a
+# digit after the net giving it a second strap
 proc row {name type w l nf ymid pattern roles straps supply} {
     global strap_h rail_x
 
@@ -90,7 +91,14 @@ proc row {name type w l nf ymid pattern roles straps supply} {
             [snap [expr {$xc - $half_w}]] [snap [expr {$ymid - $half_h}]]
         magic::gencell sg13g2::sg13_lv_$type ${name}_$i w $w l $l nf $nf m 1 viagate 0
 
-        # columns from left, drain first
+        # a lower-case letter is the unit mirrored, drain on the right
+        set flip [string is lower $letter]
+        if {$flip} {
+            select cell ${name}_$i
+            sideways
+        }
+
+        # columns from left
         set columns {}
         for {set k 0} {$k <= $nf} {incr k} {
             lappend columns [expr {$xc + ($k - $nf / 2.0) * $pitch_col}]
@@ -103,11 +111,15 @@ proc row {name type w l nf ymid pattern roles straps supply} {
             set y [expr {$ymid + [dict get $straps $supply]}]
             foreach column $columns {cut via2 $column $y}
         } else {
-            lassign [dict get $roles $letter] drain source gate side
+            lassign [dict get $roles [string toupper $letter]] drain source gate side
             for {set k 0} {$k <= $nf} {incr k} {
-                set net [expr {$k % 2 == 0 ? $drain : $source}]
-                set y [expr {$ymid + [dict get $straps $net]}]
-                cut via2 [lindex $columns $k] $y
+                set from_drain [expr {$flip ? $nf - $k : $k}]
+                set net [expr {$from_drain % 2 == 0 ? $drain : $source}]
+                dict for {strap offset} $straps {
+                    if {[string trimright $strap 0123456789] eq $net} {
+                        cut via2 [lindex $columns $k] [expr {$ymid + $offset}]
+                    }
+                }
             }
 
         }
@@ -177,35 +189,35 @@ set span [row tail nmos 6 1 2 4.5 XTTTTTX \
     {VSS -1.5 TAIL 1.5} VSS]
 gate_line VBN 8.1 $span left
 
-# input pair, common centroid
-set span [row pair nmos 6 0.5 2 12.9 XABBAX \
+# input pair, common centroid and mirrored about the axis, finger by finger
+set span [row pair nmos 6 0.5 1 12.9 XABBAbaabX \
     {A {FN TAIL INP top} B {FP TAIL INN bottom}} \
-    {TAIL -2.1 FN -0.7 FP 0.7 VSS 2.1} VSS]
+    {FN -2.4 TAIL -1.2 VSS 0.0 TAIL2 1.2 FP 2.4} VSS]
 gate_line INP 16.5 $span left
 gate_line INN 8.9 $span right
 
 # folding sources
-set span [row fold pmos 6 0.5 2 23.6 XABBAABBAX \
+set span [row fold pmos 6 0.5 2 23.6 XABBABAABX \
     {A {FN VDD VBP top} B {FP VDD VBP top}} \
-    {VDD -1.8 FN 0.0 FP 1.8} VDD]
+    {FN -1.8 VDD 0.0 FP 1.8} VDD]
 gate_line VBP 27.2 $span left
 
 # PMOS cascodes
-set span [row pcas pmos 6 0.5 2 31.4 XABBAABBAX \
+set span [row pcas pmos 6 0.5 2 31.4 XABBABAABX \
     {A {OUTN FN VBPC top} B {OUTP FP VBPC top}} \
-    {FN -2.4 FP -1.2 OUTN 0.0 OUTP 1.2 VDD 2.4} VDD]
+    {OUTN -2.4 FN -1.2 VDD 0.0 FP 1.2 OUTP 2.4} VDD]
 gate_line VBPC 35.0 $span left
 
 # NMOS cascodes
-set span [row ncas nmos 6 0.5 1 42.0 XABBAX \
+set span [row ncas nmos 6 0.5 1 42.0 XABbaX \
     {A {OUTN SN VBNC top} B {OUTP SP VBNC top}} \
-    {OUTN -2.4 OUTP -1.2 SN 0.0 SP 1.2 VSS 2.4} VSS]
+    {OUTN -2.4 SN -1.2 VSS 0.0 SP 1.2 OUTP 2.4} VSS]
 gate_line VBNC 45.6 $span left
 
 # sinks
-set span [row sink nmos 9 1 1 51.3 XABBAX \
+set span [row sink nmos 9 1 1 51.3 XABbaX \
     {A {SN VSS CMC top} B {SP VSS CMC top}} \
-    {SN -3.0 SP -1.5 VSS 1.5} VSS]
+    {SN -3.0 VSS 0.0 SP 3.0} VSS]
 gate_line CMC 56.4 $span left
 
 # ----------------------------------------------------------------------------
@@ -224,18 +236,18 @@ foreach y {0.22 17.72 37.82 57.62} {
 # ----------------------------------------------------------------------------
 # Trunks and rails
 # ----------------------------------------------------------------------------
-trunk 0.0 {6.0 10.8}
-trunk -5.5 {12.2 23.6 29.0}
-trunk 5.5 {13.6 25.4 30.2}
-trunk -4.0 {31.4 39.6}
-trunk 4.0 {32.6 40.8}
-trunk -2.5 {42.0 48.3}
-trunk 2.5 {43.2 49.8}
+trunk 0.0 {6.0 11.7}
+trunk -5.5 {10.5 21.8 30.2}
+trunk 5.5 {15.3 25.4 32.6}
+trunk -4.0 {29.0 39.6}
+trunk 4.0 {33.8 44.4}
+trunk -2.5 {40.8 48.3}
+trunk 2.5 {43.2 54.3}
 
 foreach x {-10.0 10.0} {
     stack $x 19.42
     stack $x 36.02
-    trunk $x {19.42 21.8 33.8 36.02}
+    trunk $x {19.42 23.6 31.4 36.02}
 }
 
 foreach x [list -$rail_x $rail_x] {
