@@ -54,6 +54,8 @@ set rail_x    15.5
 set strap_h   0.4
 set trunk_w   0.4
 
+# y of every metal3 strap, by net, filled in as the rows are drawn
+set strap_y   {}
 
 # ----------------------------------------------------------------------------
 # Row of matched units
@@ -62,14 +64,14 @@ set trunk_w   0.4
 # gate side}; straps: net -> y offset from the middle of the diffusion, a
 # digit after the net giving it a second strap
 proc row {name type w l nf ymid pattern roles straps supply} {
-    global strap_h rail_x
+    global strap_h rail_x strap_y
 
     if {$type eq "pmos"} {set margin 0.31; set gap 0.0} else {set margin 0.0; set gap 0.6}
-    set pitch_col [expr {$l + 0.38}]
-    set half_w [expr {$nf * $pitch_col / 2.0 + 0.15 + $margin}]
-    set half_h [expr {$w / 2.0 + 0.37}]
+    set column_pitch [expr {$l + 0.38}]
+    set half_width [expr {$nf * $column_pitch / 2.0 + 0.15 + $margin}]
+    set half_height [expr {$w / 2.0 + 0.37}]
     set count [string length $pattern]
-    set width [expr {$count * 2 * $half_w + ($count - 1) * $gap}]
+    set width [expr {$count * 2 * $half_width + ($count - 1) * $gap}]
     set x [expr {-$width / 2.0}]
     set diff_top [expr {$ymid + $w / 2.0}]
     set diff_bot [expr {$ymid - $w / 2.0}]
@@ -82,13 +84,14 @@ proc row {name type w l nf ymid pattern roles straps supply} {
         set x1 $left; set x2 $right
         if {$net eq "VSS"} {set x1 [expr {-$rail_x - 0.3}]; set x2 [expr {$rail_x + 0.3}]}
         rect metal3 $x1 [expr {$y - $strap_h / 2}] $x2 [expr {$y + $strap_h / 2}]
+        dict lappend strap_y $net $y
     }
 
     for {set i 0} {$i < $count} {incr i} {
         set letter [string index $pattern $i]
-        set xc [expr {$x + $half_w}]
-        box [snap [expr {$xc - $half_w}]] [snap [expr {$ymid - $half_h}]] \
-            [snap [expr {$xc - $half_w}]] [snap [expr {$ymid - $half_h}]]
+        set xc [expr {$x + $half_width}]
+        box [snap $x] [snap [expr {$ymid - $half_height}]] \
+            [snap $x] [snap [expr {$ymid - $half_height}]]
         magic::gencell sg13g2::sg13_lv_$type ${name}_$i w $w l $l nf $nf m 1 viagate 0
 
         # a lower-case letter is the unit mirrored, drain on the right
@@ -101,15 +104,16 @@ proc row {name type w l nf ymid pattern roles straps supply} {
         # columns from left
         set columns {}
         for {set k 0} {$k <= $nf} {incr k} {
-            lappend columns [expr {$xc + ($k - $nf / 2.0) * $pitch_col}]
+            lappend columns [expr {$xc + ($k - $nf / 2.0) * $column_pitch}]
         }
 
         if {$letter eq "X"} {
             # dummy: gate, drain and source joined at the top, tied to the supply
-            rect metal1 [expr {$xc - $half_w + $margin}] [expr {$diff_top - 0.3}] \
-                [expr {$xc + $half_w - $margin}] [expr {$diff_top + 0.325}]
+            rect metal1 [expr {$x + $margin}] [expr {$diff_top - 0.3}] \
+                [expr {$x + 2 * $half_width - $margin}] [expr {$diff_top + 0.325}]
             set y [expr {$ymid + [dict get $straps $supply]}]
             foreach column $columns {cut via2 $column $y}
+            set side none
         } else {
             lassign [dict get $roles [string toupper $letter]] drain source gate side
             for {set k 0} {$k <= $nf} {incr k} {
@@ -121,23 +125,20 @@ proc row {name type w l nf ymid pattern roles straps supply} {
                     }
                 }
             }
-
         }
 
         # gate stubs from each finger's contact to the gate line; a contact
         # left unused gets a patch, because its own metal1 is under M1.d
         for {set k 0} {$k < $nf} {incr k} {
-            set xg [expr {$xc + ($k + 0.5 - $nf / 2.0) * $pitch_col}]
-            if {$letter eq "X"} {
-                set side top
-            } elseif {$side eq "top"} {
+            set xg [expr {$xc + ($k + 0.5 - $nf / 2.0) * $column_pitch}]
+            if {$side eq "top"} {
                 rect metal1 [expr {$xg - 0.15}] [expr {$diff_top + 0.2}] \
                     [expr {$xg + 0.15}] [expr {$diff_top + 0.9}]
-            } else {
+            } elseif {$side eq "bottom"} {
                 rect metal1 [expr {$xg - 0.15}] [expr {$diff_bot - 1.0}] \
                     [expr {$xg + 0.15}] [expr {$diff_bot - 0.2}]
             }
-            if {$side eq "top"} {
+            if {$side ne "bottom"} {
                 rect metal1 [expr {$xg - 0.2}] [expr {$diff_bot - 0.42}] \
                     [expr {$xg + 0.2}] [expr {$diff_bot - 0.115}]
             } else {
@@ -145,7 +146,7 @@ proc row {name type w l nf ymid pattern roles straps supply} {
                     [expr {$xg + 0.2}] [expr {$diff_top + 0.42}]
             }
         }
-        set x [expr {$x + 2 * $half_w + $gap}]
+        set x [expr {$x + 2 * $half_width + $gap}]
     }
     return $right
 }
@@ -164,19 +165,18 @@ proc gate_line {net y span port_side} {
 }
 
 # substrate or well tie strip across the cell
-proc tie {kind net y x1 x2} {
+proc tie {kind y x1 x2} {
     rect ${kind} $x1 [expr {$y - 0.22}] $x2 [expr {$y + 0.22}]
     rect ${kind}c [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
     rect metal1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
 }
 
-# metal4 trunk of one net at x through via3 on each of its straps at ys
-proc trunk {x ys {y1 ""} {y2 ""}} {
+# metal4 trunk at x through via3 on each of the straps at ys
+proc trunk {x ys} {
     global trunk_w
     set ys [lsort -real $ys]
-    if {$y1 eq ""} {set y1 [expr {[lindex $ys 0] - 0.3}]}
-    if {$y2 eq ""} {set y2 [expr {[lindex $ys end] + 0.3}]}
-    rect metal4 [expr {$x - $trunk_w / 2}] $y1 [expr {$x + $trunk_w / 2}] $y2
+    rect metal4 [expr {$x - $trunk_w / 2}] [expr {[lindex $ys 0] - 0.3}] \
+        [expr {$x + $trunk_w / 2}] [expr {[lindex $ys end] + 0.3}]
     foreach y $ys {cut via3 $x $y}
 }
 
@@ -224,11 +224,11 @@ gate_line CMC 56.4 $span left
 # Wells and ties
 # ----------------------------------------------------------------------------
 rect nwell -14.2 18.7 14.2 36.8
-tie ntap VDD 19.42 -13.8 13.8
-tie ntap VDD 36.02 -13.8 13.8
+set ntap_y {19.42 36.02}
+foreach y $ntap_y {tie ntap $y -13.8 13.8}
 
 foreach y {0.22 17.72 37.82 57.62} {
-    tie ptap VSS $y -15.8 15.8
+    tie ptap $y -15.8 15.8
     stack -$rail_x $y 3
     stack $rail_x $y 3
 }
@@ -236,18 +236,13 @@ foreach y {0.22 17.72 37.82 57.62} {
 # ----------------------------------------------------------------------------
 # Trunks and rails
 # ----------------------------------------------------------------------------
-trunk 0.0 {6.0 11.7}
-trunk -5.5 {10.5 21.8 30.2}
-trunk 5.5 {15.3 25.4 32.6}
-trunk -4.0 {29.0 39.6}
-trunk 4.0 {33.8 44.4}
-trunk -2.5 {40.8 48.3}
-trunk 2.5 {43.2 54.3}
+foreach {net x} {TAIL 0.0 FN -5.5 FP 5.5 OUTN -4.0 OUTP 4.0 SN -2.5 SP 2.5} {
+    trunk $x [dict get $strap_y $net]
+}
 
 foreach x {-10.0 10.0} {
-    stack $x 19.42
-    stack $x 36.02
-    trunk $x {19.42 23.6 31.4 36.02}
+    foreach y $ntap_y {stack $x $y}
+    trunk $x [concat $ntap_y [dict get $strap_y VDD]]
 }
 
 foreach x [list -$rail_x $rail_x] {
