@@ -115,11 +115,26 @@ current and node voltages only.
 
 ## 5 Channel benches on the drawn OTA
 
-A copy of the channel configuration with the layout key on the ota cell (in
-build/, not committed) ran three channel benches at tt with the extracted
-OTA and every other cell from its schematic. The pm bench gives a phase
-margin of 91.32 degrees and a common-mode phase margin of 86.69 degrees,
-against 91.34 and 86.81 degrees from the schematic. The ota and noise benches
-give no value with the extracted OTA, because they read device quantities by
-the schematic's instance names (@n.xota.xm1..., onoise_n.xota.xm0...), which
-the extracted netlist does not have.
+A copy of the channel configuration with a layout key on the ota cell (kept
+in build/, not committed) ran the pm and gain benches with the extracted OTA
+and every other cell from its schematic. Each run was `signoff sim COPY BENCH
+--corner C --samples 0 -j 1`, once as it is and once with `--schematic`. The
+results are below.
+
+| figure | corner | extracted OTA | schematic OTA |
+|---|---|---|---|
+| pm_deg (deg) | tt | 91.32 | 91.34 |
+| pm_deg (deg) | ss | 94.63 | 94.69 |
+| pm_deg (deg) | ff | 91.15 | 91.16 |
+| cm_pm_deg (deg) | tt | 86.69 | 86.81 |
+| cm_pm_deg (deg) | ss | 82.28 | 82.52 |
+| cm_pm_deg (deg) | ff | 88.96 | 89.05 |
+| gain_error_pct (%) | tt | 0.0240 | 0.0226 |
+| gain_error_pct (%), rest capacitance 810 fF | tt | 0.2722 | 0.2711 |
+| gain_error_pct (%), rest capacitance 990 fF | tt | -0.0061 | -0.0074 |
+| gain_error_pct (%), TRIM +15 against -24 fF | tt | 0.0153 | 0.0139 |
+
+The drawn OTA moves no figure by more than 0.25 degrees or 0.0015%. The ota
+and noise benches give no value with the extracted OTA, because they read
+device quantities by the schematic's instance names (@n.xota.xm1...,
+onoise_n.xota.xm0...), which the extracted netlist does not have.
