@@ -27,9 +27,8 @@ The input pair and the two PMOS rows use the sequence ABBABAAB, which is
 common-centroid and maps every A unit onto a B unit in the mirror, so both
 sides see the same neighbours, the dummies included. The input pair's right
 half is mirrored unit by unit for the same reason. The two-finger devices
-(M7 to M10) have too few units for that sequence and use ABBA. The finger
-widths and counts are the schematic's, so no device's diffusion differs from
-what the sheet assumes.
+(M7 to M10) have too few units for that sequence and use ABBA. Every device
+keeps the finger width and finger count of the schematic.
 
 Each dummy has its gate, drain and source joined at its top and tied to its
 row's supply strap (VSS for NMOS, VDD for PMOS), so that LVS drops it. Four
