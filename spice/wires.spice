@@ -5,15 +5,13 @@
 * Metal4 over the lengths expected for a core about 300 um across. Each net's
 * estimate is shared evenly by the cells on it (the control buffers count as
 * one), and the share of a drawn cell is dropped, because its extraction
-* holds its own wiring. Drawn so far: osa.
+* holds its own wiring. Drawn so far: osa and ota.
 .subckt linosa_wires VSS XP XN BP BN OP ON CMC VCMI VCMO RST PH1 PH1N PH2 EXC_EN
 cw_xp    XP     VSS 20f
 cw_xn    XN     VSS 20f
-cw_bp    BP     VSS 5f
-cw_bn    BN     VSS 5f
-cw_op    OP     VSS 27f
-cw_on    ON     VSS 27f
-cw_cmc   CMC    VSS 10f
+cw_op    OP     VSS 13f
+cw_on    ON     VSS 13f
+cw_cmc   CMC    VSS 5f
 cw_vcmi  VCMI   VSS 40f
 cw_vcmo  VCMO   VSS 40f
 cw_rst   RST    VSS 27f
