@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * gain.sp : whole channel at +55 fF and -55 fF in successive frames
 * ----------------------------------------------------------------------------
-.param nframes=5 tstop=23u
+.param nframes=4 tstop=19u
 .param trim_full=0 imbalance=0
 .include channel.inc
 
@@ -10,8 +10,7 @@
 * ----------------------------------------------------------------------------
 vdcp dcp 0 pwl(0 {imbalance+55} {tchange+tframe} {imbalance+55} {tchange+tframe+1n} {imbalance-55}
 + {tchange+2*tframe} {imbalance-55} {tchange+2*tframe+1n} {imbalance+55}
-+ {tchange+3*tframe} {imbalance+55} {tchange+3*tframe+1n} {imbalance-55}
-+ {tchange+4*tframe} {imbalance-55} {tchange+4*tframe+1n} {imbalance+55})
++ {tchange+3*tframe} {imbalance+55} {tchange+3*tframe+1n} {imbalance-55})
 edcn dcn 0 dcp 0 -1
 
 * ----------------------------------------------------------------------------

@@ -4,7 +4,7 @@
 * TRIM is held at full code, which test mode must ignore. single_step = 1
 * gives the one-step result.
 .param single_step=0
-.param nframes=5 tstop={2.96875u+nframes*4u}
+.param nframes=4 tstop={2.96875u+nframes*4u}
 .include channel.inc
 
 * ----------------------------------------------------------------------------

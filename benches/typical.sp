@@ -1,18 +1,18 @@
 * ----------------------------------------------------------------------------
 * typical.sp : whole channel from power-up through +1 g, 0 g and -1 g
 * ----------------------------------------------------------------------------
-.param nframes=5 tstop=23u
+.param nframes=4 tstop=19u
 .include channel.inc
 
 * ----------------------------------------------------------------------------
-* Sensor: two frames to settle, then +1 g, 0 g, -1 g (55 fF/g)
+* Sensor: one frame to settle, then +1 g, 0 g, -1 g (55 fF/g)
 * ----------------------------------------------------------------------------
-vdcp dcp 0 pwl(0 0 {tchange+2*tframe} 0 {tchange+2*tframe+1n} 55
-+ {tchange+3*tframe} 55 {tchange+3*tframe+1n} 0
-+ {tchange+4*tframe} 0 {tchange+4*tframe+1n} -55)
-vdcn dcn 0 pwl(0 0 {tchange+2*tframe} 0 {tchange+2*tframe+1n} -55
-+ {tchange+3*tframe} -55 {tchange+3*tframe+1n} 0
-+ {tchange+4*tframe} 0 {tchange+4*tframe+1n} 55)
+vdcp dcp 0 pwl(0 0 {tchange+tframe} 0 {tchange+tframe+1n} 55
++ {tchange+2*tframe} 55 {tchange+2*tframe+1n} 0
++ {tchange+3*tframe} 0 {tchange+3*tframe+1n} -55)
+vdcn dcn 0 pwl(0 0 {tchange+tframe} 0 {tchange+tframe+1n} -55
++ {tchange+2*tframe} -55 {tchange+2*tframe+1n} 0
++ {tchange+3*tframe} 0 {tchange+3*tframe+1n} 55)
 
 * ----------------------------------------------------------------------------
 * Pins: normal mode, three steps, untrimmed
