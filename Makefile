@@ -59,14 +59,28 @@ trim: build
 # ----------------------------------------------------------------------------
 # Sign-off
 # ----------------------------------------------------------------------------
-check: build tcl-test logic-test
-	@start=$$(date +%s); \
-	signoff run $(CONFIG) -j $$(nproc) | tee build/signoff.log; \
-	echo "signoff run took $$(( $$(date +%s) - start )) s"; \
+# Every configuration in signoff/ in turn, the channel last. The drawn cells'
+# own configurations must end in SIGNOFF PASS; the channel may end in
+# SIGNOFF OPEN while signoff/pending lists what is missing.
+CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml)) $(CONFIG)
+
+check: build layout tcl-test logic-test
+	@status=0; total=$$(date +%s); \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); start=$$(date +%s); \
+	  signoff run $$config -j $$(nproc) | tee build/signoff-$$name.log; \
+	  echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
+	  verdict=$$(tail -n 1 build/signoff-$$name.log); \
+	  case "$$name:$$verdict" in \
+	    *:"SIGNOFF PASS"*) ;; \
+	    linosa:"SIGNOFF OPEN"*) ;; \
+	    *) echo "make check: $$config ended in '$$verdict'"; status=1 ;; \
+	  esac; \
+	done; \
+	echo "sign-off runs together took $$(( $$(date +%s) - total )) s"; \
 	echo "Pending items (signoff/pending):"; cat signoff/pending; \
 	$(MAKE) -s cpu-report || exit 1; \
-	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' \
-	  || { echo "make check: the sign-off verdict is neither PASS nor OPEN"; exit 1; }
+	exit $$status
 
 # CPU seconds of every ngspice run of the last sign-off run: the analysis
 # time that ngspice prints after a deck's last analysis (the transient of a

@@ -82,6 +82,78 @@ run that made it.
      - The amplifier is auto-zeroed during RST and PH1 (its input G shorted to its output Y) while S_X holds both X nodes at VCMI, so PH2 returns to the true PH1 level.
      - Row gain_error_mismatch: gain bench with three fixed-seed mismatch samples at ff.
      - Gain error from -0.214% to -0.153% over the three samples at ff, against -0.168% without mismatch (sign-off run).
+   * - F1
+     - The schematics were written by generator scripts and checked against them in make check, so a sheet edited as a source failed CI and ``make schematics`` undid the edit.
+     - high
+     - The generators, their make targets and the generator banners were removed. The sheets are the sources, and the planted OTA fault patches cells/ota.sch.
+     - make check on a clean clone; fault ota_cascode_bias in the sign-off run.
+     - See P2.
+   * - F2
+     - The bench sensor's dC part was a 10 fF capacitor driven by V(EXC)·dC/10 fF, which carries dC·V(EXC) - 10 fF·V(X), so a movement of X never reached the gain.
+     - high
+     - The source is V(X) + (V(EXC) - V(X))·dC/10 fF (benches/sensor.inc), which carries dC·(V(EXC) - V(X)) at every instant (doc/notes/bench-sensor-charge.md).
+     - Row bench_sensor: one frame against an ideal 955 fF capacitor with X moving; the rest-capacitance, full-trim and mismatch rows rerun with it.
+     - dc_charge_error_pct 0.000 against +1.01 with the old source. With the new sensor the first run at ss showed the X common-mode error that the old one hid (F5).
+   * - F3
+     - The last PH2 ended unsettled at every corner, which was the whole gain error: -0.565% at ss with 1 pF of C_H and 562 ns of PH2.
+     - high
+     - C_H of 0.5 pF, PH2 of 750 ns (step + 7 to 18), and a reference current that holds at ss (doc/notes/gain-ss-error.md).
+     - Row gain_error at tt, ss and ff; the gain bench prints settle_step_mv, the movement of the output over the last 100 ns of PH2.
+     - Schematic: -0.015%, +0.133%, -0.015% at tt, ss, ff; the PH2 time constant is at most 88 ns, so the settling residue is about 0.005%.
+   * - F4
+     - The OTA's folding sources and sinks sat 4.6 mV and 10.4 mV above saturation at ss at rest, and the NMOS cascodes were in triode at ff at 0.25 V per side.
+     - medium
+     - VBPC and VBNC come from replica stacks in bias that track the corner (doc/notes/ota-swing-margin.md).
+     - ota_margin bench at tt, ss, ff and the crossings (doc/notes/crossings.md).
+     - Every output-stack device is 57 mV or more above saturation at rest at every corner and crossing. At 0.31 V per side the margin is -29, -23 and -47 mV at tt, ss, ff and -121 mV at ff, 1.08 V, 85 C, which the arithmetic in the note shows no bias can reach; a_swing_db stays 47.2 dB or more at the three corners.
+   * - F5
+     - The input common-mode amplifier was in triode at both extremes (MA1 at ss, MA2 at ff), so the X common mode moved 1.3 mV in the last PH2 at ss, more for one sign of common-mode charge than the other.
+     - medium
+     - VPC follows a replica of MA1 through a follower, and the PMOS cascode is wider (doc/notes/cmfb-input-loop-bias.md).
+     - pm bench (input loop gain and margin); cmloop bench with 60 fC steps; gain bench prints xcm_error_mv at the sampling edge.
+     - Every amplifier device is saturated at rest at every corner and crossing; loop gain 37.6, 38.8, 30.7 dB at tt, ss, ff. X common-mode error at the sampling edge (schematic): -0.12 mV at tt, +0.17 mV at ff, -1.64 mV at ss, which misses the 0.5 mV of the plan at ss and is open.
+   * - F6
+     - The noise bench integrated from 200 kHz, where the CDS weight 4·sin²(πfT) is still 0.88, so the figure was set by the cut.
+     - medium
+     - Each spectrum is weighted by the CDS and OSA transfer from 1 kHz, and the OTA's noise in the C_OSA sample and the PH2 output is combined device by device (doc/notes/noise-cds-weighting.md).
+     - Row noise at 85 C at tt, ss, ff.
+     - 222, 250 and 199 aF at tt, ss, ff (schematic, before the bias change); 241 aF at ff, 1.08 V, 85 C.
+   * - F7
+     - benches/channel.inc set reltol 1e-3 and xtrtol 30, four times looser than ngspice's trtol of 7, and its comment said the opposite.
+     - medium
+     - The loose settings sit behind the parameter loose with a true comment, and loose=0 runs the configuration's settings (doc/notes/channel-numerics.md).
+     - Hand reruns of the gain bench at loose=0 at tt, ss, ff.
+     - Differences of -0.004%, +0.032% and +0.016% at tt, ss, ff. The 0.02% aimed at is missed at ss, where the X common-mode error of F5 is the sensitive part; open.
+   * - F8
+     - In one-step mode the output common mode was still moving 1.5 mV a frame after four frames.
+     - medium
+     - The CMFB refresh capacitors sit on the outputs during RST as well as PH2 (doc/notes/cmfb-refresh-in-reset.md), and the test bench runs the same frames in both modes.
+     - Test bench with single_step 1 at tt.
+     - Two frames discarded, the output common mode within 0.7 mV from the third frame on.
+   * - P1
+     - A 12-cycle PH2 that only kept one PH1 cycle on each side of PH1N allowed PH1N in step + 1, where excitation falls while C_OSA charges.
+     - medium
+     - The split is PH1 in step + 0 to 5, PH1N in step + 2 to 4, gaps in step + 6 and 19, PH2 in step + 7 to 18.
+     - Sequencer testbench: edge-by-edge checks of the order rules apart from the frame table, and that nothing but PH1N moves on a PH1N edge.
+     - 0 failures. Splits that break a rule (PH1N in step + 1, PH2 without a gap, PH1N to step + 5, late excitation) each fail it.
+   * - P2
+     - Sheets as sources with the generator check still in make check would fail CI on the first edit.
+     - high
+     - The generator check and targets went with the generators (F1).
+     - make check on a clean clone after the sheets were edited (cells/osa.sch lost two C_H units, cells/ota.sch, bias.sch and cmfb.sch were redesigned).
+     - CI run of this change.
+   * - P3
+     - PH2 was sized for the differential loop alone, and the X common mode was 1.2 mV off at the end of it at ss.
+     - medium
+     - PH2 of 750 ns and the input-loop repair of F5; the gain bench prints the X common-mode error.
+     - Gain bench figure xcm_error_mv at tt, ss, ff.
+     - See F5: within 0.5 mV at tt and ff, -1.64 mV at ss; open.
+   * - P4
+     - With C_F from the drawn units alone, wiring between F and X in the drawn osa reads as gain error.
+     - medium
+     - The reference takes C_F as every cap_cmim unit and every extracted capacitor between F and X, averaged over both sides (linosa::gain::cf_mean_ff).
+     - tcltest cases of the net-based C_F (tests/tcl/gain.test); the gain bench on the extracted osa prints c_f_ff.
+     - 265.82 fF at tt on the extracted osa against 263.71 fF of units (2.07 fF and 2.15 fF of wiring on the two sides).
 
 2 Runs named above
 ------------------

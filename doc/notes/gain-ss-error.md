@@ -32,10 +32,14 @@ Each candidate was then changed alone in a copy of the same deck, with the follo
 With the slower clock the first frame reads -0.16%, and the X common mode ends within 0.03 mV of its PH1 level. With C_H halved the time constant falls to 113 ns, while the jump grows to about 0.13 V.
 
 ## Fix
-C_H is to be built from two 250 fF units a side instead of four (the C_H loop in tools/schematic/osa.py). This alone gives -0.24% at ss. It lowers the feedback factor in PH1N from about 0.31 to 0.19, so the pm and noise benches must be rerun, and the capacitor table of the LINOSA architecture, section 3, changes with it.
+Three levers were used together.
 
-The 0.05% settling share of the LINOSA architecture, section 6.1, needs about 6.5 time constants in PH2 with C_H at 0.5 pF. This can be reached in either of two ways:
-- PH2 lengthened to 12 cycles (750 ns) in rtl/sequencer.sv, taken from PH1N and the PH1 cycles after it, which the PH1N time constant of under 30 ns allows. This changes the frame timing of the LINOSA architecture, section 4.
-- The OTA gm at ss raised by about 1.3 times (tail M0 and folding sources M3 and M4 in tools/schematic/ota.py, or a flatter reference current in tools/schematic/bias.py). This costs OTA current at ff, where the OTA already draws 106 uA.
+| lever | change | where |
+|---|---|---|
+| C_H | two 250 fF units a side (0.5 pF) instead of four | cells/osa.sch |
+| PH2 | 12 cycles (750 ns) in step + 7 to 18, the longest split that the order rules allow | rtl/sequencer.sv |
+| tail current at ss | reference on an rsil resistor, whose temperature coefficient offsets the beta multiplier's; the tail is 30.5 uA at ss against 23.9 uA | cells/bias.sch (doc/notes/bias-current-spread.md) |
 
-Neither of these has been simulated yet. The slow-clock run shows that -0.1% is reached with 843 ns of PH2 even at 1 pF.
+The PH2 time constant estimated from the crossover of the PH2 loop in the pm bench, scaled by the 1.25 that relates the two in the transient of section 1, is 84, 88 and 79 ns at tt, ss and ff and 88 ns at ff, 1.08 V, 85 C (doc/notes/ota-swing-margin.md). PH2 therefore lasts 8.5 time constants at the slowest, and the 25% jump of the empty C_F leaves about 0.25 e^-8.5, or 0.005% of the output. The gain bench prints settle_step_mv, the movement of OUTP - OUTN over the last 100 ns of PH2 in the last two frames, which bounds the residue while the time constant is under 144 ns.
+
+With every cell as a schematic, the gain bench gave -0.015%, +0.133% and -0.015% at tt, ss and ff (`signoff sim signoff/linosa.toml gain --corner tt,ss,ff --samples 0 -j 5`, five frames). The +0.133% at ss is no longer settling: the X common mode ends 1.64 mV below its PH1 level, which alone reads +0.15% (doc/notes/channel-numerics.md and doc/notes/cmfb-input-loop-bias.md).

@@ -1,0 +1,33 @@
+# Channel transients: numerics against the configuration's settings
+
+## 1 Failure
+
+benches/channel.inc set `.option reltol=1e-3`, which overrides the sign-off configuration's reltol of 1e-4 for every channel bench, and `set xtrtol=30`. ngspice sets trtol to 1 for a circuit with XSPICE devices, and xtrtol replaces that value, so 30 is about four times looser than ngspice's ordinary trtol of 7. The comment beside them said the opposite (that xtrtol only restored the default). At ss the configuration's settings read a gain error of -0.587% against -0.565% with the loose ones in the first channel.
+
+## 2 Change
+
+The settings are now behind the deck parameter `loose` (1 by default), and the comment says what they are. `--at loose=0` runs the same deck at the configuration's settings (reltol 1e-4, method gear, trtol 1 from ngspice). The loose settings stay for the sign-off run, because the configuration's settings take four to five times the CPU time of a whole-channel transient.
+
+## 3 Comparison
+
+The gain bench (five frames, plain row, schematic of every cell) was run with `signoff sim signoff/linosa.toml gain --corner C --samples 0 -j 5`, and the same run.sp of each corner was run again by hand with `.param loose=0` added. The machine was running eight to ten simulations at once, which inflates the CPU times of both columns alike.
+
+| corner | gain error, loose (%) | gain error, configuration's settings (%) | difference (%) | CPU loose (s) | CPU configuration's (s) |
+|---|---|---|---|---|---|
+| tt | -0.0152 | -0.0110 | -0.004 | 161 | 792 |
+| ss | +0.1329 | +0.1007 | +0.032 | 167 | 671 |
+| ff | -0.0147 | -0.0306 | +0.016 | 211 | 802 |
+
+At ss the difference is 0.032%, above the 0.02% aimed at. Three settings in between were run by hand at ss from the same deck:
+
+| reltol | xtrtol | gain error (%) | difference (%) | CPU (s) |
+|---|---|---|---|---|
+| 1e-3 | 7 | +0.1196 | +0.019 | 360 |
+| 3e-4 | 30 | +0.1245 | +0.024 | 326 |
+| 1e-4 | 30 | +0.1145 | +0.014 | 408 |
+
+The difference at ss follows the X common-mode error at the sampling edge (-1.64 mV loose, -1.40 mV at the configuration's settings, which is 0.022% of gain through -dX/VDD). The input common-mode loop at ss is the sensitive part, and its error exceeds the 0.5 mV that the LINOSA architecture, section 6.4, asks for (doc/notes/cmfb-input-loop-bias.md). Only xtrtol of 7 brings ss within 0.02%, at more than twice the CPU time, which would break the two CPU minutes allowed for one whole-channel transient.
+
+## 4 Status
+
+The gain rows run at the loose settings. The comparison meets 0.02% at tt and ff and misses it at ss by 0.012%; this is listed as open in the design review table (F7) until the X common-mode error at ss is within 0.5 mV, when the comparison is to be repeated.
