@@ -1,0 +1,40 @@
+# Crossings of the supply, temperature and passive ranges
+
+## 1 Runs
+
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow. The configuration crossings/crossings.toml holds the seven conditions below and the rows that judge them, and `make crossings` runs it (`signoff run crossings/crossings.toml`). Every cell is simulated from its schematic there. The run recorded here ended in SIGNOFF PASS (every binding row met) on the design of this note's commit.
+
+| name | process | VDD (V) | temperature (C) | resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.2 | 27 | typical |
+| slow_cold | ss | 1.08 | -40 | wcs |
+| fast_hot_low | ff | 1.08 | 85 | bcs |
+| tt_passive_wcs | tt | 1.2 | 27 | wcs |
+| tt_passive_bcs | tt | 1.2 | 27 | bcs |
+| ss_passive_bcs | ss | 1.08 | -40 | bcs |
+| ff_passive_wcs | ff | 1.32 | 85 | wcs |
+
+## 2 Block benches
+
+The table gives the figures of that run (schematic). Margins are VDS - VDSAT of the output stack of the OTA, the lowest device.
+
+| figure | limit | tt | slow_cold | fast_hot_low | tt_passive_wcs | tt_passive_bcs | ss_passive_bcs | ff_passive_wcs |
+|---|---|---|---|---|---|---|---|---|
+| bias start-up (us) | at most 10 | 0.24 | 0.46 | 0.11 | 0.23 | 0.25 | 0.46 | 0.01 |
+| OTA gain at the common-mode level (dB) | at least 42 | 57.7 | 57.0 | 55.6 | 58.4 | 57.0 | 55.8 | 60.2 |
+| OTA gain at 0.31 V per side (dB) | target 46 | 48.0 | 47.2 | 31.2 | 50.5 | 44.8 | 41.1 | 54.1 |
+| output-stack margin at rest (mV) | target 50 | 63 | 57 | 59 | 59 | 68 | 64 | 71 |
+| output-stack margin at 0.31 V per side (mV) | target 50 | -29 | -23 | -121 | -19 | -41 | -42 | -31 |
+| phase margin, lower of PH1N and PH2 (deg) | at least 60 | 91.3 | 94.7 | 91.9 | 91.1 | 91.6 | 95.0 | 90.6 |
+| output CMFB margin (deg) | at least 45 | 86.8 | 82.7 | 88.0 | 87.3 | 86.2 | 81.8 | 89.7 |
+| input common-mode loop margin (deg) | at least 45 | 88.7 | 89.1 | 89.4 | 88.4 | 89.0 | 89.6 | 88.6 |
+| S_C pedestal, differential (mV) | within 0.6 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| EXC within 0.01% of its rail (ns) | target 62.5 | 7.6 | 10.0 | 7.2 | 7.6 | 7.6 | 10.0 | 5.7 |
+
+The pedestal reads zero because the schematic is symmetric and has no mismatch; the drawn osa is judged with mismatch in its own configuration (row sc_offset).
+
+No block stopped working and no binding row was missed. The output stack cannot keep 50 mV above saturation at 0.31 V per side at any of these conditions (doc/notes/ota-swing-margin.md). Where the gain at that swing falls below the 46 dB target (fast_hot_low, tt_passive_bcs, ss_passive_bcs), the full scale is smaller than 0.31 V: VDD·55 fF/C_F is 0.25 V per side at fast_hot_low and ss_passive_bcs and 0.28 V at tt_passive_bcs. The channel's gain at fast_hot_low is given in section 3.
+
+## 3 Other benches at the crossings
+
+The noise bench (row noise, 85 C) was run at the crossings that reach 85 C (doc/notes/noise-cds-weighting.md): 241.4 aF at fast_hot_low, 223.1 aF at tt with wcs, 245.6 aF at ss with bcs, against 300 aF. The input common-mode loop's charge steps at the crossings are in doc/notes/cmfb-input-loop-bias.md: at fast_hot_low a step of -60 fC a side leaves -0.85 mV at the end of PH2, which misses the 0.5 mV of the plan (open, as at ff).
