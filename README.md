@@ -90,9 +90,11 @@ schematics, compiles the sequencer and runs the whole channel at tt, 1.2 V and
 27 C: power-up from a VDD ramp, then the bench sensor (900 fF rest capacitance
 and 2.5 pF of parasitic capacitance per side, 55 fF/g) at +1 g, 0 g and -1 g from
 a 16 MHz clock, one output sample every 4 us (250 kS/s). `make check` is the
-test command: it builds everything from source, runs the tcltest cases and the sequencer testbench, runs
-`signoff run` on signoff/linosa.toml, and prints the pending list, the run's
-duration and the CPU seconds of each simulation.
+test command: it builds everything from source (netlists, the sequencer and the
+drawn cells' layouts), runs the tcltest cases and the sequencer testbench, runs
+`signoff run` on every configuration in signoff/ (the drawn ota, cmfb and osa,
+then the channel), and prints the pending list, the duration of each run and
+the CPU seconds of each simulation of the channel's run.
 
 The other commands are listed in the table below.
 
@@ -104,7 +106,10 @@ The other commands are listed in the table below.
 | `make netlists` | netlists from cells/*.sch |
 | `make logic-test`, `make tcl-test` | sequencer testbench in Icarus; tcltest cases of the measurement code |
 | `make plots` | the plots of doc/plots/ from a fresh typical run (needs gnuplot) |
-| `make layout`, `make pex`, `make model`, `make logic` | parts not built yet; each stops with a message |
+| `make layout` | the drawn cells from their Magic scripts (layout/*.tcl) into build/layout |
+| `make pex` | the extracted netlists of the drawn cells in build/extracted, through `signoff extract` |
+| `make crossings` | each block's shortest bench at the crossings of the ranges (crossings/crossings.toml, outside CI; doc/notes/crossings.md) |
+| `make model`, `make logic` | parts not built yet; each stops with a message |
 
 ## 4 Tools
 
@@ -117,9 +122,10 @@ missing, and fails when one of the others is missing.
 | `signoff` | the project's sign-off command; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on signoff/pending |
 | ngspice 45 with d_cosim and ivlng | every bench; the sequencer runs in Icarus inside the transistor runs |
 | xschem | netlists of the leaf cells |
+| Magic 8.3, Netgen and KLayout | layout of the drawn cells, their extraction, LVS and DRC (run by `signoff`) |
 | Icarus Verilog 13 | sequencer testbench and co-simulation |
 | Tcl 8.6 with tcltest | measurement code and its tests |
-| gnuplot | the plots only; not used by CI |
+| gnuplot, KLayout's Python module | the plots only; not used by CI |
 | IHP SG13G2 PDK under PDK_ROOT | devices, models and standard cells |
 
 ## 5 Files
@@ -129,10 +135,12 @@ The repository holds sources only. Netlists, runs and reports go to build/.
 | folder | contents |
 |---|---|
 | cells/ | xschem schematics of bias, ota, cmfb, osa and caparray, the sources of the leaf cells |
+| layout/ | one Magic script for each drawn cell (ota, cmfb, osa) |
 | spice/ | top level and estimated wire loads |
 | rtl/, tb/ | sequencer and its Icarus testbench |
 | benches/ | ngspice decks, one for each row and the block benches |
 | tcl/ | measurement code (package linosa), the trim bench and the bench post-processing |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations of the channel and of each drawn cell, the locked limits and the pending list |
+| crossings/ | configuration of the crossing runs |
 | tests/ | tcltest cases, their inputs and the planted faults |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and plots |
