@@ -177,6 +177,15 @@ set num_threads=1
 * twice, which errs high. The C_OSA sample and the X sample are taken from
 * held nodes and are not weighted.
 *
+* The per-device sums are left to tcl/noise_post.tcl, because an extracted
+* OTA renumbers its devices and this deck cannot list vectors by pattern.
+* The deck writes the C_OSA and PH2 spectra with every device's generators
+* as ASCII raw files in its run folder (noise_cosa.raw, noise_phi2.raw,
+* about 80 MB each on the schematic). The script picks every sg13_lv nmos
+* and pmos inside xota by its vector name, dummies included, prints the
+* terms below from cosa_sample on, and cuts each file down to the vectors
+* it read.
+*
 * Left out: the earlier steps, which reach the output only through the OSA
 * error factor 1/(1 + A*beta), below 0.1; the noise of the C_H sample taken
 * at the end of the previous PH2, which the PH1N loop divides by the OTA's
@@ -192,6 +201,8 @@ set num_threads=1
 *   cosa_sample   voltage across C_OSA frozen when S_C opens, every source
 *                 but the OTA: S_C, C_H, the second sample of X
 *   phi2_charge   PH2 output from every source but the OTA, weighted
+*   ota_cosa      OTA alone in the C_OSA sample, scaled
+*   ota_phi2      OTA alone in the PH2 output
 *   ota_cds       OTA in the C_OSA sample and the PH2 output, subtracted
 *   noise_af      root sum of squares of x_reset, cosa_sample, phi2_charge
 *                 and ota_cds
@@ -200,7 +211,7 @@ set num_threads=1
 * other defaults, one thread. This deck sets no option of its own, and the
 * solver stays SPARSE because KLU breaks .noise. The X terms use ngspice's
 * own integral over 20 points a decade. The C_OSA and PH2 spectra take 100
-* points a decade and are summed bin by bin below.
+* points a decade, and the script sums them bin by bin.
 
 * ----------------------------------------------------------------------------
 * Capacitors at the corner
@@ -223,10 +234,6 @@ let cx_ff = 3440 + 4 * c_cm + 15 * c_trim + 11 * c_unit + 8 * c_osa + c_ic
 set cf = "$&cf_ff"
 set cx = "$&cx_ff"
 
-set cds_window = 875e-9
-set ota_nmos = ( xm0 xm1 xm2 xm7 xm8 xm9 xm10 )
-set ota_pmos = ( xm3 xm4 xm5 xm6 )
-
 * ----------------------------------------------------------------------------
 * End of PH1, S_X and S_FR about to open
 * ----------------------------------------------------------------------------
@@ -244,27 +251,11 @@ set plate_phi1 = "$&term"
 * End of PH1N, S_C about to open
 * ----------------------------------------------------------------------------
 * The summary count of 1 keeps the spectrum of every device.
+set filetype = ascii
 alter vph1n dc = $&vdd
 noise v(q_cosa) vsup dec 100 1k 1t 1
 setplot previous
-set cosa_plot = $curplot
-let to_af = 1 / (2 * vdd)
-let ota = 0 * frequency
-foreach dev $ota_nmos
-  let dev_total = onoise_n.xota.{$dev}.nsg13_lv_nmos^2
-  let leakage = onoise_n.xota.{$dev}.nsg13_lv_nmos_ibd^2 + onoise_n.xota.{$dev}.nsg13_lv_nmos_ibs^2
-  let leakage = leakage + onoise_n.xota.{$dev}.nsg13_lv_nmos_igd^2 + onoise_n.xota.{$dev}.nsg13_lv_nmos_igs^2
-  let s_$dev = (dev_total - leakage) * to_af^2
-  let ota = ota + s_$dev
-end
-foreach dev $ota_pmos
-  let dev_total = onoise_n.xota.{$dev}.nsg13_lv_pmos^2
-  let leakage = onoise_n.xota.{$dev}.nsg13_lv_pmos_ibd^2 + onoise_n.xota.{$dev}.nsg13_lv_pmos_ibs^2
-  let leakage = leakage + onoise_n.xota.{$dev}.nsg13_lv_pmos_igd^2 + onoise_n.xota.{$dev}.nsg13_lv_pmos_igs^2
-  let s_$dev = (dev_total - leakage) * to_af^2
-  let ota = ota + s_$dev
-end
-let rest = onoise_spectrum^2 * to_af^2 - ota
+write noise_cosa.raw
 
 * ----------------------------------------------------------------------------
 * End of PH2, output sampled
@@ -275,79 +266,16 @@ alter vph2 dc = $&vdd
 alter vexc dc = $&vdd
 noise v(outp, outn) vsup dec 100 1k 1t 1
 setplot previous
-let to_af = $cf * 1e3 / (2 * vdd)
-let window = $cds_window
-
-* bins of the grid, point 100 at 10 kHz
-let last = length(frequency) - 1
-let f_lo = frequency[0, last - 1]
-let f_hi = frequency[1, last]
-let width = f_hi - f_lo
-let swing = (sin(2 * pi * f_hi * window) - sin(2 * pi * f_lo * window)) / (2 * pi * window)
-let level = 100
-
-* OTA in both samples
-* The tail makes almost no differential noise, so its ratio gets a floor.
-let ota = 0 * frequency
-let ota_cosa = 0 * frequency
-let ota_cds_sq = 0 * width
-foreach dev $ota_nmos
-  let dev_total = onoise_n.xota.{$dev}.nsg13_lv_nmos^2
-  let leakage = onoise_n.xota.{$dev}.nsg13_lv_nmos_ibd^2 + onoise_n.xota.{$dev}.nsg13_lv_nmos_ibs^2
-  let leakage = leakage + onoise_n.xota.{$dev}.nsg13_lv_nmos_igd^2 + onoise_n.xota.{$dev}.nsg13_lv_nmos_igs^2
-  let phi2 = (dev_total - leakage) * to_af^2
-  let cosa = {$cosa_plot}.s_$dev
-  let scale = phi2[level] / (cosa[level] + 1e-30)
-  let direct = phi2 + scale * cosa
-  let cross = 2 * sqrt(scale * phi2 * cosa)
-  let ota_cds_sq = ota_cds_sq + (direct[0, last - 1] + direct[1, last]) / 2 * width
-  let ota_cds_sq = ota_cds_sq - (cross[0, last - 1] + cross[1, last]) / 2 * swing
-  let ota = ota + phi2
-  let ota_cosa = ota_cosa + scale * cosa
-end
-foreach dev $ota_pmos
-  let dev_total = onoise_n.xota.{$dev}.nsg13_lv_pmos^2
-  let leakage = onoise_n.xota.{$dev}.nsg13_lv_pmos_ibd^2 + onoise_n.xota.{$dev}.nsg13_lv_pmos_ibs^2
-  let leakage = leakage + onoise_n.xota.{$dev}.nsg13_lv_pmos_igd^2 + onoise_n.xota.{$dev}.nsg13_lv_pmos_igs^2
-  let phi2 = (dev_total - leakage) * to_af^2
-  let cosa = {$cosa_plot}.s_$dev
-  let scale = phi2[level] / (cosa[level] + 1e-30)
-  let direct = phi2 + scale * cosa
-  let cross = 2 * sqrt(scale * phi2 * cosa)
-  let ota_cds_sq = ota_cds_sq + (direct[0, last - 1] + direct[1, last]) / 2 * width
-  let ota_cds_sq = ota_cds_sq - (cross[0, last - 1] + cross[1, last]) / 2 * swing
-  let ota = ota + phi2
-  let ota_cosa = ota_cosa + scale * cosa
-end
-
-* everything else in PH2, charge gathered over the window
-let rest = onoise_spectrum^2 * to_af^2 - ota
-let phi2_sq = (rest[0, last - 1] + rest[1, last]) / 2 * (2 * width - 2 * swing)
-
-* C_OSA sample without the OTA
-let rest = {$cosa_plot}.rest
-let cosa_sq = (rest[0, last - 1] + rest[1, last]) / 2 * width
-
-* OTA alone in each sample
-let ota_cosa_sq = (ota_cosa[0, last - 1] + ota_cosa[1, last]) / 2 * width
-let ota_phi2_sq = (ota[0, last - 1] + ota[1, last]) / 2 * width
+write noise_phi2.raw
 
 * ----------------------------------------------------------------------------
-* Terms and total
+* Terms of the X sample
 * ----------------------------------------------------------------------------
 let x_reset_af = $x_reset
 let cf_reset_af = $cf_reset
 let plate_phi1_af = $plate_phi1
-let cosa_sample_af = sqrt(mean(cosa_sq) * length(cosa_sq))
-let phi2_charge_af = sqrt(mean(phi2_sq) * length(phi2_sq))
-let ota_cds_af = sqrt(mean(ota_cds_sq) * length(ota_cds_sq))
-let ota_cosa_af = sqrt(mean(ota_cosa_sq) * length(ota_cosa_sq))
-let ota_phi2_af = sqrt(mean(ota_phi2_sq) * length(ota_phi2_sq))
 let cf_ff = $cf
 let cx_ff = $cx
-
-let noise_af = sqrt(x_reset_af^2 + cosa_sample_af^2 + phi2_charge_af^2 + ota_cds_af^2)
-print cf_ff cx_ff x_reset_af cf_reset_af plate_phi1_af cosa_sample_af phi2_charge_af
-print ota_cosa_af ota_phi2_af ota_cds_af noise_af
+print cf_ff cx_ff x_reset_af cf_reset_af plate_phi1_af
 .endc
 .end
