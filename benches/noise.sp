@@ -100,6 +100,12 @@ rhn     xosa.hn vcmi 1e9 noisy=0
 * node is started at its level outside PH1N.
 .nodeset v(xosa.sc_dn)={vdd}
 
+* Up to 1000 Newton iterations before any stepping, against ngspice's 100.
+* With osa from its layout the direct solution of PH1 and PH2 gave up, and
+* dynamic gmin stepping, source stepping and the transient fallback all
+* failed, although its nodes and devices are those of the schematic.
+.option itl1=1000
+
 * ----------------------------------------------------------------------------
 * Reference capacitors, one of each drawn geometry
 * ----------------------------------------------------------------------------
@@ -208,8 +214,9 @@ set num_threads=1
 *                 and ota_cds
 *
 * Numerics: the configuration's method=gear and reltol=1e-4 with ngspice's
-* other defaults, one thread. This deck sets no option of its own, and the
-* solver stays SPARSE because KLU breaks .noise. The X terms use ngspice's
+* other defaults, one thread. This deck sets only itl1 (above), which
+* changes the path to each operating point and not the point.
+* The solver stays SPARSE because KLU breaks .noise. The X terms use ngspice's
 * own integral over 20 points a decade. The C_OSA and PH2 spectra take 100
 * points a decade, and the script sums them bin by bin.
 
