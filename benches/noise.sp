@@ -100,11 +100,14 @@ rhn     xosa.hn vcmi 1e9 noisy=0
 * node is started at its level outside PH1N.
 .nodeset v(xosa.sc_dn)={vdd}
 
-* Up to 1000 Newton iterations before any stepping, against ngspice's 100.
-* With osa from its layout the direct solution of PH1 and PH2 gave up, and
-* dynamic gmin stepping, source stepping and the transient fallback all
-* failed, although its nodes and devices are those of the schematic.
-.option itl1=1000
+* Up to 1000 Newton iterations before any stepping, against ngspice's 100,
+* and 1e12 ohm from every node to ground. With osa from its layout the
+* operating points failed at random, every stepping method and the
+* transient fallback included, although its nodes and devices are those of
+* the schematic. Either option alone left some of them failing. Above 1 kHz
+* the impedance of every node's own capacitance is far below 1e12 ohm, so
+* the shunts do not reach the spectra.
+.option itl1=1000 rshunt=1e12
 
 * ----------------------------------------------------------------------------
 * Reference capacitors, one of each drawn geometry
@@ -214,8 +217,7 @@ set num_threads=1
 *                 and ota_cds
 *
 * Numerics: the configuration's method=gear and reltol=1e-4 with ngspice's
-* other defaults, one thread. This deck sets only itl1 (above), which
-* changes the path to each operating point and not the point.
+* other defaults, one thread. This deck adds only itl1 and rshunt (above).
 * The solver stays SPARSE because KLU breaks .noise. The X terms use ngspice's
 * own integral over 20 points a decade. The C_OSA and PH2 spectra take 100
 * points a decade, and the script sums them bin by bin.
