@@ -21,8 +21,6 @@ namespace eval linosa::noise {
 # device totals in file order), frequency, vectors (name -> values as
 # written).
 proc linosa::noise::read_spectra {path} {
-    variable plot_name
-    variable leakage
     set what "noise spectra $path"
     if {![file isfile $path]} {
         error "$what: no such file"
@@ -30,21 +28,38 @@ proc linosa::noise::read_spectra {path} {
     set channel [open $path r]
     try {
         fconfigure $channel -translation lf -encoding iso8859-1 -buffersize 1048576
-        set text [::read $channel]
+        return [read_channel $channel $what]
     } finally {
         close $channel
     }
+}
 
-    # header
-    set values_at [string first "\nValues:\n" $text]
-    set variables_at [string first "\nVariables:\n" $text]
-    if {$variables_at < 0} {
+proc linosa::noise::read_channel {channel what} {
+    variable plot_name
+    variable leakage
+
+    # header and variables, up to the Values line
+    set header {}
+    set listing {}
+    set section header
+    while {[gets $channel line] >= 0} {
+        if {$line eq "Variables:"} {
+            set section variables
+        } elseif {$line eq "Values:"} {
+            set section values
+            break
+        } elseif {$section eq "header"} {
+            lappend header $line
+        } else {
+            lappend listing $line
+        }
+    }
+    if {$section eq "header"} {
         error "$what: no Variables section"
     }
-    if {$values_at < 0} {
+    if {$section ne "values"} {
         error "$what: no Values section"
     }
-    set header [split [string range $text 0 $variables_at-1] \n]
     set fields {}
     foreach line $header {
         if {[regexp {^([^:]+):\s*(.*)$} $line -> key value]} {
@@ -70,10 +85,9 @@ proc linosa::noise::read_spectra {path} {
         }
     }
 
-    # variables
     set names {}
     set index 0
-    foreach line [split [string range $text $variables_at+12 $values_at] \n] {
+    foreach line $listing {
         if {[string trim $line] eq ""} continue
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] < 3 || [lindex $words 0] ne $index} {
@@ -107,23 +121,29 @@ proc linosa::noise::read_spectra {path} {
         lappend columns $column
     }
 
-    # values, one block of lines per point
-    set start [expr {$values_at + 9}]
-    set length [string length $text]
+    # values, one block of lines per point, read in pieces of 4 MB so that
+    # a file of 150 MB is never held whole
+    set buffer ""
+    set offset 0
     set kept [lrepeat [llength $wanted] {}]
     for {set point 0} {$point < $points} {incr point} {
-        while {$start < $length && [string index $text $start] eq "\n"} {
-            incr start
+        while 1 {
+            while {[string index $buffer $offset] eq "\n"} {
+                incr offset
+            }
+            set end [string first "\n\n" $buffer $offset]
+            if {$end >= 0 || [eof $channel]} break
+            set buffer [string range $buffer $offset end][::read $channel 4194304]
+            set offset 0
         }
-        if {$start >= $length} {
+        if {$end < 0} {
+            set end [string length $buffer]
+        }
+        if {$offset >= $end} {
             error "$what: $point points of $points"
         }
-        set end [string first "\n\n" $text $start]
-        if {$end < 0} {
-            set end $length
-        }
-        set block [split [string trimright [string range $text $start $end-1] \n] \n]
-        set start $end
+        set block [split [string trimright [string range $buffer $offset $end-1] \n] \n]
+        set offset $end
         if {[llength $block] != $count} {
             error "$what: point $point holds [llength $block] values, expected $count"
         }
@@ -142,7 +162,7 @@ proc linosa::noise::read_spectra {path} {
             incr slot
         }
     }
-    if {[string trim [string range $text $start end]] ne ""} {
+    if {[string trim [string range $buffer $offset end][::read $channel]] ne ""} {
         error "$what: more than $points points"
     }
 
