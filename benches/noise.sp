@@ -189,11 +189,12 @@ set num_threads=1
 * The per-device sums are left to tcl/noise_post.tcl, because an extracted
 * OTA renumbers its devices and this deck cannot list vectors by pattern.
 * The deck writes the C_OSA and PH2 spectra with every device's generators
-* as ASCII raw files in its run folder (noise_cosa.raw, noise_phi2.raw,
-* about 80 MB each on the schematic). The script picks every sg13_lv nmos
-* and pmos inside xota by its vector name, dummies included, prints the
-* terms below from cosa_sample on, and cuts each file down to the vectors
-* it read.
+* as ASCII raw files in its run folder (noise_cosa.raw, noise_phi2.raw).
+* The script picks every sg13_lv nmos and pmos inside xota by its vector
+* name, dummies included, prints the terms below from cosa_sample on, and
+* cuts each file down to the vectors it read. Each file holds 80 MB on the
+* schematic and 150 MB with ota and osa from their layouts until it is cut
+* to 1.2 MB and 7.9 MB.
 *
 * Left out: the earlier steps, which reach the output only through the OSA
 * error factor 1/(1 + A*beta), below 0.1; the noise of the C_H sample taken
