@@ -16,9 +16,9 @@ namespace eval linosa::noise {
 # ----------------------------------------------------------------------------
 # Reads the noise spectrum plot that ngspice's write command leaves with
 # filetype=ascii. Keeps the frequency, onoise_spectrum and, for every MOS
-# device of xota, its total and leakage generators; every other vector is
-# skipped. Returns a dict: header (lines up to "Variables:"), devices (the
-# device totals in file order), frequency, vectors (name -> values as
+# device of xota, its total and leakage generators. Every other vector is
+# skipped. Returns a dict of header (lines up to "Variables:"), devices (the
+# device totals in file order), frequency and vectors (name -> values as
 # written).
 proc linosa::noise::read_spectra {path} {
     set what "noise spectra $path"
@@ -378,6 +378,8 @@ proc linosa::noise::terms {cosa phi2 vdd cf_ff} {
     set ota_cosa $zero
     set ota_cosa_raw $zero
     set cds [lrepeat [llength $width] 0.0]
+    # The tail and the dummies make almost no differential noise, so the
+    # ratio gets a floor.
     foreach device [dict get $cosa devices] {
         set sample [channel $cosa $device $cosa_scale]
         set output [channel $phi2 $device $phi2_scale]
