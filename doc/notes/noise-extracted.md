@@ -16,7 +16,7 @@ The table below gives where each figure of the bench comes from.
 | ota_devices | script | number of OTA devices found |
 | noise_af | script | root sum of squares of x_reset, cosa_sample, phi2_charge and ota_cds, aF |
 
-The extracted OTA splits every schematic device into single-finger instances (76 with its dummies, against 11). The per-device combination gives the same result for the fingers of one device as for the device, because the fingers share one transfer and their scale factor at 10 kHz is the device's.
+The extracted OTA splits every schematic device into single-finger instances (76 with its dummies, against 11). For the fingers of one device the per-device combination adds up to that of the whole device, because the fingers share one transfer and so one scale factor at 10 kHz. This was not checked numerically.
 
 The tcltest cases in tests/tcl/noise.test run the script's procedures on two hand-written spectra (tests/cases/noise_cosa.raw and noise_phi2.raw) with flat spectra, whose terms are known in closed form to 1e-9. The same sum with the cross term added, doubled or halved differs by more than 1% from it. Replacing the cross term's sign, doubling it, or doubling the PH2 scale made at least two cases fail.
 
