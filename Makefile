@@ -64,7 +64,7 @@ trim: build
 # SIGNOFF OPEN while signoff/pending lists what is missing.
 CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml)) $(CONFIG)
 
-check: build layout tcl-test logic-test
+check: build pex tcl-test logic-test
 	@status=0; total=$$(date +%s); \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); start=$$(date +%s); \

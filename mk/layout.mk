@@ -20,10 +20,12 @@ $(LAYOUT_DIR)/%.mag: layout/%.tcl
 layout: $(LAYOUT_VIEWS)
 
 # Extracted netlists in build/extracted, through the match of each cell's
-# own configuration.
+# own configuration, and the same with each transistor's fingers merged for
+# the channel's transients.
 pex: layout netlists
 	@for cell in $(LAYOUT_CELLS); do \
 	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	  tclsh tcl/merge_parallel.tcl build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
 	done
 
 .PHONY: layout pex
