@@ -116,14 +116,14 @@ proc fet {name type w l nf x yc nets} {
     # the 0.15 um finger gets a dog-bone contact of its own
     if {$w < 0.2} {
         set step 0.57
-        set contacty [expr {$ylow + ($y2 - $y1) - 0.15}]
+        set contacty [expr {$ylow + ($y2 - $y1) - 0.255}]
         set gy [expr {$contacty - 0.37}]
     }
     set fets($name) [list $type $w $l $nf $x $contacty $gy $step $nets]
 }
 
 proc drops {name} {
-    global fets track
+    global fets track vias
     lassign $fets($name) type w l nf x yc gy step nets
     lassign $nets drain gate source
 
@@ -134,7 +134,13 @@ proc drops {name} {
         set ty [tracky B $track(B,$net)]
         rect metal2 [expr {$cx - 0.1}] [expr {min($yc, $ty)}] [expr {$cx + 0.1}] [expr {max($yc, $ty)}]
         via via2 $cx $ty
+        lappend vias(B,$net) $cx
         reach B $net $cx
+        # narrow fingers leave too little metal1 on a contact column (M1.d)
+        if {$w < 0.5} {
+            set away [expr {$type eq "pmos" ? -0.35 : 0.35}]
+            rect metal1 [expr {$cx - 0.13}] [expr {min($yc, $yc + $away)}] [expr {$cx + 0.13}] [expr {max($yc, $yc + $away)}]
+        }
     }
 
     # gate stub over the first finger
@@ -329,7 +335,9 @@ proc tab6 {x y w dir distance} {
 
 # metal6 down to a metal4 stub
 proc drop6 {net x y} {
-    via via5 $x $y 0.85
+    rect metal6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    via via5 $x $y 0.5
+    rect metal5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
     via via4 $x $y 0.25
     stub $net $x $y
 }
@@ -386,9 +394,9 @@ set xi1 [expr {$xcap + $cicw / 2.0 + 0.6}]
 set xi2 [expr {$xi1 + $cicw + 1.3}]
 unit XCICP $xi1 $yi $cicw
 unit XCICN $xi2 $yi $cicw
-rect metal5 [expr {$xi1 + $cicw / 2.0}] [expr {$yi - 3}] [expr {$xi2 - $cicw / 2.0}] [expr {$yi + 3}]
+rect metal5 [expr {$xi1 + $cicw / 2.0}] [expr {$yi - $cicw / 2.0 - 0.6}] [expr {$xi2 - $cicw / 2.0}] [expr {$yi + $cicw / 2.0 + 0.6}]
 set yitop [expr {$yi + $cicw / 2.0 + 0.6}]
-drop6 XP $xi1 [tab6 $xi1 $yi $cicw 1 [expr {$cicw / 2.0 + 2.0}]]
+drop6 XP $xi1 [tab6 $xi1 $yi $cicw 1 [expr {$cicw / 2.0 + 3.0}]]
 drop6 XN $xi2 [tab6 $xi2 $yi $cicw 1 [expr {$cicw / 2.0 + 4.5}]]
 set xiend [expr {$xi2 + $cicw / 2.0 + 0.6}]
 rect metal5 [expr {$xiend - 0.5}] [expr {$yi + 4.5}] [expr {$xiend + 1.0}] [expr {$yi + 5.5}]
@@ -441,6 +449,15 @@ foreach key [array names extent] {
     lassign $extent($key) lo hi
     set y [tracky $channel $track($key)]
     rect metal3 [expr {$lo - 0.3}] [expr {$y - 0.15}] [expr {$hi + 0.3}] [expr {$y + 0.15}]
+
+    # drops of one net that land close together are joined on metal2 (M2.b)
+    if {![info exists vias($key)]} continue
+    set xs [lsort -real $vias($key)]
+    foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
+        if {$right - $left > 0.01 && $right - $left < 0.7} {
+            rect metal2 $left [expr {$y - 0.145}] $right [expr {$y + 0.145}]
+        }
+    }
 }
 
 # ============================================================================
