@@ -64,7 +64,7 @@ array set track {
     B,CON 5  B,OUTN 5
     B,OUE 6  B,VCMO 6
     B,RFE 7  B,Y 7
-    B,OUEB 8 B,G 8
+    B,OUEB 8
     B,RFEB 9
     B,VSS 10 B,VPC 11 B,RBP 11 B,A4 12 B,RBN 12 B,VBN 13 B,CMC 14
     A,RST 0  A,YR 0  A,PH1 1 A,VBP 1 A,PH2 2 A,G 2 A,REFB 3 A,REF 4
@@ -73,9 +73,23 @@ array set track {
     C,CONB 5 C,CON 6 C,OUE 7 C,RFE 8
 }
 
-proc reach {channel net x} {
+# The auto-zero devices keep G and Y on lanes of their own near each row,
+# so that their drops run side by side for a short length only.
+array set lanes {
+    MPAZ,Y 3  MPAZ,G 1  MPAD,G 1
+    MNAZ,Y 12 MNAZ,G 14 MNAD,G 14
+}
+
+proc lane {channel net {device ""}} {
+    global track lanes
+    if {[info exists lanes($device,$net)]} { return $lanes($device,$net) }
+    return $track($channel,$net)
+}
+
+proc reach {channel net x {index ""}} {
     global extent
-    set key $channel,$net
+    if {$index eq ""} { set index [lane $channel $net] }
+    set key $channel,$net,$index
     if {[info exists extent($key)]} {
         lassign $extent($key) lo hi
         set extent($key) [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
@@ -131,11 +145,12 @@ proc drops {name} {
     for {set k 0} {$k <= $nf} {incr k} {
         set net [expr {$k % 2 ? $source : $drain}]
         set cx [expr {$x + ($k - $nf / 2.0) * $step}]
-        set ty [tracky B $track(B,$net)]
+        set index [lane B $net $name]
+        set ty [tracky B $index]
         rect metal2 [expr {$cx - 0.1}] [expr {min($yc, $ty)}] [expr {$cx + 0.1}] [expr {max($yc, $ty)}]
         via via2 $cx $ty
-        lappend vias(B,$net) $cx
-        reach B $net $cx
+        lappend vias(B,$net,$index) $cx
+        reach B $net $cx $index
         # narrow fingers leave too little metal1 on a contact column (M1.d)
         if {$w < 0.5} {
             set away [expr {$type eq "pmos" ? -0.35 : 0.35}]
@@ -180,7 +195,7 @@ set slots {
     {}                              {MB6 MB6 VPC VBN VSS}
     {MA1 MA1 A1 G VDD}              {MA4 MA4 A4 VBN VSS}
     {MA2 MA2 Y VPC A1}              {MA3 MA3 Y VNC A4}
-    {MPAZ MPAZ G REFB Y}            {MNAZ MNAZ G REF Y}
+    {MPAZ MPAZ Y REFB G}            {MNAZ MNAZ Y REF G}
     {MPAD MPAD G REF G}             {MNAD MNAD G REFB G}
     {MPRAP switchp RAP RFEB VCMO}   {MNRAP switchn RAP RFE VCMO}
     {MPCAP switchp RAP OUEB OUTP}   {MNCAP switchn RAP OUE OUTP}
@@ -224,13 +239,14 @@ set xend $x
 # Feedthroughs between channels on metal4
 # ============================================================================
 proc feed {net x channels} {
-    global track
     set ys {}
     foreach channel $channels {
-        set y [tracky $channel $track($channel,$net)]
+        lassign [split $channel :] channel index
+        if {$index eq ""} { set index [lane $channel $net] }
+        set y [tracky $channel $index]
         lappend ys $y
         via via3 $x $y
-        reach $channel $net $x
+        reach $channel $net $x $index
     }
     rect metal4 [expr {$x - 0.15}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.15}] [tcl::mathfunc::max {*}$ys]
 }
@@ -250,6 +266,8 @@ feed YR   $slotx(13) {A B C}
 feed VNC  $slotx(14) {B C}
 feed VPC  $slotx(16) {A B}
 feed VBN  $slotx(23) {B C}
+feed G    [expr {$slotx(20) + 0.6}] {A B:1 B:14}
+feed Y    [expr {$slotx(19) - 0.7}] {B:3 B B:12}
 
 # ============================================================================
 # Well ties
@@ -287,8 +305,10 @@ reach B VSS 1.8
 # ============================================================================
 # Every cap net has its own metal3 riser right of the arrays; bus stubs on
 # metal4 run out to it, and the risers of the switched nets continue down
-# on metal4 into channel B.
-set risers {RAP RAN RBP RBN CMC OUTP OUTN Y G XP XN}
+# on metal4 into channel B. G stays away from Y, whose coupling would close
+# a Miller loop round the amplifier: Y rises between XP and XN, and G comes
+# down into channel A only.
+set risers {G RAP RAN RBP RBN CMC OUTP OUTN XP Y XN}
 set i 0
 foreach net $risers {
     set riserx($net) [expr {$xmargin + $i * 0.8}]
@@ -431,23 +451,20 @@ foreach net $risers {
     if {$net ni {XP XN}} { riser $net $ydown }
     rect metal3 [expr {$x - 0.15}] $riserlo($net) [expr {$x + 0.15}] $riserhi($net)
     if {$net in {XP XN}} continue
-    set yb [tracky B $track(B,$net)]
+    set channel [expr {$net eq "G" ? "A" : "B"}]
+    set yb [tracky $channel $track($channel,$net)]
     rect metal4 [expr {$x - 0.15}] $yb [expr {$x + 0.15}] $ydown
     via via3 $x $yb
-    reach B $net $x
-    if {$net eq "G"} {
-        via via3 $x [tracky A $track(A,G)]
-        reach A G $x
-    }
+    reach $channel $net $x
 }
 
 # ============================================================================
 # Channel tracks
 # ============================================================================
 foreach key [array names extent] {
-    lassign [split $key ,] channel net
+    lassign [split $key ,] channel net index
     lassign $extent($key) lo hi
-    set y [tracky $channel $track($key)]
+    set y [tracky $channel $index]
     rect metal3 [expr {$lo - 0.3}] [expr {$y - 0.15}] [expr {$hi + 0.3}] [expr {$y + 0.15}]
 
     # drops of one net that land close together are joined on metal2 (M2.b)
@@ -465,7 +482,7 @@ foreach key [array names extent] {
 # ============================================================================
 proc pin {net channel {isport 1}} {
     global extent track
-    lassign $extent($channel,$net) lo hi
+    lassign $extent($channel,$net,$track($channel,$net)) lo hi
     set y [tracky $channel $track($channel,$net)]
     box [snapv [expr {$lo - 0.2}]] [snapv [expr {$y - 0.1}]] [snapv [expr {$lo}]] [snapv [expr {$y + 0.1}]]
     label $net c metal3
@@ -483,7 +500,7 @@ pin VBP A
 pin PH1 A
 pin PH2 A
 pin RST A
-pin G B 0
+pin G A 0
 pin Y B 0
 foreach net {XP XN} {
     set x $riserx($net)
