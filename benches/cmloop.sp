@@ -1,7 +1,10 @@
 * ----------------------------------------------------------------------------
 * cmloop.sp : input common-mode loop of the cmfb cell alone
 * ----------------------------------------------------------------------------
-* Runs at the configuration's numerics (method=gear, reltol=1e-4).
+* Runs at the configuration's numerics (method=gear, reltol=1e-4, and
+* cshunt=1e-17 in the drawn cell's configuration, without which the
+* attofarad couplings of the extracted netlist stop the transient with
+* "timestep too small").
 .param vdd=1.2
 .param tph1=1u tgap=62.5n tph2=750n
 
