@@ -67,18 +67,21 @@ array set track {
     B,OUEB 8
     B,RFEB 9
     B,VSS 10 B,VPC 11 B,RBP 11 B,A4 12 B,RBN 12 B,VBN 13 B,CMC 14
-    A,RST 0  A,YR 0  A,PH1 1 A,VBP 1 A,PH2 2 A,G 2 A,REFB 3 A,REF 4
+    A,RST 0  A,YR 0  A,PH1 1 A,VBP 1 A,PH2 2 A,REFB 3 A,REF 4
     A,CONB 5 A,VPC 5 A,CON 6 A,OUE 7 A,RFE 8 A,OUEB 9 A,RFEB 10
+    A,VDD 11 A,G 12
     C,RST 0  C,VBN 0 C,PH1 1 C,VNC 1 C,PH2 2 C,YR 2 C,REFB 3 C,REF 4
     C,CONB 5 C,CON 6 C,OUE 7 C,RFE 8
 }
 
-# The auto-zero devices keep G and Y on lanes of their own near each row,
-# so that their drops run side by side for a short length only.
-array set lanes {
-    MPAZ,Y 3  MPAZ,G 1  MPAD,G 1
-    MNAZ,Y 12 MNAZ,G 14 MNAD,G 14
-}
+# Every femtofarad between G and Y is a Miller capacitor round the input
+# common-mode amplifier and costs about 10 dB of its loop gain. The
+# auto-zero switch therefore drops no G and Y lines side by side: its Y
+# columns join the amplifier's outer drain columns and its G columns the
+# dummies next to it, right at the rows, and the dummies reach G on lanes
+# of their own.
+array set lanes {MPAD,G 1 MNAD,G 14}
+array set joins {MPAZ,Y MA2 MPAZ,G MPAD MNAZ,Y MA3 MNAZ,G MNAD}
 
 proc lane {channel net {device ""}} {
     global track lanes
@@ -137,7 +140,7 @@ proc fet {name type w l nf x yc nets} {
 }
 
 proc drops {name} {
-    global fets track vias
+    global fets track vias joins pending
     lassign $fets($name) type w l nf x yc gy step nets
     lassign $nets drain gate source
 
@@ -145,17 +148,22 @@ proc drops {name} {
     for {set k 0} {$k <= $nf} {incr k} {
         set net [expr {$k % 2 ? $source : $drain}]
         set cx [expr {$x + ($k - $nf / 2.0) * $step}]
+        # narrow fingers leave too little metal1 on a contact column (M1.d)
+        if {$w < 0.5} {
+            set away [expr {$type eq "pmos" ? -0.35 : 0.35}]
+            rect metal1 [expr {$cx - 0.13}] [expr {min($yc, $yc + $away)}] [expr {$cx + 0.13}] [expr {max($yc, $yc + $away)}]
+        }
+
+        if {[info exists joins($name,$net)]} {
+            lappend pending [list $name $type $cx $yc $net $joins($name,$net)]
+            continue
+        }
         set index [lane B $net $name]
         set ty [tracky B $index]
         rect metal2 [expr {$cx - 0.1}] [expr {min($yc, $ty)}] [expr {$cx + 0.1}] [expr {max($yc, $ty)}]
         via via2 $cx $ty
         lappend vias(B,$net,$index) $cx
         reach B $net $cx $index
-        # narrow fingers leave too little metal1 on a contact column (M1.d)
-        if {$w < 0.5} {
-            set away [expr {$type eq "pmos" ? -0.35 : 0.35}]
-            rect metal1 [expr {$cx - 0.13}] [expr {min($yc, $yc + $away)}] [expr {$cx + 0.13}] [expr {max($yc, $yc + $away)}]
-        }
     }
 
     # gate stub over the first finger
@@ -235,6 +243,31 @@ foreach {pdev ndev} $slots {
 }
 set xend $x
 
+# column joins beside the rows
+proc columns {name net} {
+    global fets
+    lassign $fets($name) type w l nf x yc gy step nets
+    lassign $nets drain gate source
+    set xs {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {($k % 2 ? $source : $drain) eq $net} {
+            lappend xs [expr {$x + ($k - $nf / 2.0) * $step}]
+        }
+    }
+    return $xs
+}
+
+foreach join $pending {
+    lassign $join name type cx yc net target
+    set best ""
+    foreach tx [columns $target $net] {
+        if {$best eq "" || abs($tx - $cx) < abs($best - $cx)} { set best $tx }
+    }
+    set yj [expr {$type eq "pmos" ? $ypmos - 0.2 : 0.2}]
+    rect metal2 [expr {$cx - 0.1}] [expr {min($yc, $yj)}] [expr {$cx + 0.1}] [expr {max($yc, $yj)}]
+    rect metal2 [expr {min($cx, $best) - 0.1}] [expr {$yj - 0.1}] [expr {max($cx, $best) + 0.1}] [expr {$yj + 0.1}]
+}
+
 # ============================================================================
 # Feedthroughs between channels on metal4
 # ============================================================================
@@ -266,8 +299,8 @@ feed YR   $slotx(13) {A B C}
 feed VNC  $slotx(14) {B C}
 feed VPC  $slotx(16) {A B}
 feed VBN  $slotx(23) {B C}
-feed G    [expr {$slotx(20) + 0.6}] {A B:1 B:14}
-feed Y    [expr {$slotx(19) - 0.7}] {B:3 B B:12}
+# halfway between the REF and REFB gate drops, whose couplings cancel
+feed G    [expr {($slotx(19) + $slotx(20)) / 2.0}] {A B:1 B:14}
 
 # ============================================================================
 # Well ties
@@ -295,6 +328,15 @@ stack 1.0 $ytapn 1 4
 rect metal4 0.85 [tracky B $track(B,VDD)] 1.15 $ytapn
 via via3 1.0 [tracky B $track(B,VDD)]
 reach B VDD 1.0
+# VDD shield under the G track of channel A, tied to the n-tap row in the
+# free gap between MA1 and MA2
+set xshield [expr {($slotx(17) + $slotx(18)) / 2.0}]
+stack $xshield $ytapn 1 4
+feed VDD $xshield {A}
+rect metal4 [expr {$xshield - 0.15}] $ytapn [expr {$xshield + 0.15}] [tracky A $track(A,VDD)]
+reach A VDD [expr {$slotx(17) - 2.0}]
+reach A VDD [expr {$xmargin + 1.3}]
+
 stack 1.8 $ytapp 1 4
 rect metal4 1.65 $ytapp 1.95 [tracky B $track(B,VSS)]
 via via3 1.8 [tracky B $track(B,VSS)]
@@ -305,10 +347,9 @@ reach B VSS 1.8
 # ============================================================================
 # Every cap net has its own metal3 riser right of the arrays; bus stubs on
 # metal4 run out to it, and the risers of the switched nets continue down
-# on metal4 into channel B. G stays away from Y, whose coupling would close
-# a Miller loop round the amplifier: Y rises between XP and XN, and G comes
-# down into channel A only.
-set risers {G RAP RAN RBP RBN CMC OUTP OUTN XP Y XN}
+# on metal4 into channel B. G rises between XP and XN, away from Y and from
+# the refresh nets, and comes down into channel A only.
+set risers {XP G XN CMC OUTP OUTN RAP RAN RBP RBN Y}
 set i 0
 foreach net $risers {
     set riserx($net) [expr {$xmargin + $i * 0.8}]
@@ -365,10 +406,15 @@ proc drop6 {net x y} {
 set unitw 5.36
 set unitpitch 8.0
 set xcap [expr {$xfirst + 1.0}]
-set ycap [expr {$ya0 + 10 * $pitch + 2.0}]
+set ycap [expr {$ya0 + 14 * $pitch + 2.5}]
+
+# The sensing row comes first and the refresh row last, so that no
+# switched plate or bus runs beside the G plates.
+set ys [expr {$ycap + 6.0}]
+set yi [expr {$ys + 24.0}]
+set yr [expr {$yi + 24.5}]
 
 # CR: refresh capacitors, sides interleaved P N N P P N N P
-set yr [expr {$ycap + 8.5}]
 set order {P N N P P N N P}
 set count(P) 0
 set count(N) 0
@@ -390,7 +436,6 @@ foreach side {P N} bottomnet {RAP RAN} topnet {RBP RBN} {
 }
 
 # CS: sensing capacitors from XP and XN to G, same order
-set ys [expr {$yr + 16.0}]
 set count(P) 0
 set count(N) 0
 unset firstx
@@ -409,7 +454,6 @@ drop6 G $rowend $ys
 
 # C_IC pair, bottom plates joined as Y
 set cicw 17.8
-set yi [expr {$ys + 16.0}]
 set xi1 [expr {$xcap + $cicw / 2.0 + 0.6}]
 set xi2 [expr {$xi1 + $cicw + 1.3}]
 unit XCICP $xi1 $yi $cicw
@@ -510,8 +554,9 @@ foreach net {XP XN} {
 }
 
 # VCMI has no device in this cell: a pad of its own
-rect metal3 0.5 [expr {$ya0 + 12 * $pitch}] 1.1 [expr {$ya0 + 12 * $pitch + 0.6}]
-box 0.7 [snapv [expr {$ya0 + 12 * $pitch + 0.2}]] 0.9 [snapv [expr {$ya0 + 12 * $pitch + 0.4}]]
+set yv [expr {$ya0 + 14 * $pitch}]
+rect metal3 0.5 $yv 1.1 [expr {$yv + 0.6}]
+box 0.7 [snapv [expr {$yv + 0.2}]] 0.9 [snapv [expr {$yv + 0.4}]]
 label VCMI c metal3
 port make
 
