@@ -414,8 +414,9 @@ set ys [expr {$ycap + 6.0}]
 set yi [expr {$ys + 24.0}]
 set yr [expr {$yi + 24.5}]
 
-# CR: refresh capacitors, sides interleaved P N N P P N N P
-set order {P N N P P N N P}
+# CR: refresh capacitors, sides interleaved on a common centroid with one
+# edge unit each
+set order {P N N P N P P N}
 set count(P) 0
 set count(N) 0
 for {set k 0} {$k < 8} {incr k} {
