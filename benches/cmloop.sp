@@ -1,10 +1,7 @@
 * ----------------------------------------------------------------------------
 * cmloop.sp : input common-mode loop of the cmfb cell alone
 * ----------------------------------------------------------------------------
-* Runs at the configuration's numerics (method=gear, reltol=1e-4, and
-* cshunt=1e-17 in the drawn cell's configuration, without which the
-* attofarad couplings of the extracted netlist stop the transient with
-* "timestep too small").
+* Runs at the configuration's numerics (method=gear, reltol=1e-4).
 .param vdd=1.2
 .param tph1=1u tgap=62.5n tph2=750n
 
@@ -77,8 +74,11 @@ sxn xn vcmi ph1s 0 swx
 iqp 0 xp dc 0 ac 0 pulse(0 6u {tph1+tgap+20n} 0.1n 0.1n 10n 1)
 iqn 0 xn dc 0 ac 0 pulse(0 6u {tph1+tgap+20n} 0.1n 0.1n 10n 1)
 
-* DC path for G in the AC runs, open at every frequency of interest
-lazb xcmfb.y xcmfb.g 1e9
+* DC path for G in the AC runs, open at every frequency of interest. The
+* transients put 1 GOhm in series, because the bare inductor made their
+* first steps fail ("timestep too small") on some extracted netlists.
+lazb xcmfb.y azb 1e9
+razb azb xcmfb.g 1m
 
 * loop breaker: G to AC ground when altered
 rgkill xcmfb.g gkill 1e15
@@ -115,6 +115,7 @@ print input_gain_db input_fc_mhz input_pm_deg
 * 60 fC step of either sign in PH2
 * ============================================================================
 * X common mode at the end of PH2 against its level when PH1 falls
+alter razb resistance=1e9
 tran 0.5n 1.8125u
 let xcm = 0.5*(v(xp) + v(xn))
 meas tran xcm_ph1 find xcm at=1u
