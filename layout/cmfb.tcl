@@ -74,12 +74,11 @@ array set track {
     C,CONB 5 C,CON 6 C,OUE 7 C,RFE 8
 }
 
-# Every femtofarad between G and Y is a Miller capacitor round the input
-# common-mode amplifier and costs about 10 dB of its loop gain. The
-# auto-zero switch therefore drops no G and Y lines side by side: its Y
-# columns join the amplifier's outer drain columns and its G columns the
-# dummies next to it, right at the rows, and the dummies reach G on lanes
-# of their own.
+# Capacitance from G to Y is a Miller capacitor round the input common-mode
+# amplifier, and 1 fF of it costs about 10 dB of loop gain. The auto-zero
+# switch therefore runs no G and Y drops side by side: its Y columns join
+# the amplifier's outer drain columns and its G columns the dummies beside
+# it, right at the rows, and the dummies reach G on lanes of their own.
 array set lanes {MPAD,G 1 MNAD,G 14}
 array set joins {MPAZ,Y MA2 MPAZ,G MPAD MNAZ,Y MA3 MNAZ,G MNAD}
 
@@ -114,6 +113,8 @@ proc fet {name type w l nf x yc nets} {
     } else {
         set top 0; set bottom 1
     }
+    # no gate vias from the generator: they sit 0.1 um from the column
+    # metal2 (M2.b), so the gate stub below carries its own via
     box 0 -200 0 -200
     magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf m 1 \
         topc $top botc $bottom conn_gates 1 viagate 0
