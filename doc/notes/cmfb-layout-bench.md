@@ -12,4 +12,4 @@ The bench ties G to Y through a 1e9 H inductor, the DC path that the AC runs nee
 
 The inductor now has a 1 mOhm resistor in series, which the deck raises to 1 GOhm before the transients. G stays open for the 1.8 us of the run (about 0.4 ms with the capacitance on G) and still has a DC operating point at Y. The configuration keeps its plain numerics (method=gear, reltol=1e-4).
 
-The six runs (schematic and extracted layout, tt, ss and ff) all complete. The schematic X shifts move by at most 2 uV against the bare inductor (0.1268 mV against 0.1273 mV at tt), from `signoff sim signoff/cmfb.toml cmloop --corner C --samples 0 -j 1 --schematic`.
+The six runs (schematic and extracted layout, tt, ss and ff) all complete. The schematic X shifts move by about 2 uV at most against the bare inductor (0.1268 mV against 0.1273 mV at tt), from `signoff sim signoff/cmfb.toml cmloop --corner C --samples 0 -j 1 --schematic`.
