@@ -349,11 +349,12 @@ reach B VSS 1.8
 # Every cap net has its own metal3 riser right of the arrays; bus stubs on
 # metal4 run out to it, and the risers of the switched nets continue down
 # on metal4 into channel B. G rises between XP and XN, away from Y and from
-# the refresh nets, and comes down into channel A only.
+# the refresh nets, and comes down into channel A only. Y keeps 3 um from
+# the refresh risers.
 set risers {XP G XN CMC OUTP OUTN RAP RAN RBP RBN Y}
 set i 0
 foreach net $risers {
-    set riserx($net) [expr {$xmargin + $i * 0.8}]
+    set riserx($net) [expr {$xmargin + $i * 0.8 + ($net eq "Y" ? 2.2 : 0)}]
     set riserlo($net) {}
     set riserhi($net) {}
     incr i
@@ -461,32 +462,30 @@ set xi2 [expr {$xi1 + $cicw + 1.3}]
 unit XCICP $xi1 $yi $cicw
 unit XCICN $xi2 $yi $cicw
 rect metal5 [expr {$xi1 + $cicw / 2.0}] [expr {$yi - $cicw / 2.0 - 0.6}] [expr {$xi2 - $cicw / 2.0}] [expr {$yi + $cicw / 2.0 + 0.6}]
-set yitop [expr {$yi + $cicw / 2.0 + 0.6}]
 drop6 XP $xi1 [tab6 $xi1 $yi $cicw 1 [expr {$cicw / 2.0 + 3.0}]]
 drop6 XN $xi2 [tab6 $xi2 $yi $cicw 1 [expr {$cicw / 2.0 + 4.5}]]
-set xiend [expr {$xi2 + $cicw / 2.0 + 0.6}]
-rect metal5 [expr {$xiend - 0.5}] [expr {$yi + 4.5}] [expr {$xiend + 1.0}] [expr {$yi + 5.5}]
-via via4 [expr {$xiend + 0.6}] [expr {$yi + 5.0}] 0.25
-stub Y [expr {$xiend + 0.6}] [expr {$yi + 5.0}]
+set xytab [expr {$xi2 + 5.0}]
+rect metal5 [expr {$xytab - 0.5}] [expr {$yi - 13.3}] [expr {$xytab + 0.5}] [expr {$yi - $cicw / 2.0}]
+via via4 $xytab [expr {$yi - 13.0}] 0.25
+stub Y $xytab [expr {$yi - 13.0}]
 
-# CC: fixed capacitors from OUTP and OUTN to CMC, order P N N P
-set yc [expr {$yi - 4.0}]
-set xcc [expr {$xiend + 3.0}]
+# CC: fixed capacitors from OUTP and OUTN to CMC, a cross-coupled quad
+set xcc [expr {$xi2 + $cicw / 2.0 + 3.6}]
+set ccend [expr {$xcc + 2 * $unitpitch + 1.5}]
 set count(P) 0
 set count(N) 0
-unset firstx
-foreach side {P N N P} k {0 1 2 3} {
-    set ux [expr {$xcc + 4 + $k * $unitpitch}]
-    unit XCC$side[incr count($side)] $ux $yc $unitw
-    set dir [expr {$side eq "P" ? -1 : 1}]
-    set ybottom($side) [tab5 $ux $yc $unitw $dir]
-    if {![info exists firstx($side)]} { set firstx($side) $ux }
+foreach row {-1 1} sides {{P N} {N P}} {
+    set yq [expr {$yi + 5.0 * $row}]
+    foreach side $sides k {0 1} {
+        set ux [expr {$xcc + 4 + $k * $unitpitch}]
+        unit XCC$side[incr count($side)] $ux $yq $unitw
+        # P plates face outwards, the N plates of both rows meet in the middle
+        set dir [expr {$side eq "P" ? $row : -$row}]
+        stub OUT$side $ux [tab5 $ux $yq $unitw $dir]
+    }
+    rect metal6 [expr {$xcc + 4 - 0.85}] [expr {$yq - 1.0}] [expr {$ccend + 0.85}] [expr {$yq + 1.0}]
+    drop6 CMC $ccend $yq
 }
-stub OUTP $firstx(P) $ybottom(P)
-stub OUTN $firstx(N) $ybottom(N)
-set ccend [expr {$xcc + 4 * $unitpitch + 1.5}]
-rect metal6 [expr {$xcc + 4 - 0.85}] [expr {$yc - 1.0}] [expr {$ccend + 0.85}] [expr {$yc + 1.0}]
-drop6 CMC $ccend $yc
 
 # ============================================================================
 # Risers and their drops into the channels
