@@ -30,4 +30,4 @@ Each step below was checked with the bench command of section 1. The figures are
 
 ## 4 Open
 
-The remaining 0.58 fF is mostly the drain-source capacitance of MPAZ and MNAZ, which an extraction of the two devices alone puts at 0.25 fF. It still costs 4 to 7 dB of loop gain at the three corners. A lower sensitivity has to come from the circuit, for example more capacitance on G or a lower amplifier gain with the same crossover.
+The remaining 0.58 fF is mostly the drain-source capacitance of MPAZ and MNAZ, which an extraction of the two devices alone puts at 0.25 fF. It still costs 4 to 8 dB of loop gain at the three corners. A lower sensitivity has to come from the circuit, for example more capacitance on G or a lower amplifier gain with the same crossover.

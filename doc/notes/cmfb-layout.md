@@ -2,7 +2,7 @@
 
 ## 1 Layout
 
-The cell is drawn by layout/cmfb.tcl in Magic from the kit's device generators. It measures 90.1 um by 116.6 um (10507 um2). The transistors sit in two rows, PMOS over NMOS, with one routing channel between the rows and one outside each row. Every diffusion column drops on metal2 into the middle channel, PMOS gates rise into the upper channel and NMOS gates fall into the lower one. Tracks run on metal3, and nets that need more than one channel cross the rows on metal4. An n-tap row above the PMOS and a p-tap row below the lower channel tie the well and the substrate to VDD and VSS.
+The cell is drawn by layout/cmfb.tcl in Magic from the kit's device generators. It measures 92.3 um by 116.6 um (10763 um2). The transistors sit in two rows, PMOS over NMOS, with one routing channel between the rows and one outside each row. Every diffusion column drops on metal2 into the middle channel, PMOS gates rise into the upper channel and NMOS gates fall into the lower one. Tracks run on metal3, and nets that need more than one channel cross the rows on metal4. An n-tap row above the PMOS and a p-tap row below the lower channel tie the well and the substrate to VDD and VSS.
 
 The capacitor rows sit above the upper channel. Bottom plates (metal5) reach metal4 buses through short tabs, and top plates (TopMetal1) are strapped or tabbed to buses of their own. Every capacitor net has a metal3 riser at the right edge, and the risers of nets with transistors continue down on metal4 into the channels.
 
@@ -15,7 +15,7 @@ The regions of the cell are listed below from left to right (transistors) and fr
 | auto-zero | MPAZ over MNAZ, then the dummies MPAD over MNAD |
 | switches | P-side refresh switches, then the N side in mirrored order |
 | row 1 | CS, eight units |
-| row 2 | C_IC pair, then CC, four units |
+| row 2 | C_IC pair, then CC, four units in two rows |
 | row 3 | CR, eight units |
 
 Each size in the script is a single entry of the `size` array near its top, so that a change of the amplifier is a one-line edit.
@@ -28,7 +28,7 @@ The sides share every array, as listed below. No dummy capacitor units are drawn
 |---|---|---|
 | CS (G to XP, XN) | P N N P N P P N | common centroid, one edge unit per side |
 | CR (refresh) | P N N P N P P N | common centroid, one edge unit per side |
-| CC (to CMC) | P N N P | common centroid, both edge units on the P side |
+| CC (to CMC) | P N over N P | cross-coupled quad, every unit at a corner |
 | C_IC | P N | side by side, bottom plates joined as Y |
 
 The replica devices MB3 to MB6 sit next to MA1 to MA4 in the same rows. The auto-zero switch and its half-size dummies sit side by side, and the four refresh switch groups of each side are placed in mirrored order.
@@ -40,17 +40,19 @@ The table below compares the schematic with the extracted layout. The schematic 
 | corner | netlist | phase margin (deg) | loop gain (dB) | crossover (MHz) | X shift, +60 fC (mV) | X shift, -60 fC (mV) |
 |---|---|---|---|---|---|---|
 | tt | schematic | 88.4 | 37.5 | 2.34 | 0.13 | -0.23 |
-| tt | layout | 89.5 | 30.1 | 2.22 | 0.46 | -0.29 |
+| tt | layout | 89.5 | 29.9 | 2.22 | 0.46 | -0.29 |
 | ss | schematic | 89.0 | 38.7 | 2.51 | 0.20 | -0.08 |
-| ss | layout | 89.9 | 31.4 | 2.39 | 0.39 | -0.22 |
+| ss | layout | 90.0 | 31.2 | 2.40 | 0.41 | -0.20 |
 | ff | schematic | 89.0 | 30.6 | 2.30 | 0.16 | -1.10 |
-| ff | layout | 90.3 | 26.6 | 2.18 | 0.59 | -1.11 |
+| ff | layout | 90.3 | 26.5 | 2.19 | 0.59 | -1.11 |
+| ff, 1.08 V | schematic | 89.1 | 30.1 | 2.13 | 0.21 | -0.85 |
+| ff, 1.08 V | layout | 90.4 | 26.2 | 2.02 | 0.58 | -0.92 |
 
-The sign-off run passes DRC (the kit's KLayout deck), LVS and the row at all three corners in 47 s of wall time. In this branch its lock item fails, because the locked limits of ota and osa have no copies here yet. The extracted netlist holds 492 fF of wiring capacitance.
+The rows at 1.08 V come from the same commands with `--at vdd=1.08`. The sign-off run passes DRC (the kit's KLayout deck), LVS and the row at all three corners in 46 s of wall time. In this branch its lock item fails, because the locked limits of ota and osa have no copies here yet. The extracted netlist holds 494 fF of wiring capacitance.
 
-The loop gain of the layout is 4 to 7 dB below the schematic. The cause is 0.58 fF between G and Y, most of it inside the auto-zero switch itself (doc/notes/cmfb-layout-coupling.md).
+The loop gain of the layout is 4 to 8 dB below the schematic. The cause is 0.58 fF between G and Y, most of it inside the auto-zero switch itself (doc/notes/cmfb-layout-coupling.md).
 
 ## 4 Open
 
-- The CC row has both edge units on the P side. A ring of dummy units would remove this, at the cost of dummy devices on the sheet.
+- No dummy capacitor units surround the arrays. A ring of them would also equalise the outer units of CS and CR, at the cost of dummy devices on the sheet.
 - The channel benches have not been run with the layout of this cell.
