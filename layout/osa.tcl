@@ -24,11 +24,19 @@ proc cut {layer x y size} {
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# metal3 stub from a via2 at y1 to a via3 on the track of its net
+# metal3 stub from a via2 at y1 to a via3 on the track of its net; a B
+# stub goes on through a hole in the VSS plate to its metal5 track
 proc stub {x y1 net} {
-    global track
-    reach $net $x
-    set yt [expr {[dict get $track $net] + 0.15}]
+    global track band holes
+    if {[dict exists $band $net]} {
+        reach $net $x
+        set yt [dict get $band $net]
+        cut via4 $x $yt 0.2
+        lappend holes $x $yt
+    } else {
+        reach $net $x
+        set yt [expr {[dict get $track $net] + 0.15}]
+    }
     cut via2 $x $y1 0.2
     cut via3 $x $yt 0.2
     if {$yt > $y1} {
@@ -38,11 +46,16 @@ proc stub {x y1 net} {
     }
 }
 
-# topmetal2 exit of the array down or up to the track of its net
+# topmetal2 exit of the array down or up to the track of its net; a B
+# exit stops on metal5, because the plate below it is VSS
 proc tm2_drop {x yfrom net} {
-    global track
+    global track band
     reach $net $x
-    set yc [expr {[dict get $track $net] + 0.15}]
+    if {[dict exists $band $net]} {
+        set yc [dict get $band $net]
+    } else {
+        set yc [expr {[dict get $track $net] + 0.15}]
+    }
     if {$yfrom > $yc} {
         rect metal7 [expr {$x - 1.0}] [expr {$yc - 1.0}] [expr {$x + 1.0}] $yfrom
     } else {
@@ -52,7 +65,9 @@ proc tm2_drop {x yfrom net} {
     cut via6 $x $yc 1.9
     rect metal5 [expr {$x - 0.5}] [expr {$yc - 0.5}] [expr {$x + 0.5}] [expr {$yc + 0.5}]
     cut via5 $x $yc 0.62
-    cut via4 $x $yc 0.2
+    if {![dict exists $band $net]} {
+        cut via4 $x $yc 0.2
+    }
 }
 
 # metal5 run from (x, yfrom) to the track of its net
@@ -177,16 +192,26 @@ proc group {type devices x ybase dir supply} {
 
 # x range that each track must span
 proc reach {net x} {
-    global track span
-    set key "[dict get $track $net] $net"
-    if {[dict exists $span $key]} {
-        lassign [dict get $span $key] x1 x2
-        dict set span $key [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+    global track span band bspan
+    if {[dict exists $band $net]} {
+        set table bspan
+        set key $net
     } else {
-        dict set span $key [list $x $x]
+        set table span
+        set key "[dict get $track $net] $net"
+    }
+    upvar 0 $table ranges
+    if {[dict exists $ranges $key]} {
+        lassign [dict get $ranges $key] x1 x2
+        dict set ranges $key [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+    } else {
+        dict set ranges $key [list $x $x]
     }
 }
 set span {}
+set bspan {}
+set band {}
+set holes {}
 
 proc tracks {nets y0 step} {
     set result {}
@@ -221,10 +246,12 @@ set rows_small [list $yf1 $yf2 $yf3]
 set rows_big   [list $yo1 [expr {$yo1 + $big + 1.0}] [expr {$yo1 + 2 * ($big + 1.0)}] $yo4]
 set columns    {D P N N P D}
 
-# B and H leave each column 5 um apart and well clear of the next column's
-# exits, so that every B exit sees the same H exit beside it
-set bexit 4.0
-set hexit 9.0
+# B leaves each column in its middle and H 4.5 um to its right, so that a B
+# exit is more than the 8 um side halo of the extraction away from the next
+# column's H exit. The output leaves on the other side of B.
+set bexit 6.0
+set hexit 10.5
+set oexit 2.5
 
 proc unit {name size x y {cover 100}} {
     box [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x - 0.6}] [expr {$y - 0.6}]
@@ -269,17 +296,18 @@ foreach side $columns {
     rect metal6 [expr {$xc - 1.0}] [expr {$yf1 - 2.4}] [expr {$xc + 1.0}] [expr {$yf1 + 0.2}]
     cut via6 $xc [expr {$yf1 - 1.4}] 1.9
 
-    # C_OSA top plates and their exit over C_H
+    # C_OSA top plates, left through a via6 on the top unit
     rect metal6 [expr {$x0 + 0.2}] [expr {$yo1 + 0.2}] [expr {$x0 + $big - 0.2}] [expr {$yo4 + $big - 0.2}]
-    rect metal6 [expr {$x0 + $bexit - 1.0}] [expr {$yo4 + $big - 0.2}] [expr {$x0 + $bexit + 1.0}] [expr {$yo4 + $big + 2.4}]
-    cut via6 [expr {$x0 + $bexit}] [expr {$yo4 + $big + 1.35}] 1.9
+    cut via6 [expr {$x0 + $bexit}] [expr {$yo4 + $big - 1.3}] 1.9
 
-    # C_H top plate exit, and its own bottom plate
-    rect metal6 [expr {$x0 + $hexit - 1.0}] [expr {$yh + $big - 0.2}] [expr {$x0 + $hexit + 1.0}] [expr {$yh + $big + 2.4}]
+    # C_H top plate, widened over the rim and the tab of its bottom plate
+    # so that the B exit above sees no output, and its exit
+    rect metal6 $x0 [expr {$yh - 1.2}] [expr {$x0 + $big}] [expr {$yh + $big + 2.4}]
     cut via6 [expr {$x0 + $hexit}] [expr {$yh + $big + 1.35}] 1.9
-    rect metal5 [expr {$x0 - 0.6}] [expr {$yh - 0.6}] [expr {$x0 + $big + 0.6}] [expr {$yh + $big + 2.0}]
-    cut via4 [expr {$xc}] [expr {$yh + $big + 1.15}] 0.3
-    rect metal4 [expr {$xc - 0.25}] [expr {$yh + $big + 0.9}] [expr {$xc + 0.25}] [expr {$ytop + 1.05}]
+    rect metal5 [expr {$x0 - 0.6}] [expr {$yh - 0.6}] [expr {$x0 + $big + 0.6}] [expr {$yh + $big + 0.6}]
+    rect metal5 [expr {$x0 + $oexit - 0.8}] [expr {$yh + $big}] [expr {$x0 + $oexit + 0.8}] [expr {$yh + $big + 2.0}]
+    cut via4 [expr {$x0 + $oexit}] [expr {$yh + $big + 1.15}] 0.3
+    rect metal4 [expr {$x0 + $oexit - 0.25}] [expr {$yh + $big + 0.9}] [expr {$x0 + $oexit + 0.25}] [expr {$ytop + 1.05}]
 }
 
 # dummy ring: both plates on VSS
@@ -345,11 +373,17 @@ m5_drop -0.1 [expr {$ydum0 - 0.6}] VSS
 # ----------------------------------------------------------------------------
 # Upper block: S_C with its dummies, S_HR, S_BR, S_OR and their drivers
 # ----------------------------------------------------------------------------
-# VSS/2 and VSS/3 are shields, so that each B and H track has the same
-# neighbours as its partner
-set utop [expr {$ytop + 2.1 + 25 * 0.6}]
+# B runs on metal5 over a VSS plate on metal4, with a VSS guard on each
+# side, and every other stub passes under the plate. H and O take the
+# tracks below the plate, where only the array exits reach them.
+set utop [expr {$ytop + 2.1 + 28 * 0.6}]
 set track [tracks {SHR_MID SHR_ENB SHR_EN SBR_ENB SBR_EN SOR_ENB SOR_EN SC_A
-    SC_DP SC_DN SC_N SC_P PH1N RST PH2 VCMI OP ON VDD VSS HP HN VSS/2 BP BN VSS/3} $utop -0.6]
+    SC_DP SC_DN SC_N SC_P PH1N RST PH2 VCMI VDD VSS} $utop -0.6]
+set yvss [dict get $track VSS]
+foreach net {HP HN OP ON} dy {4.8 5.4 6.0 6.6} {
+    dict set track $net [expr {$yvss - $dy}]
+}
+set band [dict create BP [expr {$yvss - 0.9}] BN [expr {$yvss - 2.3}]]
 set upper $track
 set ybase_up [expr {$utop + 0.3 + 1.2 + 0.6 + 5.0}]
 
@@ -406,16 +440,10 @@ set xup_end [group sg13_lv_nmos {
 
 # The S_C clocks, B and H span the whole row, so that the stubs and exits of
 # both sides cross the same tracks and take the same coupling.
-foreach net {SC_A SC_DP SC_DN SC_N SC_P PH1N HP HN BP BN VSS/2 VSS/3} {
+foreach net {SC_A SC_DP SC_DN SC_N SC_P PH1N HP HN BP BN} {
     reach $net -38.0
     reach $net $xup_end
 }
-set xshield -38.9
-foreach net {VSS VSS/2 VSS/3} {
-    reach $net $xshield
-    cut via3 $xshield [expr {[dict get $track $net] + 0.15}] 0.2
-}
-rect metal3 [expr {$xshield - 0.13}] [expr {[dict get $track VSS/3]}] [expr {$xshield + 0.13}] [expr {[dict get $track VSS] + 0.3}]
 
 # array exits into the upper channel
 set jump [expr {$ytop + 0.8}]
@@ -423,10 +451,11 @@ foreach side {P N N P} col {1 2 3 4} {
     set x0 [expr {$col * $pitch}]
     set xc [expr {$x0 + $big / 2.0}]
     set other [expr {$side eq "P" ? "N" : "P"}]
-    tm2_drop [expr {$x0 + $bexit}] [expr {$yo4 + $big + 0.4}] B$side
+    tm2_drop [expr {$x0 + $bexit}] [expr {$yo4 + $big - 2.25}] B$side
+    rect metal5 [expr {$x0 + $bexit - 1.6}] [expr {$ytop - 0.6}] [expr {$x0 + $bexit + 1.6}] [expr {$yvss - 3.3}]
     tm2_drop [expr {$x0 + $hexit}] [expr {$yh + $big + 0.4}] H$side
-    cut via4 $xc $jump 0.3
-    m5_drop $xc $jump O$other
+    cut via4 [expr {$x0 + $oexit}] $jump 0.3
+    m5_drop [expr {$x0 + $oexit}] $jump O$other
 }
 
 # ----------------------------------------------------------------------------
@@ -455,11 +484,43 @@ dict for {key range} $span {
     rect metal4 [expr {$x1 - 0.3}] $y [expr {$x2 + 0.3}] [expr {$y + 0.3}]
 }
 
-foreach net {VDD VSS XP XN BP BN OP ON VCMI VCMO RST PH1 PH1N PH2} {
+# B shield: VSS plate under B, guards beside it, holes for the B stubs
+set xp1 [expr {-38.0 - 0.6}]
+set xp2 [expr {$xup_end + 0.6}]
+rect metal4 $xp1 [expr {$yvss - 3.6}] $xp2 [expr {$yvss + 0.3}]
+foreach {x y} $holes {
+    box [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    erase metal4
+}
+foreach {x y} $holes {
+    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    cut via3 $x $y 0.2
+    cut via4 $x $y 0.2
+}
+foreach y [list [expr {$yvss + 0.1}] [expr {$yvss - 3.3}]] {
+    rect metal5 $xp1 [expr {$y - 0.2}] $xp2 [expr {$y + 0.2}]
+    for {set x [expr {$xp1 + 0.5}]} {$x < $xp2} {set x [expr {$x + 5.0}]} {
+        cut via4 $x $y 0.2
+    }
+}
+dict for {net range} $bspan {
+    lassign $range x1 x2
+    set y [dict get $band $net]
+    rect metal5 [expr {$x1 - 0.3}] [expr {$y - 0.25}] [expr {$x2 + 0.3}] [expr {$y + 0.25}]
+}
+
+foreach net {VDD VSS XP XN OP ON VCMI VCMO RST PH1 PH1N PH2} {
     if {[dict exists $lower $net]} {set y [dict get $lower $net]} else {set y [dict get $upper $net]}
     set x1 [lindex [dict get $span "$y $net"] 0]
     box [expr {$x1 - 0.3}] $y [expr {$x1 + 0.7}] [expr {$y + 0.3}]
     label $net c metal4
+    port make
+}
+foreach net {BP BN} {
+    set y [dict get $band $net]
+    set x1 [lindex [dict get $bspan $net] 0]
+    box [expr {$x1 - 0.3}] [expr {$y - 0.25}] [expr {$x1 + 0.7}] [expr {$y + 0.25}]
+    label $net c metal5
     port make
 }
 
