@@ -237,7 +237,7 @@ set ydum0 23.0
 set yf1   [expr {$ydum0 + $small + 4.0}]
 set yf2   [expr {$yf1 + $small + 1.0}]
 set yf3   [expr {$yf2 + $small + 1.0}]
-set yo1   [expr {$yf3 + $small + 2.4}]
+set yo1   [expr {$yf3 + $small + 4.6}]
 set yo4   [expr {$yo1 + 3 * ($big + 1.0)}]
 set yh    [expr {$yo4 + $big + 4.0}]
 set ydum1 [expr {$yh + $big + 4.0}]
@@ -316,6 +316,9 @@ rect metal5 -0.6 [expr {$ydum0 - 0.6}] [expr {$xlast + $big + 0.6}] [expr {$ydum
 rect metal5 -0.6 [expr {$ydum1 - 0.6}] [expr {$xlast + $big + 0.6}] $ytop
 rect metal6 [expr {$big / 2.0 - 2.48}] [expr {$ydum0 + 0.2}] [expr {$xlast + $big / 2.0 + 2.48}] [expr {$ydum0 + $small - 0.2}]
 rect metal6 [expr {$big / 2.0 - 2.48}] [expr {$ydum1 + 0.2}] [expr {$xlast + $big / 2.0 + 2.48}] [expr {$ydum1 + $big - 0.2}]
+# VSS strip on TopMetal1 between the C_F and C_OSA rows, which keeps the
+# fringe of each F plate off B
+rect metal6 [expr {$big / 2.0 - 2.48}] [expr {$yf3 + $small + 1.44}] [expr {$xlast + $big / 2.0 + 2.48}] [expr {$yo1 - 1.44}]
 cut via5 [expr {$pitch - 1.0}] [expr {$ydum0 + $small / 2.0}] 0.62
 
 # ----------------------------------------------------------------------------
