@@ -246,12 +246,13 @@ set rows_small [list $yf1 $yf2 $yf3]
 set rows_big   [list $yo1 [expr {$yo1 + $big + 1.0}] [expr {$yo1 + 2 * ($big + 1.0)}] $yo4]
 set columns    {D P N N P D}
 
-# B leaves each column in its middle and H 4.5 um to its right, so that a B
-# exit is more than the 8 um side halo of the extraction away from the next
-# column's H exit. The output leaves on the other side of B.
-set bexit 6.0
-set hexit 10.5
-set oexit 2.5
+# B leaves each column 3 um from its left edge, between a VSS wall over the
+# column gap and its own H, and more than the 8 um side halo of the
+# extraction away from the H exit of the column on its left. The output
+# leaves on the far side of H.
+set bexit 3.0
+set hexit 7.0
+set oexit 10.0
 
 proc unit {name size x y {cover 100}} {
     box [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x - 0.6}] [expr {$y - 0.6}]
@@ -308,6 +309,13 @@ foreach side $columns {
     rect metal5 [expr {$x0 + $oexit - 0.8}] [expr {$yh + $big}] [expr {$x0 + $oexit + 0.8}] [expr {$yh + $big + 2.0}]
     cut via4 [expr {$x0 + $oexit}] [expr {$yh + $big + 1.15}] 0.3
     rect metal4 [expr {$x0 + $oexit - 0.25}] [expr {$yh + $big + 0.9}] [expr {$x0 + $oexit + 0.25}] [expr {$ytop + 1.05}]
+}
+
+# VSS walls on TopMetal2 over the column gaps, beside the B exits
+foreach col {1 2 3 4 5} {
+    set xw [expr {$col * $pitch - 1.0}]
+    rect metal7 [expr {$xw - 1.0}] [expr {$yo4 + $big - 3.0}] [expr {$xw + 1.0}] [expr {$ydum1 + $big / 2.0 + 1.0}]
+    cut via6 $xw [expr {$ydum1 + $big / 2.0}] 1.9
 }
 
 # dummy ring: both plates on VSS
@@ -378,12 +386,13 @@ m5_drop -0.1 [expr {$ydum0 - 0.6}] VSS
 # ----------------------------------------------------------------------------
 # B runs on metal5 over a VSS plate on metal4, with a VSS guard on each
 # side, and every other stub passes under the plate. H and O take the
-# tracks below the plate, where only the array exits reach them.
-set utop [expr {$ytop + 2.1 + 28 * 0.6}]
+# tracks below the plate, where only the array exits reach them, and H keeps
+# 2.4 um from the plate to hold its exit pads off the B tracks.
+set utop [expr {$ytop + 2.1 + 30 * 0.6}]
 set track [tracks {SHR_MID SHR_ENB SHR_EN SBR_ENB SBR_EN SOR_ENB SOR_EN SC_A
     SC_DP SC_DN SC_N SC_P PH1N RST PH2 VCMI VDD VSS} $utop -0.6]
 set yvss [dict get $track VSS]
-foreach net {HP HN OP ON} dy {4.8 5.4 6.0 6.6} {
+foreach net {HP HN OP ON} dy {6.0 6.6 7.2 7.8} {
     dict set track $net [expr {$yvss - $dy}]
 }
 set band [dict create BP [expr {$yvss - 0.9}] BN [expr {$yvss - 2.3}]]
