@@ -90,7 +90,8 @@ proc m5_drop {x yfrom net} {
 # has its diffusion edge on ybase, its gate bar towards the channel (dir +1
 # channel above, -1 below), a metal2 strap over the drain columns and one
 # over the source columns, and three metal3 stubs (gate, drain, source) in
-# the 2 um gap on its right.
+# the 2 um gap on its right, with the gate stub first or, where drain and
+# source must not face each other, between them.
 proc mos {name type wtot nf x ybase dir d g s} {
     set wf [expr {$wtot / double($nf)}]
     box $x $ybase $x $ybase
@@ -121,8 +122,14 @@ proc mos {name type wtot nf x ybase dir d g s} {
         set yfar [expr {$dt - 0.22}]
     }
     set dr [expr {$x + $dw}]
-    set xg [expr {$dr + 0.45}]
-    set xd [expr {$dr + 0.95}]
+    global gate_between
+    if {$gate_between} {
+        set xd [expr {$dr + 0.45}]
+        set xg [expr {$dr + 0.95}]
+    } else {
+        set xg [expr {$dr + 0.45}]
+        set xd [expr {$dr + 0.95}]
+    }
     set xs [expr {$dr + 1.45}]
 
     # source and drain straps
@@ -246,13 +253,13 @@ set rows_small [list $yf1 $yf2 $yf3]
 set rows_big   [list $yo1 [expr {$yo1 + $big + 1.0}] [expr {$yo1 + 2 * ($big + 1.0)}] $yo4]
 set columns    {D P N N P D}
 
-# B leaves each column 3 um from its left edge, between a VSS wall over the
-# column gap and its own H, and more than the 8 um side halo of the
-# extraction away from the H exit of the column on its left. The output
-# leaves on the far side of H.
+# B leaves each column 3 um from its left edge, beside a VSS wall over the
+# column gap, and H leaves 2 um short of the next wall, so that B is more
+# than the 8 um side halo of the extraction away from the H exit of the
+# column on its left. The output leaves on the far side of H.
 set bexit 3.0
-set hexit 7.0
-set oexit 10.0
+set hexit 9.86
+set oexit 11.5
 
 proc unit {name size x y {cover 100}} {
     box [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x - 0.6}] [expr {$y - 0.6}]
@@ -311,13 +318,6 @@ foreach side $columns {
     rect metal4 [expr {$x0 + $oexit - 0.25}] [expr {$yh + $big + 0.9}] [expr {$x0 + $oexit + 0.25}] [expr {$ytop + 1.05}]
 }
 
-# VSS walls on TopMetal2 over the column gaps, beside the B exits
-foreach col {1 2 3 4 5} {
-    set xw [expr {$col * $pitch - 1.0}]
-    rect metal7 [expr {$xw - 1.0}] [expr {$yo4 + $big - 3.0}] [expr {$xw + 1.0}] [expr {$ydum1 + $big / 2.0 + 1.0}]
-    cut via6 $xw [expr {$ydum1 + $big / 2.0}] 1.9
-}
-
 # dummy ring: both plates on VSS
 set xlast [expr {5 * $pitch}]
 rect metal5 -0.6 [expr {$ydum0 - 0.6}] [expr {$xlast + $big + 0.6}] [expr {$ydum0 + $small + 0.6}]
@@ -336,6 +336,7 @@ set track [tracks {SX_MID SFR_MID SX_ENB SX_EN SFR_ENB SFR_EN SFO_ENB SFO_EN
     PH1 RST PH2 VDD XP XN VCMI VCMO OP ON VSS FP FN} 7.8 0.6]
 set lower $track
 
+set gate_between 0
 set x [group sg13_lv_pmos {
     {MSXPP   24 4 VCMI    SX_ENB  XP}
     {MSFRPP  16 4 VCMO    SFR_ENB FP}
@@ -398,6 +399,7 @@ foreach net {HP HN OP ON} dy {6.0 6.6 7.2 7.8} {
 set band [dict create BP [expr {$yvss - 0.9}] BN [expr {$yvss - 2.3}]]
 set upper $track
 set ybase_up [expr {$utop + 0.3 + 1.2 + 0.6 + 5.0}]
+set gate_between 1
 
 set x [group sg13_lv_pmos {
     {MSHRPP   8 2 VCMI    SHR_ENB HP}
@@ -455,6 +457,13 @@ set xup_end [group sg13_lv_nmos {
 foreach net {SC_A SC_DP SC_DN SC_N SC_P PH1N HP HN BP BN} {
     reach $net -38.0
     reach $net $xup_end
+}
+
+# VSS walls on TopMetal2 over the column gaps, beside the B exits
+foreach col {1 2 3 4 5} {
+    set xw [expr {$col * $pitch - 1.0}]
+    rect metal7 [expr {$xw - 1.0}] [expr {$yo4 + $big - 3.0}] [expr {$xw + 1.0}] [expr {$yvss + 0.1}]
+    cut via6 $xw [expr {$ydum1 + $big / 2.0}] 1.9
 }
 
 # array exits into the upper channel
