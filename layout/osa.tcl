@@ -254,9 +254,8 @@ set rows_big   [list $yo1 [expr {$yo1 + $big + 1.0}] [expr {$yo1 + 2 * ($big + 1
 set columns    {D P N N P D}
 
 # B leaves each column 3 um from its left edge, beside a VSS wall over the
-# column gap, and H leaves 2 um short of the next wall, so that B is more
-# than the 8 um side halo of the extraction away from the H exit of the
-# column on its left. The output leaves on the far side of H.
+# column gap that screens it from the H exit of the column on its left, and
+# H leaves 2 um short of the next wall. The output leaves beyond H.
 set bexit 3.0
 set hexit 9.86
 set oexit 11.5

@@ -2,7 +2,9 @@
 
 ## 1 Layout
 
-The cell is drawn by layout/osa.tcl, which writes build/layout/osa.mag. It measures 181.9 um by 169.2 um (osa.area_um2 = 30769 in the sign-off run). The capacitor array sits in the middle, with the upper block (S_C with its dummies, S_HR, S_BR, S_OR and their drivers) above it and the lower block (S_X, S_FR, S_FO and their drivers) below it. Each block is one row of transistors, PMOS on the left and NMOS on the right, with a channel of metal4 tracks between the row and the array. Every device terminal reaches its track through a metal3 stub, and the array reaches the channels through TopMetal2 (top plates) and metal4 (bottom plates). VDD, VSS, VCMI, RST, PH2, OP and ON run on metal3 along the left edge between the two channels. Every port is a metal4 label on its track.
+The cell is drawn by layout/osa.tcl, which writes build/layout/osa.mag. It measures 182.2 um by 174.4 um (osa.area_um2 = 31767 in `signoff run signoff/osa.toml`). The capacitor array sits in the middle, with the upper block (S_C with its dummies, S_HR, S_BR, S_OR and their drivers) above it and the lower block (S_X, S_FR, S_FO and their drivers) below it. Each block is one row of transistors, PMOS on the left and NMOS on the right, with a channel of metal4 tracks between the row and the array. Every device terminal reaches its track through a metal3 stub, and the array reaches the channels through TopMetal2 (top plates) and metal4 (bottom plates). VDD, VSS, VCMI, RST, PH2, OP and ON run on metal3 along the left edge between the two channels. Every port is a label on its track, on metal4 except BP and BN.
+
+B is the OTA input and a virtual ground in PH2, so it is kept off every net that moves with the output. In the upper channel BP and BN run on metal5 above a VSS plate on metal4, with a VSS guard on metal5 on each side. Every other stub passes under the plate, and a B stub reaches its track through a hole in it. HP, HN, OP and ON take the tracks between the plate and the array, where only the array exits reach them. In the upper row the gate stub of every device sits between its drain and source stubs, so that the B and H stubs of S_C do not face each other. The B exit of each column leaves the top C_OSA unit through a via6 and crosses C_H and the dummy row on TopMetal2, beside a VSS wall on TopMetal2 over the column gap. Under it a VSS plate on metal5 covers the H and O tracks. The C_H top plate is widened on TopMetal1 over the rim of its bottom plate, and the output leaves C_H on the far side of the H exit.
 
 The array has six columns (dummy, P, N, N, P, dummy). The columns are listed in the table below from bottom to top.
 
@@ -14,13 +16,13 @@ The array has six columns (dummy, P, N, N, P, dummy). The columns are listed in 
 | 9 | C_H, 12.86 um | H | opposite output |
 | 10 | dummy, 12.86 um | VSS | VSS |
 
-The dummy columns and rows form a ring of 16 large and 12 small units with both plates on VSS. LVS drops them as shorted devices, so the schematic sheet is unchanged.
+The dummy columns and rows form a ring of 16 large and 12 small units with both plates on VSS. LVS drops them as shorted devices, so the schematic sheet is unchanged. A VSS strip on TopMetal1 runs between rows 4 and 5 and joins the dummy columns.
 
 ## 2 Matching
 
 Both sides have two columns each, in the order P N N P, so their C_F, C_OSA and C_H units share one centroid, and the dummy ring keeps the array's edge away from every active unit. C_F and C_OSA share one X plate per column, which is narrowed to the C_F units' own enclosure under C_F. The C_F units use a top contact of 40% coverage, which moves the TopMetal1 edge 1.7 um inside the MIM edge and cuts its fringe onto X.
 
-The S_C main device, its B-side dummy and its H-side dummy sit next to each other in the order dummy, main, dummy, for both types and both sides. Both sides' devices are placed in the same order, so that each S_C device has the same neighbours as its partner. The S_C clock tracks, the B and H tracks and two VSS shield tracks span the whole upper row, so that the B stubs and the array exits of both sides cross the same tracks. The B and H exits leave each column 5 um apart and about 10 um from the next column's exits.
+The S_C main device, its B-side dummy and its H-side dummy sit next to each other in the order dummy, main, dummy, for both types and both sides. Both sides' devices are placed in the same order, so that each S_C device has the same neighbours as its partner. The S_C clock tracks and the B and H tracks span the whole upper row, so that the B stubs and the array exits of both sides cross the same tracks. Every column has its B exit 3 um from its left edge and its H exit 6.86 um to the right of it, and the VSS wall over each column gap stands between a B exit and the H exit of the column on its left.
 
 ## 3 Results
 
@@ -30,18 +32,32 @@ The wiring capacitance between F and X adds to C_F. It is read from build/extrac
 
 | side | F to X wiring (fF) | share of C_F |
 |---|---|---|
-| P | 2.07 | 0.78% |
-| N | 2.15 | 0.81% |
+| P | 2.04 | 0.77% |
+| N | 2.11 | 0.80% |
+
+The capacitance from B to the nets that move with the output is listed below, from the same netlist. The first drawn cell is given for comparison (section 4.4).
+
+| coupling | first drawn cell (fF) | this cell (fF) |
+|---|---|---|
+| BP to ON | 0.855 | 0.023 |
+| BP to OP | 0.353 | 0.009 |
+| BN to OP | 0.771 | 0.024 |
+| BN to ON | 0.263 | 0.009 |
+| BP to FP, BN to FN | 0.207 | below 0.001 |
+| BP to HN | 0.923 | 0.022 |
+| BN to HP | 0.858 | 0.033 |
+| BP to HP | 23.81 | 18.84 |
+| BN to HN | 24.61 | 19.03 |
 
 The pedestal bench holds the outputs at VCMO with ideal sources, loads B with 0.2 pF and X with 3.4 pF, and runs one step with PH1N falling at 687.5 ns. It prints offset_ff, the differential step on B across the fall of PH1N referred to the input as (dV_BP - dV_BN)/2 * C_X/VDD with C_X = 5.4 pF. The table gives the five fixed-seed mismatch samples of `signoff sim signoff/osa.toml pedestal --corner C -j 2` at each corner, against the limit of +-1.5 fF.
 
 | corner | offset_ff (fF) |
 |---|---|
-| tt | -0.208 to +0.015 |
-| ss | -0.175 to -0.111 |
-| ff | -0.244 to +0.196 |
+| tt | -0.016 to +0.059 |
+| ss | -0.016 to +0.047 |
+| ff | -0.062 to +0.036 |
 
-Without mismatch (`signoff sim signoff/osa.toml pedestal --corner tt --samples 0 -j 1`) the layout gives -0.134 fF, the schematic 0.000 fF (same command with `--schematic`).
+These samples come from `signoff run signoff/osa.toml`, which ended in SIGNOFF PASS. Without mismatch (`signoff sim signoff/osa.toml pedestal --corner tt --samples 0 -j 1`) the layout gives +0.014 fF, the schematic 0.000 fF (same command with `--schematic`).
 
 ## 4 Failures and fixes
 
