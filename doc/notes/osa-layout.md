@@ -49,7 +49,7 @@ The capacitance from B to the nets that move with the output is listed below, fr
 | BP to HP | 23.81 | 18.84 |
 | BN to HN | 24.61 | 19.03 |
 
-The pedestal bench holds the outputs at VCMO with ideal sources, loads B with 0.2 pF and X with 3.4 pF, and runs one step with PH1N falling at 687.5 ns. It prints offset_ff, the differential step on B across the fall of PH1N referred to the input as (dV_BP - dV_BN)/2 * C_X/VDD with C_X = 5.4 pF. The table gives the five fixed-seed mismatch samples of `signoff sim signoff/osa.toml pedestal --corner C -j 2` at each corner, against the limit of +-1.5 fF.
+The pedestal bench holds the outputs at VCMO with ideal sources, loads B with 0.2 pF and X with 3.4 pF, and runs one step with PH1N falling at 687.5 ns. It prints offset_ff, the differential step on B across the fall of PH1N referred to the input as (dV_BP - dV_BN)/2 * C_X/VDD with C_X = 5.4 pF. The table gives the five fixed-seed mismatch samples at each corner from `signoff run signoff/osa.toml`, which ended in SIGNOFF PASS, against the limit of +-1.5 fF.
 
 | corner | offset_ff (fF) |
 |---|---|
@@ -57,7 +57,7 @@ The pedestal bench holds the outputs at VCMO with ideal sources, loads B with 0.
 | ss | -0.016 to +0.047 |
 | ff | -0.062 to +0.036 |
 
-These samples come from `signoff run signoff/osa.toml`, which ended in SIGNOFF PASS. Without mismatch (`signoff sim signoff/osa.toml pedestal --corner tt --samples 0 -j 1`) the layout gives +0.014 fF, the schematic 0.000 fF (same command with `--schematic`).
+Without mismatch (`signoff sim signoff/osa.toml pedestal --corner tt --samples 0 -j 1`) the layout gives +0.014 fF, the schematic 0.000 fF (same command with `--schematic`).
 
 ## 4 Failures and fixes
 
@@ -83,6 +83,45 @@ The first drawn cell gave offset_ff = -0.477 fF at tt without mismatch (`signoff
 | VSS shields beside the B and H tracks | -0.135 |
 | B and H exits moved into the column | -0.134 |
 
-## 5 Open points
+### 4.4 Gain loss from the capacitance of B
 
-The F to X wiring adds 0.8% to C_F, and the wiring from X to the opposite output adds about 0.2% more (0.64 fF from XP to ON, 0.67 fF from XN to OP). The channel's gain bench was run once at tt with osa from its layout, through a temporary copy of the channel configuration with the layout key, which is not part of the project. The bench's post-processing could not read C_F from the extracted netlist, because the extracted units are not named XCFP1 to XCFP6. Rerun by hand with the schematic's C_F of 263.7 fF, it gave a gain error of -1.06%, against +0.018% from the schematic in the same kind of run (`signoff sim signoff/linosa.toml gain --corner tt --samples 0 -j 1`). The channel therefore misses its 0.5% gain limit once osa is simulated from this layout, unless C_F is corrected for its wiring. It is not closed here.
+With osa from the first drawn cell, the channel's gain bench gave a gain error of -0.302% at tt with c_f_ff = 265.82 fF (`signoff sim signoff/linosa.toml gain --corner tt --samples 0 -j 1`), against -0.015% from the schematic osa. Runs of the same deck with capacitors deleted from the extracted osa (build/extracted/osa.spice) gave the gain errors below.
+
+| capacitors deleted | gain error at tt |
+|---|---|
+| none | -0.303% |
+| every capacitor on BP or BN | +0.05% |
+| BP to BN only (36 fF) | -0.30% |
+| BP and BN to VSS only (49 fF, 45 fF) | -0.30% |
+| BP to HP and BN to HN only (24 fF each) | -0.25% |
+| every capacitor on HP or HN | -0.25% |
+
+The loss therefore comes from the capacitance of B to nets that move with the output. A capacitor from B to the output that it feeds back to moves X by its ratio to C_OSA, so it acts roughly as C_X/C_OSA (about 2.7) times its value added to C_F, and OSA suppresses it only in part. In the first cell this was about 1.2 fF on each side: the B stubs crossed the OP, ON, HP and HN tracks, the output exits of the array ran beside the B exits, the B exits crossed the rims of the C_H bottom plates (the opposite output) and passed within the 8 um side halo of the next column's H exit, and the top C_F unit faced the bottom C_OSA unit on TopMetal1. Capacitance from B to VSS, VCMI or the other B does no harm, and B to its own H costs about 0.002% per fF.
+
+The B routing was redrawn in the steps below. Each figure is the larger of the two sides, from `signoff extract signoff/osa.toml osa`.
+
+| change | B to O (fF) | B to F (fF) | B to other H (fF) | B to own H (fF) |
+|---|---|---|---|---|
+| first drawn cell | 0.855 | 0.207 | 0.923 | 24.61 |
+| B on metal5 over a VSS plate, H and O below it, B leaving the top C_OSA unit through a via6, C_H top plate over its bottom plate's rim, output tab away from B | 0.133 | 0.207 | 0.080 | 24.94 |
+| VSS strip on TopMetal1 between the C_F and C_OSA rows | 0.133 | below 0.001 | 0.080 | 24.94 |
+| VSS walls on TopMetal2 over the column gaps, H tracks 1.2 um further from the plate | 0.031 | below 0.001 | 0.031 | 24.89 |
+| gate stub between drain and source stubs in the upper row, walls up to the B tracks, H exit 2 um short of the next wall | 0.024 | below 0.001 | 0.033 | 19.03 |
+
+Of the 18.84 fF from BP to HP, about 13.5 fF lies in the S_C devices and their B stubs, and 5.1 fF in the array, where the B exit crosses its own C_H top plate and runs 4.9 um from the H exit. This split comes from Magic extractions of variants of layout/osa.tcl without the B exits and without the B stubs of S_C, which are not kept.
+
+After the VSS strip step, the tt row of the same command gave -0.009% with c_f_ff = 265.79 fF. That run was stopped after its tt row, and its post-processing (`tclsh tcl/bench_post.tcl gain`) was run by hand on the row's frames. The finished cell gives the figures in section 5.
+
+## 5 Channel gain with the drawn cell
+
+The channel's gain bench simulates osa from build/extracted/osa.spice, with c_f_ff taken from the extracted units and wiring between F and X. The table gives its rows for the finished cell from `signoff sim signoff/linosa.toml gain --corner tt --samples 0 -j 1`, with the first drawn cell from the same command.
+
+| row | first drawn cell | this cell |
+|---|---|---|
+| tt, gain_error_pct | -0.302% | -0.002% |
+| tt, c_f_ff | 265.82 fF | 265.79 fF |
+| tt with the sensor's rest capacitance at 810 fF | -0.098% | +0.199% |
+
+## 6 Open points
+
+The F to X wiring adds 0.8% to C_F, which the gain bench now takes into c_f_ff. The wiring from X to the opposite output (0.64 fF from XP to ON, 0.67 fF from XN to OP) is unchanged. B still sees 0.66 fF of the other side's X and about 19 fF of its own H, most of it inside the S_C devices.
