@@ -28,13 +28,12 @@ proc cut {layer x y size} {
 # stub goes on through a hole in the VSS plate to its metal5 track
 proc stub {x y1 net} {
     global track band holes
+    reach $net $x
     if {[dict exists $band $net]} {
-        reach $net $x
         set yt [dict get $band $net]
         cut via4 $x $yt 0.2
         lappend holes $x $yt
     } else {
-        reach $net $x
         set yt [expr {[dict get $track $net] + 0.15}]
     }
     cut via2 $x $y1 0.2
@@ -472,6 +471,7 @@ foreach side {P N N P} col {1 2 3 4} {
     set xc [expr {$x0 + $big / 2.0}]
     set other [expr {$side eq "P" ? "N" : "P"}]
     tm2_drop [expr {$x0 + $bexit}] [expr {$yo4 + $big - 2.25}] B$side
+    # VSS cover over the H and O tracks under the B exit
     rect metal5 [expr {$x0 + $bexit - 1.6}] [expr {$ytop - 0.6}] [expr {$x0 + $bexit + 1.6}] [expr {$yvss - 3.3}]
     tm2_drop [expr {$x0 + $hexit}] [expr {$yh + $big + 0.4}] H$side
     cut via4 [expr {$x0 + $oexit}] $jump 0.3
