@@ -85,7 +85,7 @@ The first drawn cell gave offset_ff = -0.477 fF at tt without mismatch (`signoff
 
 ### 4.4 Gain loss from the capacitance of B
 
-With osa from the first drawn cell, the channel's gain bench gave a gain error of -0.302% at tt with c_f_ff = 265.82 fF (`signoff sim signoff/linosa.toml gain --corner tt --samples 0 -j 1`), against -0.015% from the schematic osa. Runs of the same deck with capacitors deleted from the extracted osa (build/extracted/osa.spice) gave the gain errors below.
+With osa from the first drawn cell, the channel's gain bench gave a gain error of -0.302% at tt with c_f_ff = 265.82 fF (`signoff sim signoff/linosa.toml gain --corner tt --samples 0 -j 1`), against -0.012% with every cell from its schematic (the same command with `--schematic`). Runs of the same deck with capacitors deleted from the extracted osa (build/extracted/osa.spice) gave the gain errors below.
 
 | capacitors deleted | gain error at tt |
 |---|---|
@@ -114,13 +114,17 @@ After the VSS strip step, the tt row of the same command gave -0.009% with c_f_f
 
 ## 5 Channel gain with the drawn cell
 
-The channel's gain bench simulates osa from build/extracted/osa.spice, with c_f_ff taken from the extracted units and wiring between F and X. The table gives its rows for the finished cell from `signoff sim signoff/linosa.toml gain --corner tt --samples 0 -j 1`, with the first drawn cell from the same command.
+The channel's gain bench simulates osa from build/extracted/osa.spice, with c_f_ff taken from the extracted units and wiring between F and X. The table gives its rows for the finished cell from `signoff sim signoff/linosa.toml gain --corner C --samples 0 -j 1`, with the first drawn cell from the same command at tt and every cell from its schematic from the same command with `--schematic`.
 
-| row | first drawn cell | this cell |
-|---|---|---|
-| tt, gain_error_pct | -0.302% | -0.002% |
-| tt, c_f_ff | 265.82 fF | 265.79 fF |
-| tt with the sensor's rest capacitance at 810 fF | -0.098% | +0.199% |
+| row | first drawn cell | this cell | schematic |
+|---|---|---|---|
+| tt, gain_error_pct | -0.302% | -0.002% | -0.012% |
+| tt, c_f_ff | 265.82 fF | 265.79 fF | 263.71 fF |
+| tt with the sensor's rest capacitance at 810 fF | -0.098% | +0.199% | +0.172% |
+| ss, gain_error_pct | not run | +0.159% | +0.138% |
+| ss, c_f_ff | not run | 291.58 fF | 289.50 fF |
+| ff, gain_error_pct | not run | +0.014% | -0.021% |
+| ff, c_f_ff | not run | 239.98 fF | 237.91 fF |
 
 ## 6 Open points
 
