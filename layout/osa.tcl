@@ -24,11 +24,18 @@ proc cut {layer x y size} {
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# metal3 stub from a via2 at y1 to a via3 on the track of its net
+# metal3 stub from a via2 at y1 to a via3 on the track of its net; a B
+# stub goes on through a hole in the VSS plate to its metal5 track
 proc stub {x y1 net} {
-    global track
+    global track band holes
     reach $net $x
-    set yt [expr {[dict get $track $net] + 0.15}]
+    if {[dict exists $band $net]} {
+        set yt [dict get $band $net]
+        cut via4 $x $yt 0.2
+        lappend holes $x $yt
+    } else {
+        set yt [expr {[dict get $track $net] + 0.15}]
+    }
     cut via2 $x $y1 0.2
     cut via3 $x $yt 0.2
     if {$yt > $y1} {
@@ -38,11 +45,16 @@ proc stub {x y1 net} {
     }
 }
 
-# topmetal2 exit of the array down or up to the track of its net
+# topmetal2 exit of the array down or up to the track of its net; a B
+# exit stops on metal5, because the plate below it is VSS
 proc tm2_drop {x yfrom net} {
-    global track
+    global track band
     reach $net $x
-    set yc [expr {[dict get $track $net] + 0.15}]
+    if {[dict exists $band $net]} {
+        set yc [dict get $band $net]
+    } else {
+        set yc [expr {[dict get $track $net] + 0.15}]
+    }
     if {$yfrom > $yc} {
         rect metal7 [expr {$x - 1.0}] [expr {$yc - 1.0}] [expr {$x + 1.0}] $yfrom
     } else {
@@ -52,7 +64,9 @@ proc tm2_drop {x yfrom net} {
     cut via6 $x $yc 1.9
     rect metal5 [expr {$x - 0.5}] [expr {$yc - 0.5}] [expr {$x + 0.5}] [expr {$yc + 0.5}]
     cut via5 $x $yc 0.62
-    cut via4 $x $yc 0.2
+    if {![dict exists $band $net]} {
+        cut via4 $x $yc 0.2
+    }
 }
 
 # metal5 run from (x, yfrom) to the track of its net
@@ -75,7 +89,8 @@ proc m5_drop {x yfrom net} {
 # has its diffusion edge on ybase, its gate bar towards the channel (dir +1
 # channel above, -1 below), a metal2 strap over the drain columns and one
 # over the source columns, and three metal3 stubs (gate, drain, source) in
-# the 2 um gap on its right.
+# the 2 um gap on its right, with the gate stub first or, where drain and
+# source must not face each other, between them.
 proc mos {name type wtot nf x ybase dir d g s} {
     set wf [expr {$wtot / double($nf)}]
     box $x $ybase $x $ybase
@@ -106,8 +121,14 @@ proc mos {name type wtot nf x ybase dir d g s} {
         set yfar [expr {$dt - 0.22}]
     }
     set dr [expr {$x + $dw}]
-    set xg [expr {$dr + 0.45}]
-    set xd [expr {$dr + 0.95}]
+    global gate_between
+    if {$gate_between} {
+        set xd [expr {$dr + 0.45}]
+        set xg [expr {$dr + 0.95}]
+    } else {
+        set xg [expr {$dr + 0.45}]
+        set xd [expr {$dr + 0.95}]
+    }
     set xs [expr {$dr + 1.45}]
 
     # source and drain straps
@@ -177,16 +198,26 @@ proc group {type devices x ybase dir supply} {
 
 # x range that each track must span
 proc reach {net x} {
-    global track span
-    set key "[dict get $track $net] $net"
-    if {[dict exists $span $key]} {
-        lassign [dict get $span $key] x1 x2
-        dict set span $key [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+    global track span band bspan
+    if {[dict exists $band $net]} {
+        set table bspan
+        set key $net
     } else {
-        dict set span $key [list $x $x]
+        set table span
+        set key "[dict get $track $net] $net"
+    }
+    upvar 0 $table ranges
+    if {[dict exists $ranges $key]} {
+        lassign [dict get $ranges $key] x1 x2
+        dict set ranges $key [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+    } else {
+        dict set ranges $key [list $x $x]
     }
 }
 set span {}
+set bspan {}
+set band {}
+set holes {}
 
 proc tracks {nets y0 step} {
     set result {}
@@ -212,7 +243,7 @@ set ydum0 23.0
 set yf1   [expr {$ydum0 + $small + 4.0}]
 set yf2   [expr {$yf1 + $small + 1.0}]
 set yf3   [expr {$yf2 + $small + 1.0}]
-set yo1   [expr {$yf3 + $small + 2.4}]
+set yo1   [expr {$yf3 + $small + 4.6}]
 set yo4   [expr {$yo1 + 3 * ($big + 1.0)}]
 set yh    [expr {$yo4 + $big + 4.0}]
 set ydum1 [expr {$yh + $big + 4.0}]
@@ -221,10 +252,12 @@ set rows_small [list $yf1 $yf2 $yf3]
 set rows_big   [list $yo1 [expr {$yo1 + $big + 1.0}] [expr {$yo1 + 2 * ($big + 1.0)}] $yo4]
 set columns    {D P N N P D}
 
-# B and H leave each column 5 um apart and well clear of the next column's
-# exits, so that every B exit sees the same H exit beside it
-set bexit 4.0
-set hexit 9.0
+# B leaves each column 3 um from its left edge, beside a VSS wall over the
+# column gap that screens it from the H exit of the column on its left, and
+# H leaves 2 um short of the next wall. The output leaves beyond H.
+set bexit 3.0
+set hexit 9.86
+set oexit 11.5
 
 proc unit {name size x y {cover 100}} {
     box [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x - 0.6}] [expr {$y - 0.6}]
@@ -269,17 +302,18 @@ foreach side $columns {
     rect metal6 [expr {$xc - 1.0}] [expr {$yf1 - 2.4}] [expr {$xc + 1.0}] [expr {$yf1 + 0.2}]
     cut via6 $xc [expr {$yf1 - 1.4}] 1.9
 
-    # C_OSA top plates and their exit over C_H
+    # C_OSA top plates, left through a via6 on the top unit
     rect metal6 [expr {$x0 + 0.2}] [expr {$yo1 + 0.2}] [expr {$x0 + $big - 0.2}] [expr {$yo4 + $big - 0.2}]
-    rect metal6 [expr {$x0 + $bexit - 1.0}] [expr {$yo4 + $big - 0.2}] [expr {$x0 + $bexit + 1.0}] [expr {$yo4 + $big + 2.4}]
-    cut via6 [expr {$x0 + $bexit}] [expr {$yo4 + $big + 1.35}] 1.9
+    cut via6 [expr {$x0 + $bexit}] [expr {$yo4 + $big - 1.3}] 1.9
 
-    # C_H top plate exit, and its own bottom plate
-    rect metal6 [expr {$x0 + $hexit - 1.0}] [expr {$yh + $big - 0.2}] [expr {$x0 + $hexit + 1.0}] [expr {$yh + $big + 2.4}]
+    # C_H top plate, widened over the rim and the tab of its bottom plate
+    # so that the B exit above sees no output, and its exit
+    rect metal6 $x0 [expr {$yh - 1.2}] [expr {$x0 + $big}] [expr {$yh + $big + 2.4}]
     cut via6 [expr {$x0 + $hexit}] [expr {$yh + $big + 1.35}] 1.9
-    rect metal5 [expr {$x0 - 0.6}] [expr {$yh - 0.6}] [expr {$x0 + $big + 0.6}] [expr {$yh + $big + 2.0}]
-    cut via4 [expr {$xc}] [expr {$yh + $big + 1.15}] 0.3
-    rect metal4 [expr {$xc - 0.25}] [expr {$yh + $big + 0.9}] [expr {$xc + 0.25}] [expr {$ytop + 1.05}]
+    rect metal5 [expr {$x0 - 0.6}] [expr {$yh - 0.6}] [expr {$x0 + $big + 0.6}] [expr {$yh + $big + 0.6}]
+    rect metal5 [expr {$x0 + $oexit - 0.8}] [expr {$yh + $big}] [expr {$x0 + $oexit + 0.8}] [expr {$yh + $big + 2.0}]
+    cut via4 [expr {$x0 + $oexit}] [expr {$yh + $big + 1.15}] 0.3
+    rect metal4 [expr {$x0 + $oexit - 0.25}] [expr {$yh + $big + 0.9}] [expr {$x0 + $oexit + 0.25}] [expr {$ytop + 1.05}]
 }
 
 # dummy ring: both plates on VSS
@@ -288,6 +322,9 @@ rect metal5 -0.6 [expr {$ydum0 - 0.6}] [expr {$xlast + $big + 0.6}] [expr {$ydum
 rect metal5 -0.6 [expr {$ydum1 - 0.6}] [expr {$xlast + $big + 0.6}] $ytop
 rect metal6 [expr {$big / 2.0 - 2.48}] [expr {$ydum0 + 0.2}] [expr {$xlast + $big / 2.0 + 2.48}] [expr {$ydum0 + $small - 0.2}]
 rect metal6 [expr {$big / 2.0 - 2.48}] [expr {$ydum1 + 0.2}] [expr {$xlast + $big / 2.0 + 2.48}] [expr {$ydum1 + $big - 0.2}]
+# VSS strip on TopMetal1 between the C_F and C_OSA rows, which keeps the
+# fringe of each F plate off B
+rect metal6 [expr {$big / 2.0 - 2.48}] [expr {$yf3 + $small + 1.44}] [expr {$xlast + $big / 2.0 + 2.48}] [expr {$yo1 - 1.44}]
 cut via5 [expr {$pitch - 1.0}] [expr {$ydum0 + $small / 2.0}] 0.62
 
 # ----------------------------------------------------------------------------
@@ -297,6 +334,7 @@ set track [tracks {SX_MID SFR_MID SX_ENB SX_EN SFR_ENB SFR_EN SFO_ENB SFO_EN
     PH1 RST PH2 VDD XP XN VCMI VCMO OP ON VSS FP FN} 7.8 0.6]
 set lower $track
 
+set gate_between 0
 set x [group sg13_lv_pmos {
     {MSXPP   24 4 VCMI    SX_ENB  XP}
     {MSFRPP  16 4 VCMO    SFR_ENB FP}
@@ -345,13 +383,21 @@ m5_drop -0.1 [expr {$ydum0 - 0.6}] VSS
 # ----------------------------------------------------------------------------
 # Upper block: S_C with its dummies, S_HR, S_BR, S_OR and their drivers
 # ----------------------------------------------------------------------------
-# VSS/2 and VSS/3 are shields, so that each B and H track has the same
-# neighbours as its partner
-set utop [expr {$ytop + 2.1 + 25 * 0.6}]
+# B runs on metal5 over a VSS plate on metal4, with a VSS guard on each
+# side, and every other stub passes under the plate. H and O take the
+# tracks below the plate, where only the array exits reach them, and H keeps
+# 2.4 um from the plate to hold its exit pads off the B tracks.
+set utop [expr {$ytop + 2.1 + 30 * 0.6}]
 set track [tracks {SHR_MID SHR_ENB SHR_EN SBR_ENB SBR_EN SOR_ENB SOR_EN SC_A
-    SC_DP SC_DN SC_N SC_P PH1N RST PH2 VCMI OP ON VDD VSS HP HN VSS/2 BP BN VSS/3} $utop -0.6]
+    SC_DP SC_DN SC_N SC_P PH1N RST PH2 VCMI VDD VSS} $utop -0.6]
+set yvss [dict get $track VSS]
+foreach net {HP HN OP ON} dy {6.0 6.6 7.2 7.8} {
+    dict set track $net [expr {$yvss - $dy}]
+}
+set band [dict create BP [expr {$yvss - 0.9}] BN [expr {$yvss - 2.3}]]
 set upper $track
 set ybase_up [expr {$utop + 0.3 + 1.2 + 0.6 + 5.0}]
+set gate_between 1
 
 set x [group sg13_lv_pmos {
     {MSHRPP   8 2 VCMI    SHR_ENB HP}
@@ -406,16 +452,17 @@ set xup_end [group sg13_lv_nmos {
 
 # The S_C clocks, B and H span the whole row, so that the stubs and exits of
 # both sides cross the same tracks and take the same coupling.
-foreach net {SC_A SC_DP SC_DN SC_N SC_P PH1N HP HN BP BN VSS/2 VSS/3} {
+foreach net {SC_A SC_DP SC_DN SC_N SC_P PH1N HP HN BP BN} {
     reach $net -38.0
     reach $net $xup_end
 }
-set xshield -38.9
-foreach net {VSS VSS/2 VSS/3} {
-    reach $net $xshield
-    cut via3 $xshield [expr {[dict get $track $net] + 0.15}] 0.2
+
+# VSS walls on TopMetal2 over the column gaps, beside the B exits
+foreach col {1 2 3 4 5} {
+    set xw [expr {$col * $pitch - 1.0}]
+    rect metal7 [expr {$xw - 1.0}] [expr {$yo4 + $big - 3.0}] [expr {$xw + 1.0}] [expr {$yvss + 0.1}]
+    cut via6 $xw [expr {$ydum1 + $big / 2.0}] 1.9
 }
-rect metal3 [expr {$xshield - 0.13}] [expr {[dict get $track VSS/3]}] [expr {$xshield + 0.13}] [expr {[dict get $track VSS] + 0.3}]
 
 # array exits into the upper channel
 set jump [expr {$ytop + 0.8}]
@@ -423,10 +470,12 @@ foreach side {P N N P} col {1 2 3 4} {
     set x0 [expr {$col * $pitch}]
     set xc [expr {$x0 + $big / 2.0}]
     set other [expr {$side eq "P" ? "N" : "P"}]
-    tm2_drop [expr {$x0 + $bexit}] [expr {$yo4 + $big + 0.4}] B$side
+    tm2_drop [expr {$x0 + $bexit}] [expr {$yo4 + $big - 2.25}] B$side
+    # VSS cover over the H and O tracks under the B exit
+    rect metal5 [expr {$x0 + $bexit - 1.6}] [expr {$ytop - 0.6}] [expr {$x0 + $bexit + 1.6}] [expr {$yvss - 3.3}]
     tm2_drop [expr {$x0 + $hexit}] [expr {$yh + $big + 0.4}] H$side
-    cut via4 $xc $jump 0.3
-    m5_drop $xc $jump O$other
+    cut via4 [expr {$x0 + $oexit}] $jump 0.3
+    m5_drop [expr {$x0 + $oexit}] $jump O$other
 }
 
 # ----------------------------------------------------------------------------
@@ -455,11 +504,43 @@ dict for {key range} $span {
     rect metal4 [expr {$x1 - 0.3}] $y [expr {$x2 + 0.3}] [expr {$y + 0.3}]
 }
 
-foreach net {VDD VSS XP XN BP BN OP ON VCMI VCMO RST PH1 PH1N PH2} {
+# B shield: VSS plate under B, guards beside it, holes for the B stubs
+set xp1 [expr {-38.0 - 0.6}]
+set xp2 [expr {$xup_end + 0.6}]
+rect metal4 $xp1 [expr {$yvss - 3.6}] $xp2 [expr {$yvss + 0.3}]
+foreach {x y} $holes {
+    box [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    erase metal4
+}
+foreach {x y} $holes {
+    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    cut via3 $x $y 0.2
+    cut via4 $x $y 0.2
+}
+foreach y [list [expr {$yvss + 0.1}] [expr {$yvss - 3.3}]] {
+    rect metal5 $xp1 [expr {$y - 0.2}] $xp2 [expr {$y + 0.2}]
+    for {set x [expr {$xp1 + 0.5}]} {$x < $xp2} {set x [expr {$x + 5.0}]} {
+        cut via4 $x $y 0.2
+    }
+}
+dict for {net range} $bspan {
+    lassign $range x1 x2
+    set y [dict get $band $net]
+    rect metal5 [expr {$x1 - 0.3}] [expr {$y - 0.25}] [expr {$x2 + 0.3}] [expr {$y + 0.25}]
+}
+
+foreach net {VDD VSS XP XN OP ON VCMI VCMO RST PH1 PH1N PH2} {
     if {[dict exists $lower $net]} {set y [dict get $lower $net]} else {set y [dict get $upper $net]}
     set x1 [lindex [dict get $span "$y $net"] 0]
     box [expr {$x1 - 0.3}] $y [expr {$x1 + 0.7}] [expr {$y + 0.3}]
     label $net c metal4
+    port make
+}
+foreach net {BP BN} {
+    set y [dict get $band $net]
+    set x1 [lindex [dict get $bspan $net] 0]
+    box [expr {$x1 - 0.3}] [expr {$y - 0.25}] [expr {$x1 + 0.7}] [expr {$y + 0.25}]
+    label $net c metal5
     port make
 }
 
