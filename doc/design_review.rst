@@ -5,12 +5,14 @@ LINOSA design review
 ----------
 
 The plan of LINOSA was reviewed before any circuit existed, and a second
-review of the plan followed. Each finding below was worked out by hand from a
-concrete case, and each is covered in this repository by a row, a test or a
-run. The table gives the failing case, its severity, the fix, what covers it
-and its result so far. Figures come from the schematic (transistor netlists
-from xschem, with estimated wire loads), not from a layout, and each names the
-run that made it.
+review of the plan followed. The first channel was then read and simulated
+against the plan, which gave the repairs F1 to F8. Each finding below was
+worked out from a concrete case, and each is covered in this repository by a
+row, a test or a run. The table gives the failing case, its severity, the fix,
+what covers it and its result so far. Each figure names the run that made it
+and says whether it comes from the schematic (transistor netlists from
+xschem, with estimated wire loads) or from the extracted core (ota, cmfb and
+osa drawn and extracted, bias and caparray as schematics).
 
 .. list-table::
    :header-rows: 1
@@ -173,6 +175,10 @@ which ``make check`` starts.
      - ``make check`` in a clean clone, which runs ``signoff run signoff/linosa.toml -j 8``; figures from build/signoff/linosa/spec/values.csv
    * - crossing run (R6)
      - ``signoff sim signoff/linosa.toml ota --corner ff --at vdd=1.08``
+   * - crossings run
+     - ``make crossings`` (``signoff run crossings/crossings.toml``), every cell from its schematic; doc/notes/crossings.md
+   * - numerics runs (F7)
+     - the gain bench's run.sp of each corner rerun by hand with ``.param loose=0``; doc/notes/channel-numerics.md
    * - sequencer and tcltest cases
      - ``make logic-test`` and ``make tcl-test``
 
