@@ -57,15 +57,16 @@ proc tracky {channel index} {
 # Tracks of each channel
 # ============================================================================
 array set track {
-    B,VDD 0  B,NOR1 1 B,NOR2 1 B,NOR3 1 B,NOR4 1 B,A1 1
+    B,VDD 0
+    B,NOR1 1 B,NOR2 1 B,NOR3 1 B,NOR4 1 B,A1 1
     B,REFB 2 B,YR 2 B,VNC 2 B,RAP 2
-    B,REF 3  B,RAN 3
+    B,REF 3  B,SHIELDP 3
     B,CONB 4 B,OUTP 4
     B,CON 5  B,OUTN 5
-    B,OUE 6  B,VCMO 6
-    B,RFE 7  B,Y 7
-    B,OUEB 8
-    B,RFEB 9
+    B,OUE 6  B,SHIELDN 6
+    B,RFE 7  B,RAN 7
+    B,OUEB 8 B,VCMO 8
+    B,RFEB 9 B,Y 9
     B,VSS 10 B,VPC 11 B,RBP 11 B,A4 12 B,RBN 12 B,VBN 13 B,CMC 14
     A,RST 0  A,YR 0  A,PH1 1 A,VBP 1 A,PH2 2 A,REFB 3 A,REF 4
     A,CONB 5 A,VPC 5 A,CON 6 A,OUE 7 A,RFE 8 A,OUEB 9 A,RFEB 10
@@ -184,7 +185,8 @@ proc drops {name} {
 # ============================================================================
 # Slots: PMOS over NMOS, sharing a centre
 # ============================================================================
-# Name, size key, then drain, gate and source nets.
+# Name, size key, then drain, gate and source nets. The N-side switches
+# name their source first, so that their columns mirror the P side.
 set slots {
     {MPNA logicp NOR1 RST VDD}      {MNNA logicn REFB RST VSS}
     {MPNB logicp REFB PH1 NOR1}     {MNNB logicn REFB PH1 VSS}
@@ -210,10 +212,10 @@ set slots {
     {MPCAP switchp RAP OUEB OUTP}   {MNCAP switchn RAP OUE OUTP}
     {}                              {MNRBP switchn RBP RFE VBN}
     {}                              {MNCBP switchn RBP OUE CMC}
-    {}                              {MNCBN switchn RBN OUE CMC}
-    {}                              {MNRBN switchn RBN RFE VBN}
-    {MPCAN switchp RAN OUEB OUTN}   {MNCAN switchn RAN OUE OUTN}
-    {MPRAN switchp RAN RFEB VCMO}   {MNRAN switchn RAN RFE VCMO}
+    {}                              {MNCBN switchn CMC OUE RBN}
+    {}                              {MNRBN switchn VBN RFE RBN}
+    {MPCAN switchp OUTN OUEB RAN}   {MNCAN switchn OUTN OUE RAN}
+    {MPRAN switchp VCMO RFEB RAN}   {MNRAN switchn VCMO RFE RAN}
 }
 
 set x $xfirst
@@ -348,13 +350,16 @@ reach B VSS 1.8
 # ============================================================================
 # Every cap net has its own metal3 riser right of the arrays; bus stubs on
 # metal4 run out to it, and the risers of the switched nets continue down
-# on metal4 into channel B. G rises between XP and XN, away from Y and from
-# the refresh nets, and comes down into channel A only. Y keeps 3 um from
-# the refresh risers.
-set risers {XP G XN CMC OUTP OUTN RAP RAN RBP RBN Y}
+# on metal4 into channel B. G comes first, so that its track in channel A
+# passes under no other riser. The outputs rise on either side of CMC
+# between two VSS shields, left of every other riser, so that no output
+# stub crosses an X or refresh riser. Y keeps 3 um from the refresh risers.
+set risers {G SHIELDP OUTP CMC OUTN SHIELDN XP XN RAP RAN RBP RBN Y}
+array set shields {SHIELDP VSS SHIELDN VSS}
 set i 0
 foreach net $risers {
-    set riserx($net) [expr {$xmargin + $i * 0.8 + ($net eq "Y" ? 2.2 : 0)}]
+    set gap [expr {$net in {RAP RAN RBP RBN} ? 1.6 : ($net eq "Y" ? 3.8 : 0)}]
+    set riserx($net) [expr {$xmargin + $i * 0.8 + $gap}]
     set riserlo($net) {}
     set riserhi($net) {}
     incr i
@@ -487,20 +492,51 @@ foreach row {-1 1} sides {{P N} {N P}} {
     drop6 CMC $ccend $yq
 }
 
+# VSS lines between the outer OUTP stubs and the Y and X stubs
+foreach row {-1 1} {
+    stub SHIELDP [expr {$xcc + 4}] [expr {$yi + $row * (5.0 + $unitw / 2.0 + 2.9)}]
+}
+
 # ============================================================================
 # Risers and their drops into the channels
 # ============================================================================
 set ydown [expr {$ycap - 1.0}]
+set top [expr {max($riserhi(OUTP), $riserhi(OUTN))}]
+set riserhi(OUTP) $top
+set riserhi(OUTN) $top
+set riserhi(SHIELDN) $riserhi(SHIELDP)
 foreach net $risers {
     set x $riserx($net)
     if {$net ni {XP XN}} { riser $net $ydown }
     rect metal3 [expr {$x - 0.15}] $riserlo($net) [expr {$x + 0.15}] $riserhi($net)
     if {$net in {XP XN}} continue
     set channel [expr {$net eq "G" ? "A" : "B"}]
+    if {[info exists shields($net)]} { set net $shields($net) }
     set yb [tracky $channel $track($channel,$net)]
     rect metal4 [expr {$x - 0.15}] $yb [expr {$x + 0.15}] $ydown
     via via3 $x $yb
     reach $channel $net $x
+}
+
+# OUTP and OUTN run between two VSS tracks, with RAP and RAN mirrored
+# outside them. These tracks and those of CMC, RBP and RBN start together,
+# and the five upper ones all end at the RAN riser, so that every drop and
+# riser crosses both sides alike.
+set start {}
+foreach net {RAP RAN OUTP OUTN CMC RBP RBN} {
+    lappend start [lindex $extent(B,$net,$track(B,$net)) 0]
+}
+set start [tcl::mathfunc::min {*}$start]
+foreach net {RAP RAN OUTP OUTN CMC RBP RBN SHIELDP SHIELDN} {
+    reach B $net $start
+}
+foreach net {RAP OUTP OUTN SHIELDP SHIELDN} {
+    reach B $net $riserx(RAN)
+}
+foreach shield {SHIELDP SHIELDN} {
+    foreach net {SHIELDP SHIELDN} {
+        via via3 $riserx($shield) [tracky B $track(B,$net)]
+    }
 }
 
 # ============================================================================
