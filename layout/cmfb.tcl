@@ -513,7 +513,9 @@ foreach net $risers {
     set channel [expr {$net eq "G" ? "A" : "B"}]
     if {[info exists shields($net)]} { set net $shields($net) }
     set yb [tracky $channel $track($channel,$net)]
-    rect metal4 [expr {$x - 0.15}] $yb [expr {$x + 0.15}] $ydown
+    # both output drops reach the lower of the two tracks
+    set yend [expr {$net in {OUTP OUTN} ? [tracky B $track(B,OUTN)] : $yb}]
+    rect metal4 [expr {$x - 0.15}] [expr {$yend - 0.15}] [expr {$x + 0.15}] $ydown
     via via3 $x $yb
     reach $channel $net $x
 }
