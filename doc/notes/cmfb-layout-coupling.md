@@ -1,4 +1,4 @@
-# cmfb: wiring couplings into G
+# cmfb: wiring couplings into G and between the sides
 
 ## 1 Failure
 
@@ -31,3 +31,35 @@ Each step below was checked with the bench command of section 1. The figures are
 ## 4 Open
 
 The remaining 0.58 fF is mostly the drain-source capacitance of MPAZ and MNAZ, which an extraction of the two devices alone puts at 0.25 fF. It still costs 4 to 8 dB of loop gain at the three corners. A lower sensitivity has to come from the circuit, for example more capacitance on G or a lower amplifier gain with the same crossover.
+
+## 5 Side imbalance of the outputs
+
+With the extracted ota, cmfb and osa in the channel, the gain bench at tt showed the output common mode alternating by 8 mV between the +55 fF and -55 fF frames (0.5814 V and 0.5733 V) and a differential offset of 10.6 mV (vod +0.50197 V and -0.49132 V). With every wiring capacitor of the three cells removed, the same deck gave 0.5787 V and 0.5788 V and vod of +-0.50049 V. At ff, 1.08 V and 85 C the alternation (0.5123 V and 0.5036 V) kept the frames from settling to 1 mV, so the gain bench gave no value there.
+
+The cause was the wiring of OUTP and OUTN in this cell, which did not mirror. The risers stood in the order CMC, OUTP, OUTN, RAP, so OUTP ran beside CMC and OUTN beside the refresh node of the other side for about 60 um each. In the middle channel OUTP ran next to RAN, the N-side switches had their drain and source columns in the same order as the P side rather than mirrored, and every output stub of the CC quad crossed the XP and XN risers on its way to the right edge. A difference between the couplings of the two outputs to CMC or to a refresh node turns the differential output into a common-mode error of the CMFB. The fixed CC capacitors are 86 fF a side, so 5.8 fF of imbalance is about 7 % of the differential output.
+
+## 6 Fix of the side imbalance
+
+The changes to layout/cmfb.tcl are listed below.
+
+1. The risers now stand in the order G, VSS, OUTP, CMC, OUTN, VSS, XP, XN, then RAP, RAN, RBP, RBN and Y after a 1.6 um gap. The outputs sit on either side of CMC between two VSS shields, and both rise to the same height. G stays first, so its track in the upper channel ends before any riser that comes down into the middle channel. No output stub crosses an X or refresh riser, and the X and Y stubs cross both outputs once each.
+2. Two VSS lines on metal4 run between the outer OUTP stubs of the CC quad and the Y and X stubs.
+3. In the middle channel OUTP and OUTN take adjacent tracks between two VSS tracks, with RAP above and RAN below, mirrored about the outputs. VCMO and Y moved down by two tracks. These tracks and those of CMC, RBP and RBN start together at the first switch, and the upper five all end at the RAN riser, so that every diffusion drop and every riser crosses the two sides alike.
+4. The N-side switches (MNCBN, MNRBN, MPCAN, MNCAN, MPRAN and MNRAN) name their source first, so their columns mirror the P side and OUTN sits next to RAN exactly as OUTP sits next to RAP.
+5. The metal4 drops of OUTP and OUTN both reach the lower of their two tracks.
+
+The couplings below come from the extracted netlist (`make layout pex`, file build/extracted/cmfb.merged.spice) before and after the change. They are the sums of the Cw capacitors between the two nets.
+
+| coupling | before, P side (fF) | before, N side (fF) | after, P side (fF) | after, N side (fF) |
+|---|---|---|---|---|
+| OUTP-CMC, OUTN-CMC | 7.91 | 2.15 | 8.02 | 8.10 |
+| OUTP-RAP, OUTN-RAN | 2.56 | 2.86 | 2.04 | 2.04 |
+| OUTP-RAN, OUTN-RAP | 1.49 | 5.52 | 0.09 | 0.09 |
+| OUTP-RBP, OUTN-RBN | 0.23 | 0.02 | 0.25 | 0.21 |
+| OUTP-Y, OUTN-Y | 0.78 | 0.53 | 0.21 | 0.19 |
+| OUTP-VCMO, OUTN-VCMO | 0.36 | 0.33 | 0.06 | 0.06 |
+| OUTP-XP, OUTN-XN | 0.80 | 0.13 | 0.09 | 0.08 |
+| OUTP-XN, OUTN-XP | 0.30 | 0.17 | 0.08 | 0.09 |
+| OUTP-VSS, OUTN-VSS | 4.30 | 3.89 | 18.13 | 14.20 |
+
+C(G,Y) fell from 0.58 fF to 0.56 fF and C(OUTP,OUTN) from 8.2 fF to 5.0 fF. The cell grew from 92.3 um to 95.5 um in width.
