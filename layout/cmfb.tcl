@@ -57,15 +57,15 @@ proc tracky {channel index} {
 # Tracks of each channel
 # ============================================================================
 array set track {
-    B,VDD 0
+    B,VDD 0  B,VCMO 0
     B,NOR1 1 B,NOR2 1 B,NOR3 1 B,NOR4 1 B,A1 1
     B,REFB 2 B,YR 2 B,VNC 2 B,RAP 2
-    B,REF 3  B,SHIELDP 3
+    B,REF 3
     B,CONB 4 B,OUTP 4
     B,CON 5  B,OUTN 5
-    B,OUE 6  B,SHIELDN 6
+    B,OUE 6
     B,RFE 7  B,RAN 7
-    B,OUEB 8 B,VCMO 8
+    B,OUEB 8
     B,RFEB 9 B,Y 9
     B,VSS 10 B,VPC 11 B,RBP 11 B,A4 12 B,RBN 12 B,VBN 13 B,CMC 14
     A,RST 0  A,YR 0  A,PH1 1 A,VBP 1 A,PH2 2 A,REFB 3 A,REF 4
@@ -354,11 +354,15 @@ reach B VSS 1.8
 # passes under no other riser. The outputs rise on either side of CMC
 # between two VSS shields, left of every other riser, so that no output
 # stub crosses an X or refresh riser. Y keeps 3 um from the refresh risers.
-set risers {G SHIELDP OUTP CMC OUTN SHIELDN XP XN RAP RAN RBP RBN Y}
-array set shields {SHIELDP VSS SHIELDN VSS}
+# In the connect phase RBP and RBN are both CMC, so RAP and RAN rise in the
+# middle of the refresh group and each beside its own top plate: a coupling
+# from RAN to RBP would act as a capacitor from OUTN to CMC.
+set risers {G SHIELDP OUTP CMC OUTN SHIELDN XP XN SHIELDX RBP RAP RAN RBN Y}
+array set shields {SHIELDP VSS SHIELDN VSS SHIELDX VSS}
+array set partner {OUTP OUTN OUTN OUTP RAP RAN RAN RAP RBP RBN RBN RBP}
 set i 0
 foreach net $risers {
-    set gap [expr {$net in {RAP RAN RBP RBN} ? 1.6 : ($net eq "Y" ? 3.8 : 0)}]
+    set gap [expr {$net in {RAP RAN RBP RBN} ? 1.6 : ($net eq "Y" ? 3.8 : ($net eq "SHIELDX" ? 0.8 : 0))}]
     set riserx($net) [expr {$xmargin + $i * 0.8 + $gap}]
     set riserlo($net) {}
     set riserhi($net) {}
@@ -419,7 +423,7 @@ set ycap [expr {$ya0 + 14 * $pitch + 2.5}]
 # switched plate or bus runs beside the G plates.
 set ys [expr {$ycap + 6.0}]
 set yi [expr {$ys + 24.0}]
-set yr [expr {$yi + 24.5}]
+set yr [expr {$yi + 27.5}]
 
 # CR: refresh capacitors, sides interleaved on a common centroid with one
 # edge unit each
@@ -501,10 +505,13 @@ foreach row {-1 1} {
 # Risers and their drops into the channels
 # ============================================================================
 set ydown [expr {$ycap - 1.0}]
-set top [expr {max($riserhi(OUTP), $riserhi(OUTN))}]
-set riserhi(OUTP) $top
-set riserhi(OUTN) $top
+foreach {net other} {OUTP OUTN RAP RAN RBP RBN} {
+    set top [expr {max($riserhi($net), $riserhi($other))}]
+    set riserhi($net) $top
+    set riserhi($other) $top
+}
 set riserhi(SHIELDN) $riserhi(SHIELDP)
+set riserhi(SHIELDX) [expr {max($riserhi(XP), $riserhi(XN)) + 0.3}]
 foreach net $risers {
     set x $riserx($net)
     if {$net ni {XP XN}} { riser $net $ydown }
@@ -513,31 +520,37 @@ foreach net $risers {
     set channel [expr {$net eq "G" ? "A" : "B"}]
     if {[info exists shields($net)]} { set net $shields($net) }
     set yb [tracky $channel $track($channel,$net)]
-    # both output drops reach the lower of the two tracks
-    set yend [expr {$net in {OUTP OUTN} ? [tracky B $track(B,OUTN)] : $yb}]
+    # the drops of a pair both reach the lower of their two tracks
+    set yend $yb
+    if {[info exists partner($net)]} {
+        set yend [expr {min($yb, [tracky B $track(B,$partner($net))])}]
+    }
     rect metal4 [expr {$x - 0.15}] [expr {$yend - 0.15}] [expr {$x + 0.15}] $ydown
     via via3 $x $yb
     reach $channel $net $x
 }
 
 # OUTP and OUTN run between two VSS tracks, with RAP and RAN mirrored
-# outside them. These tracks and those of CMC, RBP and RBN start together,
-# and the five upper ones all end at the RAN riser, so that every drop and
-# riser crosses both sides alike.
+# outside them and VSS tracks again beyond those. These tracks and those of
+# CMC, RBP and RBN start together, and the upper ones all end at the RBN
+# riser, so that every drop and riser crosses both sides alike.
+set shieldtracks {1 3 6 8}
 set start {}
 foreach net {RAP RAN OUTP OUTN CMC RBP RBN} {
     lappend start [lindex $extent(B,$net,$track(B,$net)) 0]
 }
 set start [tcl::mathfunc::min {*}$start]
-foreach net {RAP RAN OUTP OUTN CMC RBP RBN SHIELDP SHIELDN} {
+foreach net {RAP RAN OUTP OUTN CMC RBP RBN} {
     reach B $net $start
 }
-foreach net {RAP OUTP OUTN SHIELDP SHIELDN} {
-    reach B $net $riserx(RAN)
+foreach net {RAP RAN OUTP OUTN} {
+    reach B $net $riserx(RBN)
 }
-foreach shield {SHIELDP SHIELDN} {
-    foreach net {SHIELDP SHIELDN} {
-        via via3 $riserx($shield) [tracky B $track(B,$net)]
+foreach index $shieldtracks {
+    reach B VSS $start $index
+    reach B VSS $riserx(RBN) $index
+    foreach shield {SHIELDP SHIELDN} {
+        via via3 $riserx($shield) [tracky B $index]
     }
 }
 
