@@ -42,24 +42,30 @@ The cause was the wiring of OUTP and OUTN in this cell, which did not mirror. Th
 
 The changes to layout/cmfb.tcl are listed below.
 
-1. The risers now stand in the order G, VSS, OUTP, CMC, OUTN, VSS, XP, XN, then RAP, RAN, RBP, RBN and Y after a 1.6 um gap. The outputs sit on either side of CMC between two VSS shields, and both rise to the same height. G stays first, so its track in the upper channel ends before any riser that comes down into the middle channel. No output stub crosses an X or refresh riser, and the X and Y stubs cross both outputs once each.
+1. The risers now stand in the order G, VSS, OUTP, CMC, OUTN, VSS, XP, XN, VSS, then RBP, RAP, RAN, RBN and Y. The outputs sit on either side of CMC between two VSS shields, and both rise to the same height. G stays first, so its track in the upper channel ends before any riser that comes down into the middle channel. No output stub crosses an X or refresh riser, and the X and Y stubs cross both outputs once each.
 2. Two VSS lines on metal4 run between the outer OUTP stubs of the CC quad and the Y and X stubs.
-3. In the middle channel OUTP and OUTN take adjacent tracks between two VSS tracks, with RAP above and RAN below, mirrored about the outputs. VCMO and Y moved down by two tracks. These tracks and those of CMC, RBP and RBN start together at the first switch, and the upper five all end at the RAN riser, so that every diffusion drop and every riser crosses the two sides alike.
+3. In the middle channel OUTP and OUTN take adjacent tracks between two VSS tracks, with RAP above and RAN below, mirrored about the outputs, and VSS tracks again beyond those. VCMO moved to the top track and Y two tracks down. These tracks and those of CMC, RBP and RBN start together at the first switch, and the upper ones all end at the RBN riser, so that every diffusion drop and every riser crosses the two sides alike.
 4. The N-side switches (MNCBN, MNRBN, MPCAN, MNCAN, MPRAN and MNRAN) name their source first, so their columns mirror the P side and OUTN sits next to RAN exactly as OUTP sits next to RAP.
-5. The metal4 drops of OUTP and OUTN both reach the lower of their two tracks.
+5. The metal4 drops of each pair (OUTP and OUTN, RAP and RAN, RBP and RBN) reach the lower of their two tracks, and the risers of each pair rise to the same height.
+6. The refresh row moved up by 3 um, away from the X drops of the C_IC pair.
 
 The couplings below come from the extracted netlist (`make layout pex`, file build/extracted/cmfb.merged.spice) before and after the change. They are the sums of the Cw capacitors between the two nets.
 
 | coupling | before, P side (fF) | before, N side (fF) | after, P side (fF) | after, N side (fF) |
 |---|---|---|---|---|
 | OUTP-CMC, OUTN-CMC | 7.91 | 2.15 | 8.02 | 8.10 |
-| OUTP-RAP, OUTN-RAN | 2.56 | 2.86 | 2.04 | 2.04 |
-| OUTP-RAN, OUTN-RAP | 1.49 | 5.52 | 0.09 | 0.09 |
-| OUTP-RBP, OUTN-RBN | 0.23 | 0.02 | 0.25 | 0.21 |
+| OUTP-RAP, OUTN-RAN | 2.56 | 2.86 | 2.05 | 2.04 |
+| OUTP-RAN, OUTN-RAP | 1.49 | 5.52 | 0.09 | 0.10 |
+| OUTP-RBP, OUTN-RBN | 0.23 | 0.02 | 0.27 | 0.23 |
+| OUTP-RBN, OUTN-RBP | 0.02 | 0.05 | 0.04 | 0.06 |
 | OUTP-Y, OUTN-Y | 0.78 | 0.53 | 0.21 | 0.19 |
+| OUTP-G, OUTN-G | 0.01 | 0.00 | 0.01 | 0.01 |
 | OUTP-VCMO, OUTN-VCMO | 0.36 | 0.33 | 0.06 | 0.06 |
 | OUTP-XP, OUTN-XN | 0.80 | 0.13 | 0.09 | 0.08 |
 | OUTP-XN, OUTN-XP | 0.30 | 0.17 | 0.08 | 0.09 |
-| OUTP-VSS, OUTN-VSS | 4.30 | 3.89 | 18.13 | 14.20 |
+| RAP-RBN, RAN-RBP | not recorded | not recorded | 0.48 | 0.52 |
+| OUTP-VSS, OUTN-VSS | 4.30 | 3.89 | 18.67 | 14.67 |
 
-C(G,Y) fell from 0.58 fF to 0.56 fF and C(OUTP,OUTN) from 8.2 fF to 5.0 fF. The cell grew from 92.3 um to 95.5 um in width.
+C(G,Y) fell from 0.58 fF to 0.56 fF and C(OUTP,OUTN) from 8.2 fF to 5.3 fF. The cell grew from 92.3 um by 116.6 um to 96.3 um by 119.6 um.
+
+A first version of this fix mirrored the outputs but kept the refresh risers in the order RAP, RAN, RBP, RBN. It left 7.77 fF between RAN and RBP against 0.47 fF between RAP and RBN. In the connect phase RBP and RBN are both joined to CMC, so that coupling acts as 7.3 fF more from OUTN to CMC than from OUTP. With that version the channel gain bench at tt still alternated (voc 0.5820 V and 0.5728 V in frames 2 and 3, vod +0.50156 V and -0.49087 V) and gave no gain error, because the output common mode did not settle to 1 mV (`signoff sim signoff/linosa.toml gain --corner tt --samples 0 -j 1`, extracted ota, cmfb and osa). A hand run of the same deck with every wiring capacitor of the ota removed gave the same frames to 0.1 mV, so the ota wiring is not the cause. Items 1 and 5 above fixed the refresh risers.

@@ -2,7 +2,7 @@
 
 ## 1 Layout
 
-The cell is drawn by layout/cmfb.tcl in Magic from the kit's device generators. It measures 95.5 um by 116.6 um (11136 um2). The transistors sit in two rows, PMOS over NMOS, with one routing channel between the rows and one outside each row. Every diffusion column drops on metal2 into the middle channel, PMOS gates rise into the upper channel and NMOS gates fall into the lower one. Tracks run on metal3, and nets that need more than one channel cross the rows on metal4. An n-tap row above the PMOS and a p-tap row below the lower channel tie the well and the substrate to VDD and VSS.
+The cell is drawn by layout/cmfb.tcl in Magic from the kit's device generators. It measures 96.3 um by 119.6 um (11517 um2). The transistors sit in two rows, PMOS over NMOS, with one routing channel between the rows and one outside each row. Every diffusion column drops on metal2 into the middle channel, PMOS gates rise into the upper channel and NMOS gates fall into the lower one. Tracks run on metal3, and nets that need more than one channel cross the rows on metal4. An n-tap row above the PMOS and a p-tap row below the lower channel tie the well and the substrate to VDD and VSS.
 
 The capacitor rows sit above the upper channel. Bottom plates (metal5) reach metal4 buses through short tabs, and top plates (TopMetal1) are strapped or tabbed to buses of their own. Every capacitor net has a metal3 riser at the right edge, and the risers of nets with transistors continue down on metal4 into the channels.
 
@@ -48,7 +48,7 @@ The table below compares the schematic with the extracted layout. The schematic 
 | ff, 1.08 V | schematic | 89.1 | 30.1 | 2.13 | 0.21 | -0.85 |
 | ff, 1.08 V | layout | 90.4 | 26.2 | 2.02 | 0.58 | -0.92 |
 
-The rows at 1.08 V come from the same commands with `--at vdd=1.08` and were run on the layout before the sides were mirrored (doc/notes/cmfb-layout-coupling.md, section 6). The other layout rows come from the sign-off run after that change, which passes the lock, DRC (the kit's KLayout deck), LVS and the row at all three corners. The extracted netlist holds 536 fF of wiring capacitance.
+The rows at 1.08 V come from the same commands with `--at vdd=1.08` and were run on the layout before the sides were mirrored (doc/notes/cmfb-layout-coupling.md, section 6). The other layout rows come from the sign-off run after that change, which passes the lock, DRC (the kit's KLayout deck), LVS and the row at all three corners. The extracted netlist holds 555 fF of wiring capacitance.
 
 The loop gain of the layout is 4 to 8 dB below the schematic. The cause is 0.58 fF between G and Y, most of it inside the auto-zero switch itself (doc/notes/cmfb-layout-coupling.md).
 
