@@ -69,3 +69,23 @@ The couplings below come from the extracted netlist (`make layout pex`, file bui
 C(G,Y) fell from 0.58 fF to 0.56 fF and C(OUTP,OUTN) from 8.2 fF to 5.3 fF. The cell grew from 92.3 um by 116.6 um to 96.3 um by 119.6 um.
 
 A first version of this fix mirrored the outputs but kept the refresh risers in the order RAP, RAN, RBP, RBN. It left 7.77 fF between RAN and RBP against 0.47 fF between RAP and RBN. In the connect phase RBP and RBN are both joined to CMC, so that coupling acts as 7.3 fF more from OUTN to CMC than from OUTP. With that version the channel gain bench at tt still alternated (voc 0.5820 V and 0.5728 V in frames 2 and 3, vod +0.50156 V and -0.49087 V) and gave no gain error, because the output common mode did not settle to 1 mV (`signoff sim signoff/linosa.toml gain --corner tt --samples 0 -j 1`, extracted ota, cmfb and osa). A hand run of the same deck with every wiring capacitor of the ota removed gave the same frames to 0.1 mV, so the ota wiring is not the cause. Items 1 and 5 above fixed the refresh risers.
+
+## 7 Channel results after the fix
+
+The frames below come from the channel gain bench at tt with the extracted ota, cmfb and osa (`make build pex && signoff sim signoff/linosa.toml gain --corner tt --samples 0 -j 1 --out build/signoff/gain_sym2_tt`). Frame 0 is discarded by the bench.
+
+| frame | dc (fF) | vod (V) | voc (V) |
+|---|---|---|---|
+| 0 | +55 | +0.50143 | 0.56093 |
+| 1 | -55 | -0.49126 | 0.57616 |
+| 2 | +55 | +0.50179 | 0.57719 |
+| 3 | -55 | -0.49126 | 0.57717 |
+
+The output common mode now alternates by 0.02 mV between frames 2 and 3, against 8.1 mV before, and gain_error_pct is -0.023 % at tt. The rows with the rest capacitance at 0.81 pF and 0.99 pF give 0.180 % and -0.079 %, and the row with full trim gives -0.043 %.
+
+The differential offset of about 10.5 mV (vod +0.50179 V and -0.49126 V) is unchanged. A hand run of the same deck with every wiring capacitor of the cmfb removed gave the same vod to 0.1 mV (+0.50179 V and -0.49136 V), and the earlier run without the ota wiring did as well, so the offset does not come from the wiring of either cell.
+
+## 8 Open
+
+- OUTP has 4.0 fF more capacitance to VSS than OUTN, mostly from the two VSS lines beside the outer OUTP stubs of the CC quad. It loads the ota outputs unequally but does not reach CMC.
+- XN has 6.5 fF more capacitance to VSS than XP and 0.26 fF more to CMC, and C(XN,RBN) is 0.30 fF with nothing on the P side. These come from the C_IC pair and its drops and were not changed here.
