@@ -87,5 +87,5 @@ The differential offset of about 10.5 mV (vod +0.50179 V and -0.49126 V) is unch
 
 ## 8 Open
 
-- OUTP has 4.0 fF more capacitance to VSS than OUTN, mostly from the two VSS lines beside the outer OUTP stubs of the CC quad. It loads the ota outputs unequally but does not reach CMC.
-- XN has 6.5 fF more capacitance to VSS than XP and 0.26 fF more to CMC, and C(XN,RBN) is 0.30 fF with nothing on the P side. These come from the C_IC pair and its drops and were not changed here.
+- OUTP has 4.0 fF more capacitance to VSS than OUTN. The two VSS lines beside the outer OUTP stubs of the CC quad have no counterpart on OUTN and are the likely source. This loads the ota outputs unequally but does not reach CMC.
+- XP has 6.5 fF more capacitance to VSS than XN, XN has 0.26 fF more to CMC than XP, and C(XN,RBN) is 0.30 fF with no counterpart on the P side. The wiring of the X nets was not changed here.
