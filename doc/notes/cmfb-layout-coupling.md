@@ -83,7 +83,7 @@ The frames below come from the channel gain bench at tt with the extracted ota, 
 
 The output common mode now alternates by 0.02 mV between frames 2 and 3, against 8.1 mV before, and gain_error_pct is -0.023 % at tt. The rows with the rest capacitance at 0.81 pF and 0.99 pF give 0.180 % and -0.079 %, and the row with full trim gives -0.043 %.
 
-At ff with 1.08 V and 85 C (`signoff sim signoff/linosa.toml gain --corner ff --at vdd=1.08 --at temp=85 --samples 0 -j 1 --out build/signoff/gain_sym2_ff108`) the frames now settle. The common mode alternates by 0.08 mV (0.50745 V and 0.50736 V in frames 2 and 3, against 0.5123 V and 0.5036 V before), vod is +0.49697 V and -0.48986 V, and gain_error_pct is -0.332 %. The row with the rest capacitance at 0.81 pF gives -0.251 %. Both are inside the 0.5 % limit but outside the 0.1 % goal.
+At ff with 1.08 V and 85 C (`signoff sim signoff/linosa.toml gain --corner ff --at vdd=1.08 --at temp=85 --samples 0 -j 1 --out build/signoff/gain_sym2_ff108`) the frames now settle. The common mode alternates by 0.08 mV (0.50745 V and 0.50736 V in frames 2 and 3, against 0.5123 V and 0.5036 V before), vod is +0.49697 V and -0.48986 V, and gain_error_pct is -0.332 %. That is inside the 0.5 % limit but outside the 0.1 % goal. The rows with the rest capacitance at 0.81 pF and 0.99 pF give -0.251 % and -0.572 %, so the second misses the 0.5 % limit by 0.072 %, and the row with full trim gives -0.313 %. This crossing is not a sign-off corner, and no run separates the share of each cell here.
 
 The differential offset of about 10.5 mV (vod +0.50179 V and -0.49126 V) is unchanged. A hand run of the same deck with every wiring capacitor of the cmfb removed gave the same vod to 0.1 mV (+0.50179 V and -0.49136 V), and the earlier run without the ota wiring did as well, so the offset does not come from the wiring of either cell. The same deck with every wiring capacitor of the osa removed gave vod of +0.50045 V and -0.50040 V, so the offset comes from the osa wiring.
 
