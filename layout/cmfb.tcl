@@ -57,15 +57,16 @@ proc tracky {channel index} {
 # Tracks of each channel
 # ============================================================================
 array set track {
-    B,VDD 0  B,NOR1 1 B,NOR2 1 B,NOR3 1 B,NOR4 1 B,A1 1
+    B,VDD 0  B,VCMO 0
+    B,NOR1 1 B,NOR2 1 B,NOR3 1 B,NOR4 1 B,A1 1
     B,REFB 2 B,YR 2 B,VNC 2 B,RAP 2
-    B,REF 3  B,RAN 3
+    B,REF 3
     B,CONB 4 B,OUTP 4
     B,CON 5  B,OUTN 5
-    B,OUE 6  B,VCMO 6
-    B,RFE 7  B,Y 7
+    B,OUE 6
+    B,RFE 7  B,RAN 7
     B,OUEB 8
-    B,RFEB 9
+    B,RFEB 9 B,Y 9
     B,VSS 10 B,VPC 11 B,RBP 11 B,A4 12 B,RBN 12 B,VBN 13 B,CMC 14
     A,RST 0  A,YR 0  A,PH1 1 A,VBP 1 A,PH2 2 A,REFB 3 A,REF 4
     A,CONB 5 A,VPC 5 A,CON 6 A,OUE 7 A,RFE 8 A,OUEB 9 A,RFEB 10
@@ -184,7 +185,8 @@ proc drops {name} {
 # ============================================================================
 # Slots: PMOS over NMOS, sharing a centre
 # ============================================================================
-# Name, size key, then drain, gate and source nets.
+# Name, size key, then drain, gate and source nets. The N-side switches
+# name their source first, so that their columns mirror the P side.
 set slots {
     {MPNA logicp NOR1 RST VDD}      {MNNA logicn REFB RST VSS}
     {MPNB logicp REFB PH1 NOR1}     {MNNB logicn REFB PH1 VSS}
@@ -210,10 +212,10 @@ set slots {
     {MPCAP switchp RAP OUEB OUTP}   {MNCAP switchn RAP OUE OUTP}
     {}                              {MNRBP switchn RBP RFE VBN}
     {}                              {MNCBP switchn RBP OUE CMC}
-    {}                              {MNCBN switchn RBN OUE CMC}
-    {}                              {MNRBN switchn RBN RFE VBN}
-    {MPCAN switchp RAN OUEB OUTN}   {MNCAN switchn RAN OUE OUTN}
-    {MPRAN switchp RAN RFEB VCMO}   {MNRAN switchn RAN RFE VCMO}
+    {}                              {MNCBN switchn CMC OUE RBN}
+    {}                              {MNRBN switchn VBN RFE RBN}
+    {MPCAN switchp OUTN OUEB RAN}   {MNCAN switchn OUTN OUE RAN}
+    {MPRAN switchp VCMO RFEB RAN}   {MNRAN switchn VCMO RFE RAN}
 }
 
 set x $xfirst
@@ -348,13 +350,20 @@ reach B VSS 1.8
 # ============================================================================
 # Every cap net has its own metal3 riser right of the arrays; bus stubs on
 # metal4 run out to it, and the risers of the switched nets continue down
-# on metal4 into channel B. G rises between XP and XN, away from Y and from
-# the refresh nets, and comes down into channel A only. Y keeps 3 um from
-# the refresh risers.
-set risers {XP G XN CMC OUTP OUTN RAP RAN RBP RBN Y}
+# on metal4 into channel B. G comes first, so that its track in channel A
+# passes under no other riser. The outputs rise on either side of CMC
+# between two VSS shields, left of every other riser, so that no output
+# stub crosses an X or refresh riser. Y keeps 3 um from the refresh risers.
+# In the connect phase RBP and RBN are both CMC, so RAP and RAN rise in the
+# middle of the refresh group and each beside its own top plate: a coupling
+# from RAN to RBP would act as a capacitor from OUTN to CMC.
+set risers {G SHIELDP OUTP CMC OUTN SHIELDN XP XN SHIELDX RBP RAP RAN RBN Y}
+array set shields {SHIELDP VSS SHIELDN VSS SHIELDX VSS}
+array set partner {OUTP OUTN OUTN OUTP RAP RAN RAN RAP RBP RBN RBN RBP}
 set i 0
 foreach net $risers {
-    set riserx($net) [expr {$xmargin + $i * 0.8 + ($net eq "Y" ? 2.2 : 0)}]
+    set gap [expr {$net in {RAP RAN RBP RBN} ? 1.6 : ($net eq "Y" ? 3.8 : ($net eq "SHIELDX" ? 0.8 : 0))}]
+    set riserx($net) [expr {$xmargin + $i * 0.8 + $gap}]
     set riserlo($net) {}
     set riserhi($net) {}
     incr i
@@ -414,7 +423,7 @@ set ycap [expr {$ya0 + 14 * $pitch + 2.5}]
 # switched plate or bus runs beside the G plates.
 set ys [expr {$ycap + 6.0}]
 set yi [expr {$ys + 24.0}]
-set yr [expr {$yi + 24.5}]
+set yr [expr {$yi + 27.5}]
 
 # CR: refresh capacitors, sides interleaved on a common centroid with one
 # edge unit each
@@ -487,20 +496,62 @@ foreach row {-1 1} sides {{P N} {N P}} {
     drop6 CMC $ccend $yq
 }
 
+# VSS lines between the outer OUTP stubs and the Y and X stubs
+foreach row {-1 1} {
+    stub SHIELDP [expr {$xcc + 4}] [expr {$yi + $row * (5.0 + $unitw / 2.0 + 2.9)}]
+}
+
 # ============================================================================
 # Risers and their drops into the channels
 # ============================================================================
 set ydown [expr {$ycap - 1.0}]
+foreach {net other} {OUTP OUTN RAP RAN RBP RBN} {
+    set top [expr {max($riserhi($net), $riserhi($other))}]
+    set riserhi($net) $top
+    set riserhi($other) $top
+}
+set riserhi(SHIELDN) $riserhi(SHIELDP)
+set riserhi(SHIELDX) [expr {max($riserhi(XP), $riserhi(XN)) + 0.3}]
 foreach net $risers {
     set x $riserx($net)
     if {$net ni {XP XN}} { riser $net $ydown }
     rect metal3 [expr {$x - 0.15}] $riserlo($net) [expr {$x + 0.15}] $riserhi($net)
     if {$net in {XP XN}} continue
     set channel [expr {$net eq "G" ? "A" : "B"}]
+    if {[info exists shields($net)]} { set net $shields($net) }
     set yb [tracky $channel $track($channel,$net)]
-    rect metal4 [expr {$x - 0.15}] $yb [expr {$x + 0.15}] $ydown
+    # the drops of a pair both reach the lower of their two tracks
+    set yend $yb
+    if {[info exists partner($net)]} {
+        set yend [expr {min($yb, [tracky B $track(B,$partner($net))])}]
+    }
+    rect metal4 [expr {$x - 0.15}] [expr {$yend - 0.15}] [expr {$x + 0.15}] $ydown
     via via3 $x $yb
     reach $channel $net $x
+}
+
+# OUTP and OUTN run between two VSS tracks, with RAP and RAN mirrored
+# outside them and VSS tracks again beyond those. These tracks and those of
+# CMC, RBP and RBN start together, and the upper ones all end at the RBN
+# riser, so that every drop and riser crosses both sides alike.
+set shieldtracks {1 3 6 8}
+set start {}
+foreach net {RAP RAN OUTP OUTN CMC RBP RBN} {
+    lappend start [lindex $extent(B,$net,$track(B,$net)) 0]
+}
+set start [tcl::mathfunc::min {*}$start]
+foreach net {RAP RAN OUTP OUTN CMC RBP RBN} {
+    reach B $net $start
+}
+foreach net {RAP RAN OUTP OUTN} {
+    reach B $net $riserx(RBN)
+}
+foreach index $shieldtracks {
+    reach B VSS $start $index
+    reach B VSS $riserx(RBN) $index
+    foreach shield {SHIELDP SHIELDN} {
+        via via3 $riserx($shield) [tracky B $index]
+    }
 }
 
 # ============================================================================
