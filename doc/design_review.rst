@@ -88,7 +88,7 @@ osa drawn and extracted, bias and caparray as schematics).
      - The schematics were written by generator scripts and checked against them in make check, so a sheet edited as a source failed CI and ``make schematics`` undid the edit.
      - high
      - The generators, their make targets and the generator banners were removed. The sheets are the sources, and the planted OTA fault patches cells/ota.sch.
-     - make check on a clean clone; fault ota_cascode_bias in the sign-off run.
+     - make check on a clean clone; the planted circuit fault bias_cascode_replica patches cells/bias.sch in the sign-off run (the OTA is drawn, so a patch of its sheet would only break LVS).
      - See P2.
    * - F2
      - The bench sensor's dC part was a 10 fF capacitor driven by V(EXC)·dC/10 fF, which carries dC·V(EXC) - 10 fF·V(X), so a movement of X never reached the gain.
@@ -107,7 +107,7 @@ osa drawn and extracted, bias and caparray as schematics).
      - medium
      - VBPC and VBNC come from replica stacks in bias that track the corner (doc/notes/ota-swing-margin.md).
      - ota_margin bench at tt, ss, ff and the crossings (doc/notes/crossings.md).
-     - Every output-stack device is 57 mV or more above saturation at rest at every corner and crossing. At 0.31 V per side the margin is -29, -23 and -47 mV at tt, ss, ff and -121 mV at ff, 1.08 V, 85 C, which the arithmetic in the note shows no bias can reach; a_swing_db stays 47.2 dB or more at the three corners.
+     - Every output-stack device is 57 mV or more above saturation at rest at every corner and crossing. The NMOS cascodes were left at 12u for a planted fault's sake, not their own; widening them is open (doc/notes/ota-swing-margin.md). At 0.31 V per side the margin is -29, -23 and -47 mV at tt, ss, ff and -121 mV at ff, 1.08 V, 85 C, which the arithmetic in the note shows no bias can reach; a_swing_db stays 47.2 dB or more at the three corners.
    * - F5
      - The input common-mode amplifier was in triode at both extremes (MA1 at ss, MA2 at ff), so the X common mode moved 1.3 mV in the last PH2 at ss, more for one sign of common-mode charge than the other.
      - medium

@@ -17,8 +17,11 @@ more (58 mV at ss, 109 mV at ff) than the NMOS margin (57 to 81 mV).
 
 Other OTA changes: PMOS cascodes 48u (eight 6u fingers, was 24u), sinks in two
 9u fingers (was three 6u fingers; same W/L). The NMOS cascodes stay at 12u in
-two fingers: at 24u the planted fault (tests/faults/ota_cascode_bias.patch)
-kept 45 dB at ff and was no longer caught. VCMO stays at 0.5 VDD. Lowering it to
+two fingers. They were kept there because at 24u a planted fault of that
+time (M7 and M8 on VBN) no longer dropped the gain below 42 dB at ff, which is
+no reason to size a device; that fault has since been replaced by one in the
+bias sheet, and widening M7 and M8 to 24u for their own margin at swing, with
+the drawn cascode row, is open. VCMO stays at 0.5 VDD. Lowering it to
 0.49 VDD would balance tt and ss but cost 13 mV at ff.
 
 ## Figures (benches/ota.sp, margins are VDS - VDSAT in mV, lower device of each pair)
