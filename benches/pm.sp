@@ -102,6 +102,14 @@ lazb xcmfbb.y xcmfbb.g 1e9
 rgkill xcmfbb.g gkill 1e15
 cgkill gkill 0 1
 
+* Starting levels of the input common-mode amplifier, which from 0 V left
+* the operating point at ss to the transient fallback on the extracted cmfb,
+* in a state with the amplifier off. They only start the Newton iteration.
+.nodeset v(xcmfba.g)={vdd-0.42} v(xcmfba.y)={vdd-0.42} v(xcmfba.a1)={vdd-0.27}
+.nodeset v(xcmfba.a4)=0.39 v(xcmfba.vnc)=0.68
+.nodeset v(xcmfbb.g)={vdd-0.42} v(xcmfbb.y)={vdd-0.42} v(xcmfbb.a1)={vdd-0.27}
+.nodeset v(xcmfbb.a4)=0.39 v(xcmfbb.vnc)=0.68
+
 .control
 set num_threads=1
 save opa opla ona onla i(vtpa) opb oplb onb onlb i(vtpb) cmcob cmcfb i(vtc) xpb xnb

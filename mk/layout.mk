@@ -10,8 +10,11 @@ LAYOUT_VIEWS := $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.mag)
 # Each script draws its cell in the current folder and writes every cell it
 # made with `writeall force`; Magic runs in the layout folder so the
 # generated device cells land beside the top cell.
+# The old view goes first, because `load` would open it and the script would
+# draw over it.
 $(LAYOUT_DIR)/%.mag: layout/%.tcl
 	@mkdir -p $(LAYOUT_DIR)
+	@rm -f $@
 	cd $(LAYOUT_DIR) && MAGTYPE=mag $(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) \
 	  $(CURDIR)/$< >$*.log 2>&1 </dev/null \
 	  || { cat $*.log; echo "layout of $* failed"; exit 1; }
