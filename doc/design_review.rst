@@ -59,31 +59,31 @@ osa drawn and extracted, bias and caparray as schematics).
      - medium
      - The OTA is designed for 50 dB at the common-mode level and 46 dB at 0.31 V per side.
      - ota bench figures a0_db, a_swing_db and a_fs_db at tt, ss, ff; crossing run at 85 C and 1.08 V (doc/notes/ota-crossing.md).
-     - a0_db 57.1, 56.0, 57.2 dB and a_swing_db 51.4, 51.5, 47.6 dB at tt, ss, ff (sign-off run). The output stack sits 8 mV to 69 mV below saturation at 0.31 V (doc/notes/ota-swing-margin.md), and the crossing gives 40.1 dB at its 0.25 V full scale. Both are open for the corner work.
+     - a0_db 57.7, 57.0, 58.5 dB at tt, ss, ff (extracted core, sign-off run); a_swing_db 48.0, 47.2 and 49.2 dB, and 31.2 dB at ff, 1.08 V, 85 C (schematic, crossings run). The margin at 0.31 V per side is covered under F4; the gain error at that crossing is -0.332% (row gain_error_fast_hot_low).
    * - R7
      - In test mode the trim drives still followed EXC_EN, so a die trimmed to code 15 put 68 fF into one test frame.
      - medium
      - TEST gates the trim drives, so test mode is untrimmed.
      - Sequencer testbench case with TEST and TRIM at full code; the test bench holds TRIM at +15.
-     - Testbench 0 failures; test_response from -0.36% to -0.15% at tt, -0.88% to -0.29% at ss and -0.26% to -0.10% at ff with TRIM at +15 (sign-off run).
+     - Testbench 0 failures; test_response from -1.18% to -0.55% at tt, -1.16% to -0.47% at ss and -1.27% to -0.64% at ff with TRIM at +15 (extracted core, sign-off run).
    * - R8
      - The CMFB refreshed only on PH1 and PH2 edges, which do not come while RST_N holds the sequencer through the supply ramp, so the first frame kept 75 mV of output common-mode error.
      - medium
      - The sequencer holds RST high while RST_N is low, and the CMFB refresh capacitors sit on VCMO and VBN during RST. The VCMI and VCMO dividers were made stiffer (200 kOhm in all), because their settling after the ramp was the slower part (doc/notes/cmfb-reset-settling.md). Every bench discards frames until the output common mode has settled and prints how many.
      - typical bench prints voc of every frame and frames_discarded.
-     - One frame discarded at tt; voc 0.575, 0.589, 0.590, 0.590, 0.590 V (sign-off run). The common mode settles 10 mV below VCMO, which is open.
+     - During RST the refresh capacitors now sit on the outputs (F8). One frame discarded at tt; voc 0.561, 0.576, 0.577, 0.577 V (typical bench, extracted core, sign-off run). The common mode settles 23 mV below VCMO, which is open.
    * - R9
      - The trim bench needed four whole-channel transients per corner and sample, 88 in all at 2 CPU minutes.
      - medium
      - One transient holds both polarities in successive frames (gain at +55 fF and -55 fF, trim at +20 fF and -20 fF). The channel decks restore ngspice's truncation tolerance (doc/notes/trim-run-time.md).
      - make check prints the CPU time of every run of the sign-off run, and the duration of the run.
-     - The sign-off run took 629 s on 8 cores with 55 whole-channel transients: 25 bench runs of power-up and five frames at 70 to 100 CPU seconds each, and 15 trim runs at 176 to 201 CPU seconds for their two transients (make check's CPU report).
+     - The channel transients now run four frames. In the sign-off run of the extracted core the typical transient took 117 CPU seconds and the gain and test transients 107 to 150, and the 15 trim runs 247 to 337 CPU seconds for the trim transient and 160 to 222 for the one at the corner, with eight simulations sharing the machine; the four sign-off runs together took SIGNOFF_S s on 8 cores (make check's reports).
    * - C1
      - An offset of the input common-mode amplifier (3 mV on an ff die) becomes a gain error of 0.23% that no row sees, because no capacitor stores it.
      - medium
      - The amplifier is auto-zeroed during RST and PH1 (its input G shorted to its output Y) while S_X holds both X nodes at VCMI, so PH2 returns to the true PH1 level.
-     - Row gain_error_mismatch: gain bench with three fixed-seed mismatch samples at ff.
-     - Gain error from -0.214% to -0.153% over the three samples at ff, against -0.168% without mismatch (sign-off run).
+     - Row gain_error_mismatch: gain bench with three fixed-seed mismatch samples, now at ss, where the gain error is largest.
+     - Gain error from -0.224% to +0.229% over the three samples at ss against +0.115% without mismatch (extracted core, sign-off run); the spread follows the X common-mode error of F5 (-0.43 to -1.97 mV).
    * - F1
      - The schematics were written by generator scripts and checked against them in make check, so a sheet edited as a source failed CI and ``make schematics`` undid the edit.
      - high
@@ -101,7 +101,7 @@ osa drawn and extracted, bias and caparray as schematics).
      - high
      - C_H of 0.5 pF, PH2 of 750 ns (step + 7 to 18), and a reference current that holds at ss (doc/notes/gain-ss-error.md).
      - Row gain_error at tt, ss and ff; the gain bench prints settle_step_mv, the movement of the output over the last 100 ns of PH2.
-     - Schematic: -0.015%, +0.133%, -0.015% at tt, ss, ff; the PH2 time constant is at most 88 ns, so the settling residue is about 0.005%.
+     - Extracted core: -0.023%, +0.115%, -0.075% at tt, ss, ff (sign-off run). The output moves 0.17, 0.23 and 0.14 mV in the last 100 ns of PH2 (0.03% to 0.06% of the output); with a PH2 time constant under 90 ns the residue left at the sampling edge is about half of that.
    * - F4
      - The OTA's folding sources and sinks sat 4.6 mV and 10.4 mV above saturation at ss at rest, and the NMOS cascodes were in triode at ff at 0.25 V per side.
      - medium
@@ -113,13 +113,13 @@ osa drawn and extracted, bias and caparray as schematics).
      - medium
      - VPC follows a replica of MA1 through a follower, and the PMOS cascode is wider (doc/notes/cmfb-input-loop-bias.md).
      - pm bench (input loop gain and margin); cmloop bench with 60 fC steps; gain bench prints xcm_error_mv at the sampling edge.
-     - Every amplifier device is saturated at rest at every corner and crossing; loop gain 37.6, 38.8, 30.7 dB at tt, ss, ff. X common-mode error at the sampling edge (schematic): -0.12 mV at tt, +0.17 mV at ff, -1.64 mV at ss, which misses the 0.5 mV of the plan at ss and is open.
+     - Every amplifier device is saturated at rest at every corner and crossing; loop gain 37.6, 38.8, 30.7 dB at tt, ss, ff. X common-mode error at the sampling edge (extracted core, sign-off run): -0.22 mV at tt, -2.04 mV at ss and +0.93 mV at ff, which misses the 0.5 mV of the plan at ss and ff and is open; a negative charge step lifts Y by Q/C_IC and pushes the PMOS cascode out of saturation (doc/notes/cmfb-input-loop-bias.md).
    * - F6
      - The noise bench integrated from 200 kHz, where the CDS weight 4·sin²(πfT) is still 0.88, so the figure was set by the cut.
      - medium
      - Each spectrum is weighted by the CDS and OSA transfer from 1 kHz, and the OTA's noise in the C_OSA sample and the PH2 output is combined device by device (doc/notes/noise-cds-weighting.md).
      - Row noise at 85 C at tt, ss, ff.
-     - 222, 250 and 199 aF at tt, ss, ff (schematic, before the bias change); 241 aF at ff, 1.08 V, 85 C.
+     - 219.6, 248.1 and 197.3 aF at tt, ss, ff on the extracted core (sign-off run). At the ff, 1.08 V, 85 C crossing the bench's operating point does not converge (doc/notes/crossings.md); open.
    * - F7
      - benches/channel.inc set reltol 1e-3 and xtrtol 30, four times looser than ngspice's trtol of 7, and its comment said the opposite.
      - medium
@@ -131,7 +131,7 @@ osa drawn and extracted, bias and caparray as schematics).
      - medium
      - The CMFB refresh capacitors sit on the outputs during RST as well as PH2 (doc/notes/cmfb-refresh-in-reset.md), and the test bench runs the same frames in both modes.
      - Test bench with single_step 1 at tt.
-     - Two frames discarded, the output common mode within 0.7 mV from the third frame on.
+     - Two frames discarded, the output common mode within 0.7 mV from the third frame on (schematic). The test bench now runs four frames in both modes, and the test_response row at tt, ss and ff (extracted core) uses the same selection.
    * - P1
      - A 12-cycle PH2 that only kept one PH1 cycle on each side of PH1N allowed PH1N in step + 1, where excitation falls while C_OSA charges.
      - medium
@@ -149,7 +149,7 @@ osa drawn and extracted, bias and caparray as schematics).
      - medium
      - PH2 of 750 ns and the input-loop repair of F5; the gain bench prints the X common-mode error.
      - Gain bench figure xcm_error_mv at tt, ss, ff.
-     - See F5: within 0.5 mV at tt and ff, -1.64 mV at ss; open.
+     - See F5: within 0.5 mV at tt, -2.04 mV at ss and +0.93 mV at ff on the extracted core; open.
    * - P4
      - With C_F from the drawn units alone, wiring between F and X in the drawn osa reads as gain error.
      - medium

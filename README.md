@@ -39,49 +39,70 @@ top level (spice/linosa.spice). Every net marked +/- is a pair.
 
 ## 2 Results
 
-The table below gives every row of the specification with its figure at the
-three corners of the sign-off run (tt: 1.2 V, 27 C; ss: 1.08 V, -40 C, cap
-wcs; ff: 1.32 V, 85 C, cap bcs). Every figure comes from the schematic
-(transistor netlists from xschem with estimated wire loads and the kit's
-device models, no layout), from the sign-off run `signoff run
-signoff/linosa.toml` that `make check` started on 2026-12-20. Rows with
-mismatch give the range of their five fixed-seed samples.
+The channel is signed off with its core drawn: ota, cmfb and osa are laid
+out in Magic (layout/) and every channel bench simulates their extracted
+netlists (capacitance only, each transistor's fingers merged), while bias,
+caparray and the interface buffers stay schematics with estimated wire loads
+for the routing between cells. The drawn cells pass their own sign-off.
+
+| cell | size (um) | DRC | LVS | own row | figure (tt, ss, ff) |
+|---|---|---|---|---|---|
+| ota | 33.0 x 57.9 | clean | match | ota_gain, at least 42 dB | 57.7, 56.9, 58.5 dB |
+| cmfb | 96.3 x 119.6 | clean | match | input_cm_phase_margin, at least 45 deg | 89.5, 89.9, 90.3 deg |
+| osa | 182.2 x 174.4 | clean | match | sc_offset, within 1.5 fF (5 samples) | -0.06 to 0.06 fF |
+
+The table below gives every row of the channel at the three corners (tt:
+1.2 V, 27 C; ss: 1.08 V, -40 C, cap wcs; ff: 1.32 V, 85 C, cap bcs), from the
+extracted core as described above, in the sign-off run of `make check` in a
+clean clone (`signoff run signoff/linosa.toml`, 2026-12-21). Rows with
+mismatch give the range of their fixed-seed samples.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| typical_function, gain error (%) | within 0.5 | -0.186 | | | met |
-| supply_current (uA) | at most 250 | 116.2 | | | met |
-| gain_error (%) | within 0.5 | -0.187 | -0.565 | -0.168 | missed at ss |
-| gain_error_goal (%), stretch | within 0.1 | -0.187 | -0.565 | -0.168 | missed |
-| ota_gain (dB) | at least 42 | 57.1 | 56.0 | 57.2 | met |
-| phase_margin (deg) | at least 60 | 91.5 | 93.6 | 91.6 | met |
-| cm_phase_margin (deg) | at least 45 | 88.6 | 82.6 | 91.0 | met |
-| bias_startup (us) | at most 10 | 0.24 | 0.45 | 0.04 | met |
-| test_response (%) | within 3 | -0.36 to -0.15 | -0.88 to -0.29 | -0.26 to -0.10 | met |
-| trim_residual (fF) | within 1.5 | -0.65 to 0.78 | -0.78 to 0.94 | -0.90 to 0.68 | met |
-| pretrim_offset (fF), reported | none | -0.67 to 0.05 | -0.68 to 0.00 | -0.71 to 0.17 | measured |
-| noise (aF), at 85 C | at most 300 | 221 | 251 | 198 | met |
+| typical_function, gain error (%) | within 0.5 | -0.027 | | | met |
+| supply_current (uA) | at most 250 | 123.3 | | | met |
+| gain_error (%) | within 0.5 | -0.023 | +0.115 | -0.075 | met |
+| gain_error_goal (%), stretch | within 0.1 | -0.023 | +0.115 | -0.075 | missed at ss |
+| ota_gain (dB) | at least 42 | 57.7 | 57.0 | 58.5 | met |
+| phase_margin (deg) | at least 60 | PM_TT | PM_SS | PM_FF | met |
+| cm_phase_margin (deg) | at least 45 | CM_TT | CM_SS | CM_FF | met |
+| bias_startup (us) | at most 10 | 0.24 | 0.46 | 0.03 | met |
+| test_response (%) | within 3 | -1.18 to -0.55 | -1.16 to -0.47 | -1.27 to -0.64 | met |
+| trim_residual (fF) | within 1.5 | -0.68 to 0.79 | -0.62 to 1.01 | -0.91 to 0.39 | met |
+| pretrim_offset (fF), reported | none | -0.11 to 1.02 | -0.05 to 1.06 | -0.31 to 0.89 | measured |
+| noise (aF), at 85 C | at most 300 | 219.6 | 248.1 | 197.3 | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | met |
 | model_gain, nonlinearity | within 0.3, 0.2 | | | | model not built |
 | flow_setup_slack, flow_hold_slack, flow_violations | 0 | | | | flow not built |
 
-At tt the typical run gives OUTP - OUTN = +0.4996 V at +1 g and -0.4996 V at
--1 g, 0.25 V per side, with C_F = 263.7 fF from its drawn units. At ss the gain
-error comes from PH2 settling, not from the OTA's gain: with 1 pF of C_H the
-output settles to about 3.8 time constants, so 0.55% of the last step is left
-(doc/notes/gain-ss-error.md). The plot of the three steps at tt shows the last
-step still settling at the end of PH2 as well. The project's own rows
-hold the review cases: the gain error is -0.197% to -0.187% with the sensor's
-rest capacitance at 810 fF and 990 fF, -0.186% at TRIM code +15 against a
--24 fF imbalance, and -0.214% to -0.153% with three mismatch samples at ff,
-all from the same sign-off run. The plots in doc/plots/ show the typical run and the error of
-the three OSA steps.
+The project's own rows hold the review cases in the same run: the gain error
+is -0.079% and +0.180% with the sensor's rest capacitance at 990 fF and 810 fF
+(tt), -0.043% at TRIM code +15 against a -24 fF imbalance (tt), -0.224% to
++0.229% over three mismatch samples at ss, and -0.332% at the crossing of ff,
+85 C and 1.08 V. The bench sensor's charge agrees with an ideal 955 fF
+capacitor (row bench_sensor).
+
+At tt the typical run gives OUTP - OUTN = +0.5018 V at +1 g and -0.4913 V at
+-1 g, with C_F = 265.8 fF from the extracted units and wiring between F and
+X. The 5 mV offset between the two (about 0.6 fF at the input) comes from
+the drawn osa and is removed by trim (doc/notes/osa-layout.md). The plots in
+doc/plots/ show the typical run and the three OSA steps of the first channel
+(schematic, before this corner pass) and the three drawn cells.
 
 ![typical run](doc/plots/typical.png)
 
-The sign-off run took 629 s on 8 cores. One whole-channel transient, the
-typical bench with power-up and five frames, took 75 CPU seconds.
+Still open after this pass, each recorded in doc/design_review.rst and
+doc/notes: the X common mode at the sampling edge is -1.6 to -1.8 mV at ss
+against the 0.5 mV of the plan; the loose transient numerics agree with the
+configuration's within 0.004% and 0.016% at tt and ff but 0.032% at ss; the
+output stack of the OTA cannot keep 50 mV above saturation at 0.31 V per
+side; and the noise bench's operating point does not converge at the ff,
+1.08 V, 85 C crossing.
 
+The four sign-off runs together took SIGNOFF_S s on 8 cores (make check prints
+each). One whole-channel transient (power-up and four frames) took 117 CPU
+seconds in the typical run at tt, and 107 to 150 CPU seconds across the gain
+and test runs, with eight simulations sharing the machine.
 
 ## 3 Use
 

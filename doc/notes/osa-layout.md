@@ -130,4 +130,4 @@ The channel's gain bench simulates osa from build/extracted/osa.spice, with c_f_
 
 The F to X wiring adds 0.8% to C_F, which the gain bench now takes into c_f_ff. The wiring from X to the opposite output (0.64 fF from XP to ON, 0.67 fF from XN to OP) is unchanged. B still sees 0.66 fF of the other side's X and about 19 fF of its own H, most of it inside the S_C devices.
 
-With the drawn ota and osa together in the channel (cmfb as its schematic), the gain bench reads a differential offset of about 10 mV in OUTP - OUTN at every corner (+0.5018 V and -0.4914 V at tt), which is about 1.1 fF at the input and is removed by trim. The same deck with every wiring capacitor of the drawn cells removed has none. The extracted osa couples PH2 into XP with 1.96 fF and into XN with 0.54 fF, so the PH2 edge that starts each transfer puts about 1.7 fC more into one summing node than into the other; this is the likeliest cause and has not been confirmed by a run with that coupling alone removed. The pretrim offset row reports it.
+With the drawn ota and osa together in the channel (cmfb as its schematic), the gain bench reads an offset of about 5 mV in OUTP - OUTN at every corner (+0.5018 V and -0.4914 V at +55 fF and -55 fF at tt), which is about 0.6 fF at the input and is removed by trim. The same deck with every wiring capacitor of the drawn cells removed has none. The extracted osa couples PH2 into XP with 1.96 fF and into XN with 0.54 fF, so the PH2 edge that starts each transfer puts about 1.7 fC more into one summing node than into the other; this is the likeliest cause and has not been confirmed by a run with that coupling alone removed. The pretrim offset row reports it.
