@@ -13,6 +13,9 @@
 # one unit with m. Dummies whose drain, gate and source sit on one supply
 # rail, and capacitors with both plates on one net, carry no signal and are
 # left out. Every other line, the wiring capacitors included, is kept.
+lappend auto_path [file dirname [file normalize [info script]]]
+package require linosa
+
 namespace eval merge {
     variable rails {VDD VSS}
 }
@@ -32,23 +35,7 @@ proc merge::logical_lines {text} {
 
 # Value of a SPICE number with an optional scale suffix.
 proc merge::number {text} {
-    set pattern {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)$}
-    if {![regexp $pattern $text -> mantissa suffix]} {
-        error "\"$text\" is not a SPICE number"
-    }
-    set scales {t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    set suffix [string tolower $suffix]
-    if {[string match meg* $suffix]} {
-        return [expr {double($mantissa) * 1e6}]
-    }
-    if {$suffix eq ""} {
-        return [expr {double($mantissa)}]
-    }
-    set letter [string index $suffix 0]
-    if {![dict exists $scales $letter]} {
-        error "\"$text\" has an unknown scale suffix"
-    }
-    return [expr {double($mantissa) * [dict get $scales $letter]}]
+    return [linosa::gain::spice_number $text]
 }
 
 # Splits an instance line into its name, nodes, model and parameters.
