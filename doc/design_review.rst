@@ -87,7 +87,7 @@ osa drawn and extracted, bias and caparray as schematics).
    * - F1
      - The schematics were written by generator scripts and checked against them in make check, so a sheet edited as a source failed CI and ``make schematics`` undid the edit.
      - high
-     - The generators, their make targets and the generator banners were removed. The sheets are the sources, and the planted OTA fault patches cells/ota.sch.
+     - The generators, their make targets and the generator banners were removed. The sheets are the sources, and the planted circuit fault patches a sheet (cells/bias.sch).
      - make check on a clean clone; the planted circuit fault bias_cascode_replica patches cells/bias.sch in the sign-off run (the OTA is drawn, so a patch of its sheet would only break LVS).
      - See P2.
    * - F2

@@ -43,13 +43,15 @@ The channel is signed off with its core drawn: ota, cmfb and osa are laid
 out in Magic (layout/) and every channel bench simulates their extracted
 netlists (capacitance only, each transistor's fingers merged), while bias,
 caparray and the interface buffers stay schematics with estimated wire loads
-for the routing between cells. The drawn cells pass their own sign-off.
+for the routing between cells. The drawn cells pass their own sign-off
+(SIGNOFF PASS for signoff/ota.toml, cmfb.toml and osa.toml in the same
+`make check`); their figures come from their extracted netlists.
 
 | cell | size (um) | DRC | LVS | own row | figure (tt, ss, ff) |
 |---|---|---|---|---|---|
-| ota | 33.0 x 57.9 | clean | match | ota_gain, at least 42 dB | 57.7, 56.9, 58.5 dB |
+| ota | 33.0 x 57.9 | clean | match | ota_gain, at least 42 dB (OTA alone, bench-side bias and common-mode loop) | 56.9, 55.5, 58.6 dB |
 | cmfb | 96.3 x 119.6 | clean | match | input_cm_phase_margin, at least 45 deg | 89.5, 89.9, 90.3 deg |
-| osa | 182.2 x 174.4 | clean | match | sc_offset, within 1.5 fF (5 samples) | -0.06 to 0.06 fF |
+| osa | 182.2 x 174.4 | clean | match | sc_offset, within 1.5 fF (5 samples at each corner) | -0.016 to 0.059, -0.016 to 0.047, -0.062 to 0.036 fF |
 
 The table below gives every row of the channel at the three corners (tt:
 1.2 V, 27 C; ss: 1.08 V, -40 C, cap wcs; ff: 1.32 V, 85 C, cap bcs), from the
