@@ -56,7 +56,7 @@ for the routing between cells. The drawn cells pass their own sign-off
 The table below gives every row of the channel at the three corners (tt:
 1.2 V, 27 C; ss: 1.08 V, -40 C, cap wcs; ff: 1.32 V, 85 C, cap bcs), from the
 extracted core as described above, in the sign-off run of `make check` in a
-clean clone (`signoff run signoff/linosa.toml`, 2026-12-21). Rows with
+clean clone (`signoff run signoff/linosa.toml`, 2026-12-21, the run whose CPU times are quoted below). Rows with
 mismatch give the range of their fixed-seed samples.
 
 | row | limit | tt | ss | ff | status |
@@ -66,8 +66,8 @@ mismatch give the range of their fixed-seed samples.
 | gain_error (%) | within 0.5 | -0.023 | +0.115 | -0.075 | met |
 | gain_error_goal (%), stretch | within 0.1 | -0.023 | +0.115 | -0.075 | missed at ss |
 | ota_gain (dB) | at least 42 | 57.7 | 57.0 | 58.5 | met |
-| phase_margin (deg) | at least 60 | PM_TT | PM_SS | PM_FF | met |
-| cm_phase_margin (deg) | at least 45 | CM_TT | CM_SS | CM_FF | met |
+| phase_margin (deg) | at least 60 | 91.4 | 95.4 | 91.1 | met |
+| cm_phase_margin (deg) | at least 45 | 86.0 | 82.2 | 88.9 | met |
 | bias_startup (us) | at most 10 | 0.24 | 0.46 | 0.03 | met |
 | test_response (%) | within 3 | -1.18 to -0.55 | -1.16 to -0.47 | -1.27 to -0.64 | met |
 | trim_residual (fF) | within 1.5 | -0.68 to 0.79 | -0.62 to 1.01 | -0.91 to 0.39 | met |
@@ -101,10 +101,11 @@ output stack of the OTA cannot keep 50 mV above saturation at 0.31 V per
 side; and the noise bench's operating point does not converge at the ff,
 1.08 V, 85 C crossing.
 
-The four sign-off runs together took SIGNOFF_S s on 8 cores (make check prints
-each). One whole-channel transient (power-up and four frames) took 117 CPU
-seconds in the typical run at tt, and 107 to 150 CPU seconds across the gain
-and test runs, with eight simulations sharing the machine.
+The four sign-off runs together took 1247 s on 8 cores (make check prints
+each). One whole-channel transient (power-up and four frames) took 120 CPU
+seconds in the typical run at tt and 92 to 152 CPU seconds across the gain
+runs, with eight simulations sharing the machine, so the two CPU minutes
+aimed at are met by some runs and missed by others (open).
 
 ## 3 Use
 
