@@ -56,8 +56,9 @@ for the routing between cells. The drawn cells pass their own sign-off
 The table below gives every row of the channel at the three corners (tt:
 1.2 V, 27 C; ss: 1.08 V, -40 C, cap wcs; ff: 1.32 V, 85 C, cap bcs), from the
 extracted core as described above, in the sign-off run of `make check` in a
-clean clone (`signoff run signoff/linosa.toml`, 2026-12-21, the run whose CPU times are quoted below). Rows with
-mismatch give the range of their fixed-seed samples.
+clean clone on 2026-12-21 (`signoff run signoff/linosa.toml`), whose CPU
+times are quoted below. Rows with mismatch give the range of their
+fixed-seed samples.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
@@ -94,11 +95,13 @@ doc/plots/ show the typical run and the three OSA steps of the first channel
 ![typical run](doc/plots/typical.png)
 
 Still open after this pass, each recorded in doc/design_review.rst and
-doc/notes: the X common mode at the sampling edge is -1.6 to -1.8 mV at ss
-against the 0.5 mV of the plan; the loose transient numerics agree with the
-configuration's within 0.004% and 0.016% at tt and ff but 0.032% at ss; the
-output stack of the OTA cannot keep 50 mV above saturation at 0.31 V per
-side; and the noise bench's operating point does not converge at the ff,
+doc/notes: the X common mode at the sampling edge is -2.0 mV at ss and
++0.9 mV at ff against the 0.5 mV of the plan (extracted core); the loose
+transient numerics agree with the configuration's within 0.004% and 0.016% at
+tt and ff but 0.032% at ss (schematic); the output stack of the OTA cannot
+keep 50 mV above saturation at 0.31 V per side, and its NMOS cascodes are to
+be widened with their drawn row; the output common mode settles 23 mV below
+VCMO; and the noise bench's operating point does not converge at the ff,
 1.08 V, 85 C crossing.
 
 The four sign-off runs together took 1247 s on 8 cores (make check prints
