@@ -77,7 +77,7 @@ osa drawn and extracted, bias and caparray as schematics).
      - medium
      - One transient holds both polarities in successive frames (gain at +55 fF and -55 fF, trim at +20 fF and -20 fF). The channel decks restore ngspice's truncation tolerance (doc/notes/trim-run-time.md).
      - make check prints the CPU time of every run of the sign-off run, and the duration of the run.
-     - The channel transients now run four frames. In the sign-off run of the extracted core the typical transient took 120 CPU seconds and the gain transients 92 to 152, so two CPU minutes are not held by every run (open), and the 15 trim runs 209 to 256 CPU seconds for the trim transient and 118 to 150 for the one at the corner, with eight simulations sharing the machine; the four sign-off runs together took 1247 s on 8 cores (make check's reports).
+     - The channel transients now run four frames. In the sign-off run of the extracted core the typical transient took 120 CPU seconds and the gain transients 92 to 152, so two CPU minutes are not held by every run (open), and the 15 trim runs 209 to 256 CPU seconds for the trim transient and 118 to 150 for the one at the corner, with eight simulations sharing the machine; the four sign-off runs together took 1247 s on 8 cores, and 1984 s in a later run of the same design, with the typical transient at 151 CPU seconds there (make check's reports); open.
    * - C1
      - An offset of the input common-mode amplifier (3 mV on an ff die) becomes a gain error of 0.23% that no row sees, because no capacitor stores it.
      - medium

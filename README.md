@@ -104,11 +104,14 @@ be widened with their drawn row; the output common mode settles 23 mV below
 VCMO; and the noise bench's operating point does not converge at the ff,
 1.08 V, 85 C crossing.
 
-The four sign-off runs together took 1247 s on 8 cores (make check prints
-each). One whole-channel transient (power-up and four frames) took 120 CPU
-seconds in the typical run at tt and 92 to 152 CPU seconds across the gain
-runs, with eight simulations sharing the machine, so the two CPU minutes
-aimed at are met by some runs and missed by others (open).
+The four sign-off runs together took 1247 s on 8 cores in that run and
+1984 s in a later clean-clone run of the same design (make check prints
+each), so the 30 minutes aimed at are not held by every run. One
+whole-channel transient (power-up and four frames) took 120 CPU seconds in
+the typical run at tt of the first and 151 in the second, and 92 to 152 CPU
+seconds across the gain runs of the first, with eight simulations sharing the
+machine, so the two CPU minutes aimed at are met by some runs and missed by
+others (open).
 
 ## 3 Use
 
