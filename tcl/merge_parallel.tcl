@@ -5,8 +5,9 @@
 #
 # Magic extracts every finger of a drawn transistor and every unit of a
 # capacitor array as a device of its own, and the dummies as devices tied to
-# a rail. Simulated that way the drawn core has three times the devices of the
-# schematic, which triples the CPU time of a channel transient. The fingers
+# a rail. Simulated that way the drawn core has two and a half times the
+# transistors of the schematic (349 against 135), each one a model evaluation in
+# every time step of a channel transient. The fingers
 # of one transistor (same model, length, gate, bulk and pair of source and
 # drain nets) become one device with the summed width, junction areas and
 # perimeters and a finger count; parallel capacitor units of one size become
