@@ -77,7 +77,7 @@ check: build pex tcl-test logic-test
 	    *) echo "make check: $$config ended in '$$verdict'"; status=1 ;; \
 	  esac; \
 	done; \
-	echo "sign-off runs together took $$(( $$(date +%s) - total )) s"; \
+	echo "sign-off runs together took $$(( $$(date +%s) - total )) s on $$(nproc) cores (budget 1800 s on 8)"; \
 	echo "Pending items (signoff/pending):"; cat signoff/pending; \
 	$(MAKE) -s cpu-report || exit 1; \
 	exit $$status
@@ -88,6 +88,8 @@ check: build pex tcl-test logic-test
 cpu-report:
 	@logs=$$(ls build/signoff/linosa/spec/*/*/run.log 2>/dev/null); \
 	[ -n "$$logs" ] || { echo "cpu-report: no run logs in build/signoff/linosa/spec"; exit 1; }; \
+	typical=$$(sed -n 's/^Total analysis time (seconds) = *//p' build/signoff/linosa/spec/typical/tt/run.log 2>/dev/null | tail -n 1); \
+	echo "whole-channel transient, typical at tt: $${typical:-not printed} CPU s (budget 120 s)"; \
 	echo "CPU seconds of each run (last analysis of a deck, both transients of trim):"; \
 	for log in $$logs; do \
 	  seconds=$$(sed -n 's/^Total analysis time (seconds) = *//p' $$log | tail -n 1); \

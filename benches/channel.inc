@@ -25,8 +25,16 @@
 * Supply, clock and reset
 * ----------------------------------------------------------------------------
 vsup    vdd_pin 0   pwl(0 0 {tramp} {vdd})
-vclk    clk_src 0   pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
+* The clock is a digital oscillator driven out through a bridge with 1 ns
+* edges, because every corner of a pulse source is a breakpoint after which
+* ngspice cuts the step to a tenth, about a dozen time points per half cycle.
+vclkctl clk_ctl 0 0
+aclk    clk_ctl clk_bit clock_source
+adrv    [clk_bit] [clk_src] clock_driver
 rclk    clk_src clk 50
+.model clock_source d_osc(cntl_array=[-1 1] freq_array=[{1/tclk} {1/tclk}]
++ duty_cycle=0.5 init_phase=0 rise_delay=10p fall_delay=10p)
+.model clock_driver dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 vrstn   rstn_src 0  pwl(0 0 {trelease} 0 {trelease+1n} {vdd})
 rrstn   rstn_src rst_n 50
 
@@ -70,15 +78,14 @@ xlinosa vdd_pin 0 clk rst_n test single_step trim4 trim3 trim2 trim1 trim0
 .control
 save outp outn inp inn valid test trim4 trim3 trim2 trim1 trim0 dcp dcn vsup#branch
 
-* Transient numerics. With loose = 1 (the default) reltol is 1e-3 and
-* xtrtol 30, four times looser than ngspice's trtol of 7, because the sign-off
-* configuration's reltol of 1e-4 with the trtol of 1 that ngspice sets for
-* XSPICE devices takes about six times the CPU time. loose = 0 keeps the
-* configuration's settings; doc/notes/channel-numerics.md compares the two at
-* every corner.
+* Transient numerics. With loose = 1 (the default) reltol is 1e-3 and the
+* truncation tolerance stays at ngspice's default trtol of 7, which the XSPICE
+* devices would otherwise cut to 1 for the whole circuit. loose = 0 keeps the
+* configuration's reltol of 1e-4 and that cut, at about three times the CPU
+* time. doc/notes/channel-numerics.md compares the two at every corner.
 if loose
   option reltol=1e-3
-  set xtrtol=30
+  set xtrtol=7
 end
 tran 20n $&tstop
 rusage time

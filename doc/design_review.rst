@@ -123,9 +123,9 @@ osa drawn and extracted, bias and caparray as schematics).
    * - F7
      - benches/channel.inc set reltol 1e-3 and xtrtol 30, four times looser than ngspice's trtol of 7, and its comment said the opposite.
      - medium
-     - The loose settings sit behind the parameter loose with a true comment, and loose=0 runs the configuration's settings (doc/notes/channel-numerics.md).
+     - The loose settings sit behind the parameter loose with a true comment, and loose=0 runs the configuration's settings. They are reltol 1e-3 and ngspice's own trtol of 7, since the bench clock no longer sets breakpoints (doc/notes/channel-numerics.md).
      - Hand reruns of the gain bench at loose=0 at tt, ss, ff.
-     - Differences of -0.004%, +0.032% and +0.016% at tt, ss, ff. The 0.02% aimed at is missed at ss, where the X common-mode error of F5 is the sensitive part; open.
+     - With the pulse clock and xtrtol 30, differences of -0.004%, +0.032% and +0.016% at tt, ss, ff. The bench clock now comes through a bridge with 1 ns edges, which frees enough CPU time to keep ngspice's trtol of 7, and the differences are +0.002%, +0.005% and +0.001% (schematic of bias and caparray, extracted core; doc/notes/channel-numerics.md).
    * - F8
      - In one-step mode the output common mode was still moving 1.5 mV a frame after four frames.
      - medium

@@ -7,24 +7,13 @@
 + EXC INP INN OUTP OUTN VALID
 
 * ----------------------------------------------------------------------------
-* Pin receivers
-* ----------------------------------------------------------------------------
-xrx_clk   clk_b   CLK         VDD VSS sg13g2_buf_2
-xrx_rstn  rstn_b  RST_N       VDD VSS sg13g2_buf_1
-xrx_test  test_b  TEST        VDD VSS sg13g2_buf_1
-xrx_step  step_b  SINGLE_STEP VDD VSS sg13g2_buf_1
-xrx_trim4 trim4_b TRIM4       VDD VSS sg13g2_buf_1
-xrx_trim3 trim3_b TRIM3       VDD VSS sg13g2_buf_1
-xrx_trim2 trim2_b TRIM2       VDD VSS sg13g2_buf_1
-xrx_trim1 trim1_b TRIM1       VDD VSS sg13g2_buf_1
-xrx_trim0 trim0_b TRIM0       VDD VSS sg13g2_buf_1
-
-* ----------------------------------------------------------------------------
 * Sequencer
 * ----------------------------------------------------------------------------
 * The RTL runs in Icarus through d_cosim. Its vectors are one input and one
-* output bus, most significant bit first.
-aseq_in [clk_b rstn_b test_b step_b trim4_b trim3_b trim2_b trim1_b trim0_b]
+* output bus, most significant bit first. The pins reach the RTL through
+* bridges alone, because the flip-flops that receive them are in the RTL and
+* nothing analog hangs on them.
+aseq_in [CLK RST_N TEST SINGLE_STEP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0]
 + [d_clk d_rstn d_test d_step d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] seq_receive
 aseq [d_clk d_rstn d_test d_step d_trim4 d_trim3 d_trim2 d_trim1 d_trim0]
 + [d_rst d_ph1 d_ph1n d_ph2 d_exc d_tp3 d_tp2 d_tp1 d_tp0 d_tn3 d_tn2 d_tn1 d_tn0 d_testp d_testn d_valid] seq_rtl
