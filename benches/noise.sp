@@ -136,14 +136,21 @@ vref_trim ref_trim 0 dc 0 ac 1
 * the voltage across C_OSA is frozen. In PH2 it offsets X against the
 * virtual ground at B, which moves the charge of every other capacitor at X
 * onto C_F.
+*
+* Each charge node rests at qrest instead of 0 V. A charge is about 7e6
+* times the X difference, and at 0 V the operating point's absolute voltage
+* test (vntol, 1 uV) would ask X to settle to 1e-13 V, which the floating X
+* of PH2 at ff, 1.08 V and 85 C never did. At 10 V the relative test
+* applies. The offset has no small-signal part, so the spectra keep it out.
 .param cx='3440 + 4*ccm + 15*ctrim + 11*cunit + 8*cosa + cic'
-bx        q_x        0 v='(cx - 6*cunit - 8*cosa)*(v(xp) - v(xn))*1e3'
-bcf_reset q_cf_reset 0 v='6*cunit*((v(xp) - v(xosa.fp)) - (v(xn) - v(xosa.fn)))*1e3'
+.param qrest=10
+bx        q_x        0 v='(cx - 6*cunit - 8*cosa)*(v(xp) - v(xn))*1e3 + qrest'
+bcf_reset q_cf_reset 0 v='6*cunit*((v(xp) - v(xosa.fp)) - (v(xn) - v(xosa.fn)))*1e3 + qrest'
 bplate    q_plate    0 v='-(4*ccm*(v(xcap.cmp) - v(xcap.cmn)) + cunit*(v(xcap.tsp) - v(xcap.tsn))
 + + ctrim*((v(xcap.trp0) - v(xcap.trn0)) + 2*(v(xcap.trp1) - v(xcap.trn1))
-+ + 4*(v(xcap.trp2) - v(xcap.trn2)) + 8*(v(xcap.trp3) - v(xcap.trn3))))*1e3'
-bx_reset  q_x_reset  0 v='v(q_x) + v(q_cf_reset) + v(q_plate)'
-bcosa     q_cosa     0 v='(cx - 8*cosa)*((v(bp) - v(xp)) - (v(bn) - v(xn)))*1e3'
++ + 4*(v(xcap.trp2) - v(xcap.trn2)) + 8*(v(xcap.trp3) - v(xcap.trn3))))*1e3 + qrest'
+bx_reset  q_x_reset  0 v='v(q_x) + v(q_cf_reset) + v(q_plate) - 2*qrest'
+bcosa     q_cosa     0 v='(cx - 8*cosa)*((v(bp) - v(xp)) - (v(bn) - v(xn)))*1e3 + qrest'
 
 .csparam vdd={vdd}
 
