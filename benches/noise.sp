@@ -225,10 +225,11 @@ set num_threads=1
 *                 and ota_cds
 *
 * Numerics: the configuration's method=gear and reltol=1e-4 with ngspice's
-* other defaults, one thread. This deck adds only itl1 and rshunt (above).
-* The solver stays SPARSE because KLU breaks .noise. The X terms use
-* ngspice's own integral over 20 points a decade. The C_OSA and PH2 spectra take 100
-* points a decade, and the script sums them bin by bin.
+* other defaults, one thread. This deck adds only itl1 and rshunt, and
+* rests the charge nodes at qrest (above). The solver stays SPARSE because
+* KLU breaks .noise. The X terms use ngspice's own integral over 20 points a
+* decade. The C_OSA and PH2 spectra take 100 points a decade, and the script
+* sums them bin by bin.
 
 * ----------------------------------------------------------------------------
 * Capacitors at the corner
