@@ -77,22 +77,22 @@ C {lab_pin.sym} 1741 800 2 0 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1741 830 2 0 {name=l28 sig_type=std_logic lab=OUTP}
 T {cascode, about 10 uA, wide for a low saturation voltage; VBPC from its replica} 1661 845 0 0 0.2 0.2 {}
 T {NMOS cascodes and sinks (CMC sets the sinks)} 600 1020 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1160 0 0 {name=M7 l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1160 0 0 {name=M7 l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.08p ad=4.08p ps=25.36u pd=25.36u}
+as=8.16p ad=8.16p ps=50.72u pd=50.72u}
 C {lab_pin.sym} 680 1160 0 0 {name=l29 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 720 1130 2 0 {name=l30 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 720 1160 2 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 1190 2 0 {name=l32 sig_type=std_logic lab=SN}
-T {cascode, about 10 uA; VBNC from its replica} 640 1205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1160 0 0 {name=M8 l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+T {cascode, about 12 uA, four 6u fingers for a low saturation voltage at swing; VBNC from its replica} 640 1205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1160 0 0 {name=M8 l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.08p ad=4.08p ps=25.36u pd=25.36u}
+as=8.16p ad=8.16p ps=50.72u pd=50.72u}
 C {lab_pin.sym} 940 1160 0 0 {name=l33 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 980 1130 2 0 {name=l34 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 980 1160 2 0 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 1190 2 0 {name=l36 sig_type=std_logic lab=SP}
-T {cascode, about 10 uA; VBNC from its replica} 900 1205 0 0 0.2 0.2 {}
+T {cascode, about 12 uA, four 6u fingers for a low saturation voltage at swing; VBNC from its replica} 900 1205 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 1160 0 0 {name=M9 l=1u w=18u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.12p ad=6.12p ps=37.36u pd=37.36u}

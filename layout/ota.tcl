@@ -208,8 +208,8 @@ set span [row pcas pmos 6 0.5 2 31.4 XABBABAABX \
     {OUTN -2.4 FN -1.2 VDD 0.0 FP 1.2 OUTP 2.4} VDD]
 gate_line VBPC 35.0 $span left
 
-# NMOS cascodes
-set span [row ncas nmos 6 0.5 1 42.0 XABbaX \
+# NMOS cascodes, four 6u fingers each, interdigitated
+set span [row ncas nmos 6 0.5 1 42.0 XABbaABbaX \
     {A {OUTN SN VBNC top} B {OUTP SP VBNC top}} \
     {OUTN -2.4 SN -1.2 VSS 0.0 SP 1.2 OUTP 2.4} VSS]
 gate_line VBNC 45.6 $span left
