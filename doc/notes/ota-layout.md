@@ -20,15 +20,17 @@ about its own centre.
 | input pair | M1 (A), M2 (B) | 6u/0.5u, 1 | X A B B A b a a b X |
 | folding sources | M3 (A), M4 (B) | 6u/0.5u, 2 | X A B B A B A A B X |
 | PMOS cascodes | M5 (A), M6 (B) | 6u/0.5u, 2 | X A B B A B A A B X |
-| NMOS cascodes | M7 (A), M8 (B) | 6u/0.5u, 1 | X A B b a X |
+| NMOS cascodes | M7 (A), M8 (B) | 6u/0.5u, 1 | X A B b a A B b a X |
 | sinks | M9 (A), M10 (B) | 9u/1u, 1 | X A B b a X |
 
 The input pair and the two PMOS rows use the sequence ABBABAAB, which is
 common-centroid and maps every A unit onto a B unit in the mirror, so both
 sides see the same neighbours, the dummies included. The input pair's right
-half is mirrored unit by unit for the same reason. The two-finger devices
-(M7 to M10) have too few units for that sequence and use ABBA. Every device
-keeps the finger width and finger count of the schematic.
+half is mirrored unit by unit for the same reason. The sinks have too few
+units for that sequence and use ABBA. The NMOS cascodes repeat the ABBA group
+twice, which is common-centroid and gives each device two units in each
+orientation, but maps A onto A in the mirror (section 3). Every device keeps
+the finger width and finger count of the schematic.
 
 Each dummy has its gate, drain and source joined at its top and tied to its
 row's supply strap (VSS for NMOS, VDD for PMOS), so that LVS drops it. Four
@@ -66,10 +68,10 @@ extracts no coupling between an input and an output.
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/ota.toml -v`, which took
-12 s of wall time. DRC (the kit's KLayout deck, without density and antenna
+The figures below come from `signoff run signoff/ota.toml`, which ended in
+SIGNOFF PASS. DRC (the kit's KLayout deck, without density and antenna
 rules) reports no violation, and LVS matches 11 devices and 11 ports. Magic
-extracts 188 fF of wiring capacitance and no resistance.
+extracts 199.5 fF of wiring capacitance and no resistance.
 
 The gain row ran on the extracted netlist (`signoff run signoff/ota.toml`)
 and on the schematic (`signoff sim signoff/ota.toml ota --corner C
@@ -79,11 +81,11 @@ sim`.
 
 | a0_db (dB), limit at least 42 | tt | ss | ff | ff, 1.08 V, 85 C |
 |---|---|---|---|---|
-| extracted | 56.875 | 55.503 | 58.616 | 55.409 |
-| schematic | 56.875 | 55.503 | 58.615 | 55.408 |
+| extracted | 56.972 | 55.595 | 58.760 | 55.520 |
+| schematic | 56.972 | 55.595 | 58.760 | 55.520 |
 
-The two agree within 0.001 dB, because the extraction adds capacitance only
-and the DC gain does not see it.
+The two agree to the printed digits, because the extraction adds capacitance
+only and the DC gain does not see it.
 
 The wiring capacitance of each net of a pair, summed over all its coupling
 capacitors in build/extracted/ota.spice, is given below.
@@ -92,11 +94,13 @@ capacitors in build/extracted/ota.spice, is given below.
 |---|---|---|
 | INP, INN | 6.92 | 7.17 |
 | FN, FP | 39.39 | 39.02 |
-| OUTN, OUTP | 22.83 | 22.90 |
-| SN, SP | 11.76 | 10.74 |
+| OUTN, OUTP | 25.88 | 27.35 |
+| SN, SP | 16.41 | 14.09 |
 
-The 1 fF difference between SN and SP comes from the ABBA rows, where only
-the A units touch the dummies.
+The differences between SN and SP (2.3 fF) and between OUTN and OUTP
+(1.5 fF) come from the rows that repeat ABBA, where only the A units touch
+the dummies and the mirror maps A onto A. Against the 0.5 pF of C_H and the
+next stage on each output they are below 0.3%.
 
 ## 4 Failures met while drawing
 

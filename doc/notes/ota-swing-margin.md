@@ -1,77 +1,120 @@
 # ota: output-stack margin with replica-biased cascodes
 
-## Change
-VBPC and VBNC now come from replica stacks in bias.sch instead of plain diodes:
+## 1 Design
+VBPC and VBNC come from replica stacks in bias.sch instead of plain diodes:
 
-- NMOS: MN4 (6u/0.5u, the current density of the cascodes M7/M8 at about
-  10 uA in 12u) as a diode on MN5 (0.45u/0.5u), whose gate is VBNC. MN5 is
-  sized so that its drain NX sits about 55 to 80 mV above the sinks' VDSAT;
-  M7/M8 copy MN4, so their sources SN/SP sit at NX.
+- NMOS: MN4 (6u/0.5u) as a diode on MN5 (0.45u/0.5u), whose gate is VBNC.
+  MN5 is sized so that its drain NX sits about 55 to 80 mV above the sinks'
+  VDSAT. When M7/M8 run at the current density of MN4, their sources SN/SP
+  sit at NX.
 - PMOS: MP3 (24u/0.5u, the density of M5/M6) as a diode on MP5 (0.7u/0.3u,
   gate VBPC), so that the folding sources M3/M4 sit at VDD - PX.
 
 Both stacks run from a unit at 5 uA (MN3, MP4), as the old diodes did. The
 Vds that MN5/MP5 set rises with temperature much as PSP's VDSAT does, so the
-sinks and sources keep their margin over the corners. The PMOS margin spreads
-more (58 mV at ss, 109 mV at ff) than the NMOS margin (57 to 81 mV).
+sinks and sources keep their margin over the corners.
 
-Other OTA changes: PMOS cascodes 48u (eight 6u fingers, was 24u), sinks in two
-9u fingers (was three 6u fingers; same W/L). The NMOS cascodes stay at 12u in
-two fingers. They were kept there because at 24u a planted fault of that
-time (M7 and M8 on VBN) no longer dropped the gain below 42 dB at ff, which is
-no reason to size a device; that fault has since been replaced by one in the
-bias sheet, and widening M7 and M8 to 24u for their own margin at swing, with
-the drawn cascode row, is open. VCMO stays at 0.5 VDD. Lowering it to
-0.49 VDD would balance tt and ss but cost 13 mV at ff.
+Other OTA sizes: PMOS cascodes 48u (eight 6u fingers), sinks in two 9u
+fingers, NMOS cascodes M7/M8 24u in four 6u fingers. VCMO stays at 0.5 VDD.
+Lowering it to 0.49 VDD would balance tt and ss but cost 13 mV at ff.
 
-## Figures (benches/ota.sp, margins are VDS - VDSAT in mV, lower device of each pair)
+## 2 NMOS cascodes at 24u
+M7/M8 were 12u in two fingers. They are now 24u in four fingers, for a lower
+saturation voltage at swing, and their row in the layout holds four units a
+side. The wider device lowers VDSAT by only 4 to 6 mV, because the cascodes
+already sit near the weak-inversion floor (section 4).
+
+The replica no longer matches. At tt the cascodes carry 11.8 uA, which is
+0.49 uA/um in 24u against 0.83 uA/um in MN4 (5.0 uA in 6u). Their VGS is
+therefore lower than that of MN4, and SN sits 23 mV above NX at tt and 42 mV
+at ff (0.214 V against 0.191 V, and 0.258 V against 0.216 V). The sinks gain
+that much margin and the cascodes lose it at swing, so the lowest margin at
+0.31 V per side falls by 8 to 22 mV and the gain at that swing by 0.3 to
+1.2 dB (section 3).
+
+The replica needs two changes in bias.sch, which is not part of this change:
+
+| device | now | needed | reason |
+|---|---|---|---|
+| MN4 | 6u/0.5u, 1 finger | 12u/0.5u, 2 fingers | density of M7/M8 at 24u (10.2u for an exact match at 11.8 uA) |
+| MN5 | 0.45u/0.5u | 0.6u/0.5u | brings NX, and with it SN, back to about 55 mV above the sinks' VDSAT |
+
+MN4 at 12u alone restores the density, but NX rises by the same amount,
+because MN5 sets VBNC, so the margin stays with the sinks (a_swing_db 47.44,
+46.64, 48.30 and 30.99 dB at tt, ss, ff and the crossing). With both changes
+the figures are those of the last column group in section 3. They come from
+hand reruns of the decks of section 3 with the two devices edited in the
+copied bias netlist.
+
+## 3 Figures
+The table below gives the figures of the OTA with the 24u cascodes and the
+bias sheet unchanged, and in its last rows those with the replica of
+section 2. The gains come from `signoff sim signoff/linosa.toml ota --corner
+C --schematic --samples 0 -j 1` (C = tt, ss, ff, and ff with `--at vdd=1.08`
+for the crossing). The margins come from `signoff sim crossings/crossings.toml
+ota_margin --corner C --samples 0 -j 1` (C = tt, slow_cold, fast_hot_low),
+and for ff from a hand rerun of the ff_passive_wcs deck of that command with
+the resistor, capacitor and HBT libraries at bcs. That hand rerun gives the
+figures of the 12u design exactly. Every figure is from the schematic.
+Margins are VDS - VDSAT in mV, for the lower device of each pair.
 
 | figure | tt | ss | ff | ff, 1.08 V, 85 C |
 |---|---|---|---|---|
-| a0_db | 57.75 | 56.95 | 58.51 | 55.61 |
-| a_swing_db (0.31 V per side) | 48.05 | 47.24 | 49.20 | 31.21 |
-| output common mode (V) | 0.581 | 0.536 | 0.620 | 0.512 |
-| rest: sources, PMOS casc, NMOS casc, sinks | 83, 277, 272, 63 | 58, 283, 285, 57 | 109, 283, 250, 81 | 82, 180, 160, 59 |
-| margin_rest_mv | 63 | 57 | 81 | 59 |
-| swing: sources, PMOS casc, NMOS casc, sinks | 77, -29, -27, 48 | 52, -23, -16, 43 | 104, -24, -47, 63 | 52, -111, -121, 15 |
-| margin_mv (0.31 V per side) | -29 | -23 | -47 | -121 |
+| a0_db | 57.82 | 57.08 | 58.56 | 55.65 |
+| a_swing_db (0.31 V per side) | 47.30 | 46.54 | 48.05 | 30.95 |
+| output common mode (V) | 0.580 | 0.536 | 0.619 | 0.510 |
+| rest: sources, PMOS casc, NMOS casc, sinks | 83, 278, 250, 89 | 58, 284, 268, 78 | 109, 284, 224, 112 | 82, 181, 135, 90 |
+| margin_rest_mv | 83 | 58 | 109 | 82 |
+| swing: sources, PMOS casc, NMOS casc, sinks | 77, -28, -46, 72 | 52, -22, -31, 64 | 104, -22, -69, 91 | 53, -110, -132, 31 |
+| margin_mv (0.31 V per side) | -46 | -31 | -69 | -132 |
+| with the replica of section 2: a_swing_db | 48.47 | 47.75 | 49.79 | 31.38 |
+| with the replica of section 2: margin_rest_mv | 64 | 55 | 81 | 61 |
+| with the replica of section 2: margin_mv | -29 | -23 | -40 | -115 |
 
-Before the change (rest / swing minimum): tt 36 / -8, ss 4.6 / -1.3,
-ff 71 / -69 mV, and the crossing -136 mV at swing. Every device now clears
-50 mV at rest at every corner. No corner reaches 50 mV at 0.31 V per side, and
-the arithmetic below shows that none can.
+With 12u cascodes the same commands gave a_swing_db 48.05, 47.24, 49.20 and
+31.21 dB, margin_rest_mv 63, 57, 81 and 59, and margin_mv -29, -23, -47 and
+-121. With the replica of section 2 the 24u cascodes gain 0.2 to 0.6 dB at
+swing and 6 to 7 mV of margin at ff and at the crossing, and lose 2 mV of
+rest margin at ss. Row ota_gain (drawn OTA, benches/ota_cell.sp) gives 56.97,
+55.60 and 58.76 dB at tt, ss and ff (`signoff run signoff/ota.toml`).
 
-## Why 50 mV at 0.31 V per side is out of reach
+## 4 Why 50 mV at 0.31 V per side is out of reach
 With each output 0.31 V from the common-mode level VOCM, the PMOS stack of the
 high side has VDD - VOCM - 0.31 V and the NMOS stack of the low side has
 VOCM - 0.31 V. Each stack needs VDSAT(a) + VDSAT(b) + 100 mV. VDSAT values
-are PSP vdss at rest from the final operating points. All four devices sit
-near the weak-inversion floor of about 4.5 kT/q.
+are PSP vdss at rest from the operating points of section 3 (24u cascodes,
+bias sheet unchanged). All four devices sit near the weak-inversion floor of
+about 4.5 kT/q.
 
 | | tt | ss | ff | ff, 1.08 V, 85 C |
 |---|---|---|---|---|
-| VDSAT M3, M5, M7, M9 (mV) | 140, 119, 121, 125 | 109, 94, 95, 100 | 168, 140, 142, 147 | 166, 141, 144, 148 |
-| PMOS stack: available / needed (mV) | 309 / 359 | 234 / 303 | 390 / 408 | 258 / 407 |
-| NMOS stack: available / needed (mV) | 271 / 346 | 226 / 295 | 310 / 389 | 202 / 392 |
-| both stacks: VDD - 0.62 V / needed (mV) | 580 / 705 | 460 / 598 | 700 / 797 | 460 / 799 |
+| VDSAT M3, M5, M7, M9 (mV) | 140, 119, 116, 125 | 109, 94, 91, 100 | 168, 140, 137, 147 | 166, 141, 138, 148 |
+| PMOS stack: available / needed (mV) | 310 / 359 | 234 / 303 | 391 / 408 | 260 / 406 |
+| NMOS stack: available / needed (mV) | 270 / 340 | 226 / 290 | 309 / 383 | 200 / 386 |
+| both stacks: VDD - 0.62 V / needed (mV) | 580 / 699 | 460 / 593 | 700 / 791 | 460 / 792 |
 
 No choice of VOCM closes the sum in the last row. If all four margins were
 equal, the best minimum at swing would be (VDD - 0.62 - sum of VDSAT)/4:
-+19 mV at tt, +15 at ss, +26 at ff and -35 at the crossing. The brief also
-asks for 50 mV at rest. At swing the source and sink keep their rest VDS,
-because the cascodes absorb the swing. Holding them at 50 mV therefore leaves
-the two cascodes (VDD - 0.62 - sum of VDSAT - 100 mV)/2 each: -12 mV at tt,
--19 at ss, 0 at ff and -120 at the crossing. The design reaches -23 at ss and
--121 at the crossing, close to these bounds. It misses them by 15 mV at tt and
-35 mV at ff, because the PMOS replica holds the sources 83 and 109 mV (not
-50 mV) above VDSAT there. Only a lower VDSAT (lower current density, which
-the PMOS and NMOS units shared with cmfb fix) or a larger VDD would close it.
++20 mV at tt, +17 at ss, +27 at ff and -33 at the crossing. The LINOSA
+architecture, section 6.5, asks for every output-stack device to stay 50 mV
+above saturation at 0.31 V per side. At swing the source and sink keep their
+rest VDS, because the cascodes absorb the swing. Holding them at 50 mV
+therefore leaves the two cascodes (VDD - 0.62 - sum of VDSAT - 100 mV)/2
+each: -10 mV at tt, -17 at ss, +4 at ff and -116 at the crossing. With the
+replica of section 2 the design reaches -23 at ss and -115 at the crossing,
+close to these bounds. It misses them by 19 mV at tt and 44 mV at ff,
+because the PMOS replica holds the sources 83 and 109 mV (not 50 mV) above
+VDSAT there. Only a lower VDSAT (lower current density, which the PMOS and
+NMOS units shared with cmfb fix) or a larger VDD would close it.
 
-The gain at 0.31 V per side is still 47 to 49 dB at the three corners (46 dB
-designed), because the cascodes only just leave saturation. At the crossing it
-is 31 dB, and the full-scale swing there is 0.25 V per side (ota-crossing.md).
+The gain at 0.31 V per side is still 46.5 to 48 dB at the three corners
+(46 dB designed), because the cascodes only just leave saturation. At the
+crossing it is 31 dB, and the full-scale swing there is 0.25 V per side (the
+note on the OTA gain at the 85 C, 1.08 V crossing).
 
-## Bench
-benches/ota.sp now prints the tail current (itail_ua), the four group margins
-at rest (rest_src_mv, rest_pc_mv, rest_nc_mv, rest_snk_mv, margin_rest_mv) and
-at 0.31 V per side (sw_src_mv, sw_pc_mv, sw_nc_mv, sw_snk_mv, margin_mv).
+## 5 Bench
+benches/ota.sp prints the gain figures on any netlist. benches/ota_margin.sp
+reads device quantities by the schematic's instance names and prints the tail
+current (itail_ua), the four group margins at rest (rest_src_mv, rest_pc_mv,
+rest_nc_mv, rest_snk_mv, margin_rest_mv) and at 0.31 V per side (sw_src_mv,
+sw_pc_mv, sw_nc_mv, sw_snk_mv, margin_mv).
