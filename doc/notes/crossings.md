@@ -38,3 +38,14 @@ No block stopped working and no binding row was missed. The output stack cannot 
 ## 3 Other benches at the crossings
 
 The noise bench (row noise, 85 C) was run at the crossings that reach 85 C with the bias of the first corner pass (doc/notes/noise-cds-weighting.md): 241.4 aF at fast_hot_low, 223.1 aF at tt with wcs and 245.6 aF at ss with bcs, against 300 aF. With the replica-biased cascodes and the bench that reads the OTA's devices from its own output, the operating point of the PH2 configuration no longer converges at fast_hot_low, on the schematic and on the extracted core alike, so that crossing has no current noise figure (doc/notes/noise-extracted.md); it is open. The input common-mode loop's charge steps at the crossings are in doc/notes/cmfb-input-loop-bias.md: at fast_hot_low a step of -60 fC a side leaves -0.85 mV at the end of PH2, which misses the 0.5 mV of the plan (open, as at ff).
+
+## 4 Noise at fast_hot_low
+
+The noise row (85 C, at most 300 aF) now has a figure at fast_hot_low. The PH2 operating point failed there because the bench's charge nodes rested at 0 V, where their convergence test asked the floating X nodes to settle to about 1e-13 V. They now rest at 10 V (the note "noise: operating point at ff, 1.08 V and 85 C"). The table below gives the runs of `signoff sim signoff/linosa.toml noise --corner ff --at vdd=1.08 --samples 0 -j 1`, with `--schematic` for the schematic column, on the design of this note's commit (NMOS cascodes of the OTA at 24u). Every operating point converged directly or after dynamic gmin stepping, without the transient fallback.
+
+| netlist | noise_af (aF) | limit | status |
+|---|---|---|---|
+| extracted core (ota, osa, cmfb drawn) | 241.46 | at most 300 | met |
+| schematic, NMOS cascodes at 12u | 247.05 | at most 300 | met |
+
+The schematic run was made before the OTA's NMOS cascodes went to 24u and was not repeated. The other crossings that reach 85 C (tt with wcs, ss with bcs) were not rerun with the fixed bench.

@@ -76,7 +76,7 @@ The table below gives the CPU time of one run (user time of the whole `signoff s
 The script held at most 163 MB of memory on the extracted files. Each raw file holds 80 MB on the schematic and 150 MB on the extracted netlist (7242 vectors of 901 points) until the script cuts it to 1.2 MB and 7.9 MB.
 
 ## 5 Crossing ff at 1.08 V
-The crossing ff at 1.08 V and 85 C (`signoff sim signoff/linosa.toml noise --corner ff --samples 0 -j 1 --at vdd=1.08 --at temp=85`, with and without `--schematic`) gives no value on either netlist. The PH2 operating point fails every stepping method and the transient fallback. A hand rerun of the schematic deck without the two options fails in the same way, and so does one with fixed gmin stepping (gminsteps=100) in PH2 alone, on both netlists. The 241.42 aF recorded for this crossing in the note on CDS weighting came from an earlier state of the design. This is not fixed, and it lies outside the row's corners.
+The crossing ff at 1.08 V and 85 C (`signoff sim signoff/linosa.toml noise --corner ff --samples 0 -j 1 --at vdd=1.08 --at temp=85`, with and without `--schematic`) gives no value on either netlist. The PH2 operating point fails every stepping method and the transient fallback. A hand rerun of the schematic deck without the two options fails in the same way, and so does one with fixed gmin stepping (gminsteps=100) in PH2 alone, on both netlists. The 241.42 aF recorded for this crossing in the note on CDS weighting came from an earlier state of the design. This is not fixed, and it lies outside the row's corners. It has since been fixed: the cause was the charge nodes of the deck, which now rest at 10 V (the note "noise: operating point at ff, 1.08 V and 85 C").
 
 ## 6 Observations
 The extracted osa gives four S_C dummies a source junction far larger than their drain: X11 and X18 (pmos on HN and HP, as = 28.0 um², ps = 228 um) and X3 and X32 (on BN, pmos, and on BP, nmos, as = 27.0 um², ps = 219 um), against 0.95 um² and 5.38 um on the drain. HN, HP, BN and BP float in parts of the frame, so the junction leakage of these areas reaches the PH2 output and the C_OSA sample. Whether Magic assigns a shared diffusion or a well tap to these devices was not checked.
