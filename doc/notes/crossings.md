@@ -46,6 +46,6 @@ The noise row (85 C, at most 300 aF) now has a figure at fast_hot_low. The PH2 o
 | netlist | noise_af (aF) | limit | status |
 |---|---|---|---|
 | extracted core (ota, osa, cmfb drawn) | 241.46 | at most 300 | met |
-| schematic, NMOS cascodes at 12u | 247.05 | at most 300 | met |
+| schematic | 246.65 | at most 300 | met |
 
-The schematic run was made before the OTA's NMOS cascodes went to 24u and was not repeated. The other crossings that reach 85 C (tt with wcs, ss with bcs) were not rerun with the fixed bench.
+The other crossings that reach 85 C (tt with wcs, ss with bcs) were not rerun with the fixed bench.

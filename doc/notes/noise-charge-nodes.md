@@ -62,7 +62,8 @@ before the fix.
 The same crossing on the schematic (the command with `--schematic`) gives
 247.05 aF. After the NMOS cascodes of the OTA went to 24u (the note on the
 OTA's output-stack margin), the extracted core gives 219.21, 247.68, 196.98
-and 241.46 aF at tt, ss, ff and the crossing. Every figure meets the limit of
+and 241.46 aF at tt, ss, ff and the crossing, and the schematic 246.65 aF at
+the crossing. Every figure meets the limit of
 300 aF.
 
 The terms of the crossing on the extracted core with the 24u cascodes are
