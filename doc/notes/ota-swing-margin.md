@@ -78,6 +78,12 @@ swing and 6 to 7 mV of margin at ff and at the crossing, and lose 2 mV of
 rest margin at ss. Row ota_gain (drawn OTA, benches/ota_cell.sp) gives 56.97,
 55.60 and 58.76 dB at tt, ss and ff (`signoff run signoff/ota.toml`).
 
+The channel's gain bench at ss on the extracted core with the 24u cascodes
+(`signoff sim signoff/linosa.toml gain --corner ss --samples 0 -j 1`) gives
+gain_error_pct +0.115%, xcm_error_mv -2.05 mV and settle_step_mv -0.24 mV.
+The same command runs the gain rows of the review cases at ss, of which the
+sensor rest capacitance of 810 fF gives the largest gain error, +0.473%.
+
 ## 4 Why 50 mV at 0.31 V per side is out of reach
 With each output 0.31 V from the common-mode level VOCM, the PMOS stack of the
 high side has VDD - VOCM - 0.31 V and the NMOS stack of the low side has
