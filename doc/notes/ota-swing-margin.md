@@ -83,6 +83,9 @@ The channel's gain bench at ss on the extracted core with the 24u cascodes
 gain_error_pct +0.115%, xcm_error_mv -2.05 mV and settle_step_mv -0.24 mV.
 The same command runs the gain rows of the review cases at ss, of which the
 sensor rest capacitance of 810 fF gives the largest gain error, +0.473%.
+A hand rerun of that case's deck with the extracted 12u OTA in place of the
+24u one gives +0.471%, so the margin to the 0.5% limit there is not the
+cascodes' doing. That row is judged at tt only.
 
 ## 4 Why 50 mV at 0.31 V per side is out of reach
 With each output 0.31 V from the common-mode level VOCM, the PMOS stack of the
