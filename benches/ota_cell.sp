@@ -29,8 +29,8 @@ xrpc vbpc vbpc px vdd sg13_lv_pmos w=24u l=0.5u ng=4 m=1 as=8.16p ad=8.16p ps=50
 xrps px vbpc vdd vdd sg13_lv_pmos w=0.7u l=0.3u ng=1 m=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
 * VBNC: NMOS cascode replica (diode) on the sink replica, at iref
 inc vdd vbnc {iref}
-xrnc vbnc vbnc nx 0 sg13_lv_nmos w=6u l=0.5u ng=1 m=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xrns nx vbnc 0 0 sg13_lv_nmos w=0.45u l=0.5u ng=1 m=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xrnc vbnc vbnc nx 0 sg13_lv_nmos w=12u l=0.5u ng=2 m=1 as=4.08p ad=4.08p ps=25.36u pd=25.36u
+xrns nx vbnc 0 0 sg13_lv_nmos w=0.6u l=0.5u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * differential input around VCMI
 vdif inp inc 0

@@ -110,14 +110,14 @@ C {lab_pin.sym} 1346 1130 2 0 {name=l44 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1346 1160 2 0 {name=l45 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1346 1190 2 0 {name=l46 sig_type=std_logic lab=VBNC}
 T {unit, 5 uA into MN4} 1266 1205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1586 1160 0 0 {name=MN4 l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1586 1160 0 0 {name=MN4 l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+as=4.08p ad=4.08p ps=25.36u pd=25.36u}
 C {lab_pin.sym} 1566 1160 0 0 {name=l47 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 1606 1130 2 0 {name=l48 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 1606 1160 2 0 {name=l49 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1606 1190 2 0 {name=l50 sig_type=std_logic lab=NX}
-T {NMOS cascode replica, diode, same current density as M7/M8} 1526 1205 0 0 0.2 0.2 {}
+T {NMOS cascode replica, diode, near the current density of M7/M8 (5 uA in 12u against 12 uA in 24u)} 1526 1205 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1160 0 0 {name=MP5 l=0.3u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.238p ad=0.238p ps=2.08u pd=2.08u}
@@ -126,9 +126,9 @@ C {lab_pin.sym} 1920 1130 2 0 {name=l62 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1920 1160 2 0 {name=l63 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1920 1190 2 0 {name=l64 sig_type=std_logic lab=PX}
 T {replica of the folding source, short of saturation: VDD - PX sets M3/M4} 1840 1205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1160 0 0 {name=MN5 l=0.5u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1160 0 0 {name=MN5 l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.153p ad=0.153p ps=1.58u pd=1.58u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 2180 1160 0 0 {name=l65 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 2220 1130 2 0 {name=l66 sig_type=std_logic lab=NX}
 C {lab_pin.sym} 2220 1160 2 0 {name=l67 sig_type=std_logic lab=VSS}

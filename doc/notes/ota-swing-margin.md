@@ -32,9 +32,9 @@ that much margin and the cascodes lose it at swing, so the lowest margin at
 0.31 V per side falls by 8 to 22 mV and the gain at that swing by 0.3 to
 1.2 dB (section 3).
 
-The replica needs two changes in bias.sch, which is not part of this change:
+The replica in bias.sch was changed to match:
 
-| device | now | needed | reason |
+| device | before | after | reason |
 |---|---|---|---|
 | MN4 | 6u/0.5u, 1 finger | 12u/0.5u, 2 fingers | density of M7/M8 at 24u (10.2u for an exact match at 11.8 uA) |
 | MN5 | 0.45u/0.5u | 0.6u/0.5u | brings NX, and with it SN, back to about 55 mV above the sinks' VDSAT |
@@ -42,9 +42,10 @@ The replica needs two changes in bias.sch, which is not part of this change:
 MN4 at 12u alone restores the density, but NX rises by the same amount,
 because MN5 sets VBNC, so the margin stays with the sinks (a_swing_db 47.44,
 46.64, 48.30 and 30.99 dB at tt, ss, ff and the crossing). With both changes
-the figures are those of the last column group in section 3. They come from
-hand reruns of the decks of section 3 with the two devices edited in the
-copied bias netlist.
+the figures are those of the last rows in section 3. They were first read
+from hand reruns of the decks of section 3 with the two devices edited in the
+copied bias netlist, and the same commands on the edited sheet gave the same
+margins to 1 mV.
 
 ## 3 Figures
 The table below gives the figures of the OTA with the 24u cascodes and the
@@ -75,8 +76,9 @@ With 12u cascodes the same commands gave a_swing_db 48.05, 47.24, 49.20 and
 31.21 dB, margin_rest_mv 63, 57, 81 and 59, and margin_mv -29, -23, -47 and
 -121. With the replica of section 2 the 24u cascodes gain 0.2 to 0.6 dB at
 swing and 6 to 7 mV of margin at ff and at the crossing, and lose 2 mV of
-rest margin at ss. Row ota_gain (drawn OTA, benches/ota_cell.sp) gives 56.97,
-55.60 and 58.76 dB at tt, ss and ff (`signoff run signoff/ota.toml`).
+rest margin at ss. Row ota_gain (drawn OTA, benches/ota_cell.sp, whose bench bias copies the
+replica) gives 57.04, 55.68 and 58.82 dB at tt, ss and ff on the extracted
+cell (`signoff sim signoff/ota.toml ota --corner C --samples 0 -j 1`).
 
 The channel's gain bench at ss on the extracted core with the 24u cascodes
 (`signoff sim signoff/linosa.toml gain --corner ss --samples 0 -j 1`) gives
