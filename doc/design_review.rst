@@ -107,7 +107,7 @@ osa drawn and extracted, bias and caparray as schematics).
      - medium
      - VBPC and VBNC come from replica stacks in bias that track the corner (doc/notes/ota-swing-margin.md).
      - ota_margin bench at tt, ss, ff and the crossings (doc/notes/crossings.md).
-     - Every output-stack device is 57 mV or more above saturation at rest at every corner and crossing. The NMOS cascodes were left at 12u for a planted fault's sake, not their own; widening them is open (doc/notes/ota-swing-margin.md). At 0.31 V per side the margin is -29, -23 and -47 mV at tt, ss, ff and -121 mV at ff, 1.08 V, 85 C, which the arithmetic in the note shows no bias can reach; a_swing_db stays 47.2 dB or more at the three corners.
+     - The NMOS cascodes are 24u in four fingers and the replica follows their current density. Every output-stack device is 55 mV or more above saturation at rest at tt, ss and the 1.08 V, 85 C crossing, and 81 mV at ff (schematic, doc/notes/ota-swing-margin.md). At 0.31 V per side the margin is -29, -23 and -40 mV at tt, ss, ff and -115 mV at ff, 1.08 V, 85 C, which the arithmetic in the note shows no bias can reach; a_swing_db stays 47.7 dB or more at the three corners.
    * - F5
      - The input common-mode amplifier was in triode at both extremes (MA1 at ss, MA2 at ff), so the X common mode moved 1.3 mV in the last PH2 at ss, more for one sign of common-mode charge than the other.
      - medium
