@@ -37,7 +37,7 @@ No block stopped working and no binding row was missed. The output stack cannot 
 
 ## 3 Other benches at the crossings
 
-The noise bench (row noise, 85 C) was run at the crossings that reach 85 C with the bias of the first corner pass (doc/notes/noise-cds-weighting.md): 241.4 aF at fast_hot_low, 223.1 aF at tt with wcs and 245.6 aF at ss with bcs, against 300 aF. With the replica-biased cascodes and the bench that reads the OTA's devices from its own output, the operating point of the PH2 configuration no longer converges at fast_hot_low, on the schematic and on the extracted core alike, so that crossing has no current noise figure (doc/notes/noise-extracted.md); it is open. The input common-mode loop's charge steps at the crossings are in doc/notes/cmfb-input-loop-bias.md: at fast_hot_low a step of -60 fC a side leaves -0.85 mV at the end of PH2, which misses the 0.5 mV of the plan (open, as at ff).
+The noise bench (row noise, 85 C) was run at the crossings that reach 85 C with the bias of the first corner pass (doc/notes/noise-cds-weighting.md): 241.4 aF at fast_hot_low, 223.1 aF at tt with wcs and 245.6 aF at ss with bcs, against 300 aF. With the replica-biased cascodes and the bench that reads the OTA's devices from its own output, the operating point of the PH2 configuration no longer converges at fast_hot_low, on the schematic and on the extracted core alike, so that crossing had no noise figure (doc/notes/noise-extracted.md) until the bench was mended (section 4). The input common-mode loop's charge steps at the crossings are in doc/notes/cmfb-input-loop-bias.md: at fast_hot_low a step of -60 fC a side leaves -0.85 mV at the end of PH2, which misses the 0.5 mV of the plan (open, as at ff).
 
 ## 4 Noise at fast_hot_low
 
