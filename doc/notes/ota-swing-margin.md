@@ -118,7 +118,7 @@ because the PMOS replica holds the sources 83 and 109 mV (not 50 mV) above
 VDSAT there. Only a lower VDSAT (lower current density, which the PMOS and
 NMOS units shared with cmfb fix) or a larger VDD would close it.
 
-The gain at 0.31 V per side is still 46.5 to 48 dB at the three corners
+The gain at 0.31 V per side is still 47.7 to 49.8 dB at the three corners
 (46 dB designed), because the cascodes only just leave saturation. At the
 crossing it is 31 dB, and the full-scale swing there is 0.25 V per side (the
 note on the OTA gain at the 85 C, 1.08 V crossing).
@@ -129,3 +129,20 @@ reads device quantities by the schematic's instance names and prints the tail
 current (itail_ua), the four group margins at rest (rest_src_mv, rest_pc_mv,
 rest_nc_mv, rest_snk_mv, margin_rest_mv) and at 0.31 V per side (sw_src_mv,
 sw_pc_mv, sw_nc_mv, sw_snk_mv, margin_mv).
+
+## 6 Attempts on the margin at swing
+The table lists the smallest output-stack margin at 0.31 V per side (mV,
+schematic, commands of section 3) after each attempt. The first column is
+the design before the replica stacks, whose rest margins (36 mV at tt,
+4.6 mV at ss) were the failure that started this work.
+
+| design | tt | ss | ff | ff, 1.08 V, 85 C |
+|---|---|---|---|---|
+| plain diodes for VBPC and VBNC | -8 | -1.3 | -69 | -136 |
+| 1: replica stacks, NMOS cascodes 12u | -29 | -23 | -47 | -121 |
+| 2: NMOS cascodes 24u, replica unchanged | -46 | -31 | -69 | -132 |
+| 3: NMOS cascodes 24u, replica at their density | -29 | -23 | -40 | -115 |
+
+Every attempt keeps the rest margin of 50 mV, which the first design did not,
+and none reaches 50 mV at swing, as section 4 shows none can. The row stays
+in signoff/pending with the figures of attempt 3.
