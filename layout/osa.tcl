@@ -330,8 +330,9 @@ cut via5 [expr {$pitch - 1.0}] [expr {$ydum0 + $small / 2.0}] 0.62
 # ----------------------------------------------------------------------------
 # Lower block: S_X, S_FR, S_FO and their drivers
 # ----------------------------------------------------------------------------
+# VDD and VCMI screen the X tracks from the clocks below them
 set track [tracks {SX_MID SFR_MID SX_ENB SX_EN SFR_ENB SFR_EN SFO_ENB SFO_EN
-    PH1 RST PH2 VDD XP XN VCMI VCMO OP ON VSS FP FN} 7.8 0.6]
+    PH1 RST PH2 VDD XP VCMI XN VCMO OP ON VSS FP FN} 7.8 0.6]
 set lower $track
 
 set gate_between 0
@@ -367,6 +368,13 @@ set xlow_end [group sg13_lv_nmos {
     {MSFRNN  16 4 FN      SFR_EN  VCMO}
     {MSXNN   48 8 XN      SX_EN   VCMI}
 } $x 0.0 1 VSS]
+
+# Every lower track spans the whole row, so that the mirrored devices of
+# the two sides cross the same tracks.
+dict for {net y} $lower {
+    reach $net -14.0
+    reach $net $xlow_end
+}
 
 # array exits into the lower channel
 set jump [expr {[dict get $track FN] + 1.1}]
@@ -450,9 +458,9 @@ set xup_end [group sg13_lv_nmos {
     {MSCNNH  20 4 HN      SC_DN   HN}
 } $x $ybase_up -1 VSS]
 
-# The S_C clocks, B and H span the whole row, so that the stubs and exits of
-# both sides cross the same tracks and take the same coupling.
-foreach net {SC_A SC_DP SC_DN SC_N SC_P PH1N HP HN BP BN} {
+# Every upper track, B and H span the whole row, so that the stubs and
+# exits of both sides cross the same tracks and take the same coupling.
+foreach net [concat [dict keys $upper] BP BN] {
     reach $net -38.0
     reach $net $xup_end
 }
@@ -481,10 +489,12 @@ foreach side {P N N P} col {1 2 3 4} {
 # ----------------------------------------------------------------------------
 # Tracks, shared nets and ports
 # ----------------------------------------------------------------------------
-# shared nets run on metal3 at the left edge, ports sit on their tracks
+# Shared nets run on metal3 at the left edge, ports sit on their tracks.
+# The clocks take the outer risers, and OP and ON each sit between two
+# quiet risers.
 set xleft -44.0
 set k 0
-foreach net {VDD VSS VCMI RST PH2 OP ON} {
+foreach net {RST PH2 VDD OP VSS ON VCMI} {
     set xb [expr {$xleft + 0.3 + $k * 0.6}]
     set y1 [expr {[dict get $lower $net] + 0.15}]
     set y2 [expr {[dict get $upper $net] + 0.15}]
