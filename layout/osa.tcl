@@ -159,7 +159,9 @@ proc mos {name type wtot nf x ybase dir d g s} {
 
 # A group of devices of one type with its tap rail, starting at x. The
 # rail sits 1 um beyond the diffusion edges and reaches its supply track
-# through a stub in the group's first slot.
+# through a stub in the group's first slot. A FENCE entry leaves room for a
+# VSS fence on metal3, drawn once the channel is known, and a GAP entry
+# leaves the given space.
 proc group {type devices x ybase dir supply} {
     set tap [expr {$type eq "sg13_lv_pmos" ? "ntap" : "ptap"}]
     set xstart $x
@@ -167,6 +169,16 @@ proc group {type devices x ybase dir supply} {
     set wmax 0
     foreach dev $devices {
         lassign $dev name wtot nf d g s
+        if {$name eq "GAP"} {
+            set x [expr {$x + $wtot}]
+            continue
+        }
+        if {$name eq "FENCE"} {
+            global fences
+            lappend fences [expr {$x + 0.75}]
+            set x [expr {$x + 2.5}]
+            continue
+        }
         set x [mos $name $type $wtot $nf $x $ybase $dir $d $g $s]
         set wmax [expr {max($wmax, $wtot / double($nf))}]
     }
@@ -218,6 +230,7 @@ set span {}
 set bspan {}
 set band {}
 set holes {}
+set fences {}
 
 proc tracks {nets y0 step} {
     set result {}
@@ -338,8 +351,12 @@ set lower $track
 set gate_between 0
 set x [group sg13_lv_pmos {
     {MSXPP   24 4 VCMI    SX_ENB  XP}
+    {FENCE}
     {MSFRPP  16 4 VCMO    SFR_ENB FP}
+    {FENCE}
     {MSFOPP  16 4 ON      SFO_ENB FP}
+    {FENCE}
+    {GAP 6}
     {MDSXAP   8 2 SX_MID  RST     VDD}
     {MDSXBP   8 2 SX_ENB  PH1     SX_MID}
     {MDSXIP   8 2 SX_EN   SX_ENB  VDD}
@@ -348,14 +365,23 @@ set x [group sg13_lv_pmos {
     {MDSFRIP  2 2 SFR_EN  SFR_ENB VDD}
     {MDSFO1P  2 2 SFO_ENB PH2     VDD}
     {MDSFO2P  2 2 SFO_EN  SFO_ENB VDD}
+    {GAP 6}
+    {FENCE}
     {MSFONP  16 4 OP      SFO_ENB FN}
+    {FENCE}
     {MSFRNP  16 4 VCMO    SFR_ENB FN}
+    {FENCE}
     {MSXNP   24 4 VCMI    SX_ENB  XN}
+    {FENCE}
 } -14.0 0.0 1 VDD]
 set xlow_end [group sg13_lv_nmos {
     {MSXPN   48 8 XP      SX_EN   VCMI}
+    {FENCE}
     {MSFRPN  16 4 FP      SFR_EN  VCMO}
+    {FENCE}
     {MSFOPN  16 4 FP      SFO_EN  ON}
+    {FENCE}
+    {GAP 6}
     {MDSXAN   2 1 SX_ENB  RST     VSS}
     {MDSXBN   2 1 SX_ENB  PH1     VSS}
     {MDSXIN   4 1 SX_EN   SX_ENB  VSS}
@@ -364,10 +390,25 @@ set xlow_end [group sg13_lv_nmos {
     {MDSFRIN  1 1 SFR_EN  SFR_ENB VSS}
     {MDSFO1N  1 1 SFO_ENB PH2     VSS}
     {MDSFO2N  1 1 SFO_EN  SFO_ENB VSS}
+    {GAP 6}
+    {FENCE}
     {MSFONN  16 4 FN      SFO_EN  OP}
+    {FENCE}
     {MSFRNN  16 4 FN      SFR_EN  VCMO}
+    {FENCE}
     {MSXNN   48 8 XN      SX_EN   VCMI}
+    {FENCE}
 } $x 0.0 1 VSS]
+
+# VSS fences on metal3 between the switches and their drivers. Magic couples
+# metal3 edges up to 8 um apart, so a stub beside a driver took that
+# driver's clock while its partner on the other side did not.
+set ytop_lower [expr {[dict get $lower FN] + 0.3}]
+foreach xf $fences {
+    rect metal3 [expr {$xf - 0.13}] -0.5 [expr {$xf + 0.13}] $ytop_lower
+    cut via3 $xf [expr {[dict get $lower VSS] + 0.15}] 0.2
+}
+set fences {}
 
 # Every lower track spans the whole row, so that the mirrored devices of
 # the two sides cross the same tracks.
@@ -413,12 +454,15 @@ set x [group sg13_lv_pmos {
     {MSCPPB  20 4 BP      SC_DP   BP}
     {MSCPP   40 8 BP      SC_P    HP}
     {MSCPPH  20 4 HP      SC_DP   HP}
+    {FENCE}
     {MDSHRAP  4 2 SHR_MID RST     VDD}
     {MDSHRBP  4 2 SHR_ENB PH2     SHR_MID}
     {MDSHRIP  2 2 SHR_EN  SHR_ENB VDD}
     {MDSBR1P  2 2 SBR_ENB RST     VDD}
     {MDSBR2P  2 2 SBR_EN  SBR_ENB VDD}
+    {FENCE}
     {MSORP    8 2 ON      SOR_ENB OP}
+    {FENCE}
     {MDSOR1P  2 2 SOR_ENB RST     VDD}
     {MDSOR2P  2 2 SOR_EN  SOR_ENB VDD}
     {MDSC1P   2 2 SC_A    PH1N    VDD}
@@ -426,6 +470,7 @@ set x [group sg13_lv_pmos {
     {MDSC3P  12 4 SC_DN   SC_DP   VDD}
     {MDSC4P   6 2 SC_N    SC_DN   VDD}
     {MDSC5P   6 2 SC_P    SC_N    VDD}
+    {FENCE}
     {MSHRNP   8 2 VCMI    SHR_ENB HN}
     {MSBRNP   4 1 VCMI    SBR_ENB BN}
     {MSCNPB  20 4 BN      SC_DP   BN}
@@ -438,12 +483,15 @@ set xup_end [group sg13_lv_nmos {
     {MSCPNB  20 4 BP      SC_DN   BP}
     {MSCPN   40 8 HP      SC_N    BP}
     {MSCPNH  20 4 HP      SC_DN   HP}
+    {FENCE}
     {MDSHRAN  1 1 SHR_ENB RST     VSS}
     {MDSHRBN  1 1 SHR_ENB PH2     VSS}
     {MDSHRIN  1 1 SHR_EN  SHR_ENB VSS}
     {MDSBR1N  1 1 SBR_ENB RST     VSS}
     {MDSBR2N  1 1 SBR_EN  SBR_ENB VSS}
+    {FENCE}
     {MSORN    8 2 OP      SOR_EN  ON}
+    {FENCE}
     {MDSOR1N  1 1 SOR_ENB RST     VSS}
     {MDSOR2N  1 1 SOR_EN  SOR_ENB VSS}
     {MDSC1N   1 1 SC_A    PH1N    VSS}
@@ -451,6 +499,7 @@ set xup_end [group sg13_lv_nmos {
     {MDSC3N   6 2 SC_DN   SC_DP   VSS}
     {MDSC4N   3 1 SC_N    SC_DN   VSS}
     {MDSC5N   3 1 SC_P    SC_N    VSS}
+    {FENCE}
     {MSHRNN  16 4 HN      SHR_EN  VCMI}
     {MSBRNN   8 2 BN      SBR_EN  VCMI}
     {MSCNNB  20 4 BN      SC_DN   BN}
@@ -463,6 +512,13 @@ set xup_end [group sg13_lv_nmos {
 foreach net [concat [dict keys $upper] BP BN] {
     reach $net -38.0
     reach $net $xup_end
+}
+
+# VSS fences down to the plate and the H and O tracks
+foreach xf $fences {
+    rect metal3 [expr {$xf - 0.13}] [expr {[dict get $upper ON] - 0.1}] [expr {$xf + 0.13}] [expr {$ybase_up + 0.5}]
+    cut via3 $xf [expr {$yvss + 0.15}] 0.2
+    cut via3 $xf [expr {$yvss - 2.0}] 0.2
 }
 
 # VSS walls on TopMetal2 over the column gaps, beside the B exits
