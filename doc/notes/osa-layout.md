@@ -2,7 +2,7 @@
 
 ## 1 Layout
 
-The cell is drawn by layout/osa.tcl, which writes build/layout/osa.mag. It measures 182.2 um by 174.4 um (osa.area_um2 = 31767 in `signoff run signoff/osa.toml`). The capacitor array sits in the middle, with the upper block (S_C with its dummies, S_HR, S_BR, S_OR and their drivers) above it and the lower block (S_X, S_FR, S_FO and their drivers) below it. Each block is one row of transistors, PMOS on the left and NMOS on the right, with a channel of metal4 tracks between the row and the array. Every device terminal reaches its track through a metal3 stub, and the array reaches the channels through TopMetal2 (top plates) and metal4 (bottom plates). VDD, VSS, VCMI, RST, PH2, OP and ON run on metal3 along the left edge between the two channels. Every port is a label on its track, on metal4 except BP and BN.
+The cell is drawn by layout/osa.tcl, which writes build/layout/osa.mag. It measures 202.2 um by 174.4 um (osa.area_um2 = 35255 in `signoff run signoff/osa.toml`). The capacitor array sits in the middle, with the upper block (S_C with its dummies, S_HR, S_BR, S_OR and their drivers) above it and the lower block (S_X, S_FR, S_FO and their drivers) below it. Each block is one row of transistors, PMOS on the left and NMOS on the right, with a channel of metal4 tracks between the row and the array. Every device terminal reaches its track through a metal3 stub, and the array reaches the channels through TopMetal2 (top plates) and metal4 (bottom plates). Every track spans its whole row, and VSS fences on metal3 separate the side switches of the lower row, S_OR and the driver blocks, so that every phase couples equally into both sides (see "osa: clock coupling into the two sides", section 1). RST, PH2, VDD, OP, VSS, ON and VCMI run on metal3 along the left edge between the two channels, in that order. Every port is a label on its track, on metal4 except BP and BN.
 
 B is the OTA input and a virtual ground in PH2, so it is kept off every net that moves with the output. In the upper channel BP and BN run on metal5 above a VSS plate on metal4, with a VSS guard on metal5 on each side. Every other stub passes under the plate, and a B stub reaches its track through a hole in it. HP, HN, OP and ON take the tracks between the plate and the array, where only the array exits reach them. In the upper row the gate stub of every device sits between its drain and source stubs, so that the B and H stubs of S_C do not face each other. The B exit of each column leaves the top C_OSA unit through a via6 and crosses C_H and the dummy row on TopMetal2, beside a VSS wall on TopMetal2 over the column gap. Under it a VSS plate on metal5 covers the H and O tracks. The C_H top plate is widened on TopMetal1 over the rim of its bottom plate, and the output leaves C_H on the far side of the H exit.
 
@@ -22,7 +22,7 @@ The dummy columns and rows form a ring of 16 large and 12 small units with both 
 
 Both sides have two columns each, in the order P N N P, so their C_F, C_OSA and C_H units share one centroid, and the dummy ring keeps the array's edge away from every active unit. C_F and C_OSA share one X plate per column, which is narrowed to the C_F units' own enclosure under C_F. The C_F units use a top contact of 40% coverage, which moves the TopMetal1 edge 1.7 um inside the MIM edge and cuts its fringe onto X.
 
-The S_C main device, its B-side dummy and its H-side dummy sit next to each other in the order dummy, main, dummy, for both types and both sides. Both sides' devices are placed in the same order, so that each S_C device has the same neighbours as its partner. The S_C clock tracks and the B and H tracks span the whole upper row, so that the B stubs and the array exits of both sides cross the same tracks. Every column has its B exit 3 um from its left edge and its H exit 6.86 um to the right of it, and the VSS wall over each column gap stands between a B exit and the H exit of the column on its left.
+The S_C main device, its B-side dummy and its H-side dummy sit next to each other in the order dummy, main, dummy, for both types and both sides. Both sides' devices are placed in the same order, so that each S_C device has the same neighbours as its partner. Every track of the upper channel, B and H included, spans the whole row, so that the B stubs and the array exits of both sides cross the same tracks. Every column has its B exit 3 um from its left edge and its H exit 6.86 um to the right of it, and the VSS wall over each column gap stands between a B exit and the H exit of the column on its left.
 
 ## 3 Results
 
@@ -32,8 +32,8 @@ The wiring capacitance between F and X adds to C_F. It is read from build/extrac
 
 | side | F to X wiring (fF) | share of C_F |
 |---|---|---|
-| P | 2.04 | 0.77% |
-| N | 2.11 | 0.80% |
+| P | 1.88 | 0.71% |
+| N | 1.97 | 0.75% |
 
 The capacitance from B to the nets that move with the output is listed below, from the same netlist. The first drawn cell is given for comparison (section 4.4).
 
@@ -45,7 +45,7 @@ The capacitance from B to the nets that move with the output is listed below, fr
 | BN to ON | 0.263 | 0.009 |
 | BP to FP, BN to FN | 0.207 | below 0.001 |
 | BP to HN | 0.923 | 0.022 |
-| BN to HP | 0.858 | 0.033 |
+| BN to HP | 0.858 | 0.032 |
 | BP to HP | 23.81 | 18.84 |
 | BN to HN | 24.61 | 19.03 |
 
@@ -53,11 +53,11 @@ The pedestal bench holds the outputs at VCMO with ideal sources, loads B with 0.
 
 | corner | offset_ff (fF) |
 |---|---|
-| tt | -0.016 to +0.059 |
-| ss | -0.016 to +0.047 |
-| ff | -0.062 to +0.036 |
+| tt | -0.102 to -0.010 |
+| ss | -0.056 to +0.071 |
+| ff | -0.334 to -0.002 |
 
-Without mismatch (`signoff sim signoff/osa.toml pedestal --corner tt --samples 0 -j 1`) the layout gives +0.014 fF, the schematic 0.000 fF (same command with `--schematic`).
+Without mismatch (`signoff sim signoff/osa.toml pedestal --corner tt --samples 0 -j 1`) the layout gives -0.020 fF, the schematic 0.000 fF (same command with `--schematic`). Before the tracks were extended and the fences added, the same runs gave -0.016 to +0.059 fF at tt, -0.016 to +0.047 fF at ss, -0.062 to +0.036 fF at ff and +0.014 fF without mismatch.
 
 ## 4 Failures and fixes
 
@@ -114,20 +114,20 @@ After the VSS strip step, the tt row of the same command gave -0.009% with c_f_f
 
 ## 5 Channel gain with the drawn cell
 
-The channel's gain bench simulates osa from build/extracted/osa.spice, with c_f_ff taken from the extracted units and wiring between F and X. The table gives its rows for the finished cell from `signoff sim signoff/linosa.toml gain --corner C --samples 0 -j 1`, with the first drawn cell from the same command at tt and every cell from its schematic from the same command with `--schematic`.
+The channel's gain bench simulates osa from build/extracted/osa.spice, with c_f_ff taken from the extracted units and wiring between F and X. The table gives its rows from `signoff sim signoff/linosa.toml gain --corner C --samples 0 -j 1` for the first drawn cell (tt only), for the cell before the clock tracks were balanced, for this cell (tt only) and, with `--schematic`, for every cell from its schematic.
 
-| row | first drawn cell | this cell | schematic |
-|---|---|---|---|
-| tt, gain_error_pct | -0.302% | -0.002% | -0.012% |
-| tt, c_f_ff | 265.82 fF | 265.79 fF | 263.71 fF |
-| tt with the sensor's rest capacitance at 810 fF | -0.098% | +0.199% | +0.172% |
-| ss, gain_error_pct | not run | +0.159% | +0.138% |
-| ss, c_f_ff | not run | 291.58 fF | 289.50 fF |
-| ff, gain_error_pct | not run | +0.014% | -0.021% |
-| ff, c_f_ff | not run | 239.98 fF | 237.91 fF |
+| row | first drawn cell | before balancing | this cell | schematic |
+|---|---|---|---|---|
+| tt, gain_error_pct | -0.302% | -0.002% | +0.011% | -0.012% |
+| tt, c_f_ff | 265.82 fF | 265.79 fF | 265.64 fF | 263.71 fF |
+| tt with the sensor's rest capacitance at 810 fF | -0.098% | +0.199% | +0.220% | +0.172% |
+| ss, gain_error_pct | not run | +0.159% | not run | +0.138% |
+| ss, c_f_ff | not run | 291.58 fF | not run | 289.50 fF |
+| ff, gain_error_pct | not run | +0.014% | not run | -0.021% |
+| ff, c_f_ff | not run | 239.98 fF | not run | 237.91 fF |
 
 ## 6 Open points
 
-The F to X wiring adds 0.8% to C_F, which the gain bench now takes into c_f_ff. The wiring from X to the opposite output (0.64 fF from XP to ON, 0.67 fF from XN to OP) is unchanged. B still sees 0.66 fF of the other side's X and about 19 fF of its own H, most of it inside the S_C devices.
+The F to X wiring adds 0.7% to C_F, which the gain bench takes into c_f_ff. The wiring from X to the opposite output is 0.67 fF on each side (XP to ON, XN to OP). B still sees 0.66 fF of the other side's X and about 19 fF of its own H, most of it inside the S_C devices.
 
-With the drawn ota and osa together in the channel (cmfb as its schematic), the gain bench reads an offset of about 5 mV in OUTP - OUTN at every corner (+0.5018 V and -0.4914 V at +55 fF and -55 fF at tt), which is about 0.6 fF at the input and is removed by trim. The same deck with every wiring capacitor of the drawn cells removed has none. The extracted osa couples PH2 into XP with 1.96 fF and into XN with 0.54 fF, so the PH2 edge that starts each transfer puts about 1.7 fC more into one summing node than into the other; this is the likeliest cause and has not been confirmed by a run with that coupling alone removed. The pretrim offset row reports it.
+The cell before balancing gave the channel an output offset of about 5 mV at every corner (+0.5018 V and -0.4914 V at +55 fF and -55 fF at tt in the gain bench), because PH2 reached XP with 1.96 fF and XN with 0.54 fF. The clock tracks are now balanced (see "osa: clock coupling into the two sides"), and the gain bench at tt reads +0.49714 V and -0.49682 V. The other corners have not been run with this cell.
