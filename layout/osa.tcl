@@ -343,9 +343,11 @@ cut via5 [expr {$pitch - 1.0}] [expr {$ydum0 + $small / 2.0}] 0.62
 # ----------------------------------------------------------------------------
 # Lower block: S_X, S_FR, S_FO and their drivers
 # ----------------------------------------------------------------------------
-# VDD and VCMI screen the X tracks from the clocks below them
+# VDD and VCMI screen the X tracks from the clocks below them. SHIELD is a
+# VSS track, joined by the fences, that keeps the X jumps of all four
+# columns off FN.
 set track [tracks {SX_MID SFR_MID SX_ENB SX_EN SFR_ENB SFR_EN SFO_ENB SFO_EN
-    PH1 RST PH2 VDD XP VCMI XN VCMO OP ON VSS FP FN} 7.8 0.6]
+    PH1 RST PH2 VDD XP VCMI XN VCMO OP ON VSS FP FN SHIELD} 7.8 0.6]
 set lower $track
 
 set gate_between 0
@@ -403,10 +405,11 @@ set xlow_end [group sg13_lv_nmos {
 # VSS fences on metal3 between the switches and their drivers. Magic couples
 # metal3 edges up to 8 um apart, so a stub beside a driver took that
 # driver's clock while its partner on the other side did not.
-set ytop_lower [expr {[dict get $lower FN] + 0.3}]
+set ytop_lower [expr {[dict get $lower SHIELD] + 0.3}]
 foreach xf $fences {
     rect metal3 [expr {$xf - 0.13}] -0.5 [expr {$xf + 0.13}] $ytop_lower
     cut via3 $xf [expr {[dict get $lower VSS] + 0.15}] 0.2
+    cut via3 $xf [expr {[dict get $lower SHIELD] + 0.15}] 0.2
 }
 set fences {}
 
@@ -418,7 +421,7 @@ dict for {net y} $lower {
 }
 
 # array exits into the lower channel
-set jump [expr {[dict get $track FN] + 1.1}]
+set jump [expr {[dict get $track SHIELD] + 1.1}]
 foreach side {P N N P} col {1 2 3 4} {
     set x0 [expr {$col * $pitch}]
     set xc [expr {$x0 + $big / 2.0}]
