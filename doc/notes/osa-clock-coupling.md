@@ -6,7 +6,7 @@ A clock edge that reaches XP through more wiring capacitance than XN leaves a di
 
 1. Every metal4 track of the lower and the upper channel spans its whole row. The devices of the two sides are placed in mirrored (lower row) or repeated (upper row) order, so each stub of one side crosses the same tracks as its partner's.
 2. Each side switch of the lower row, the S_OR device and each driver block sit between VSS fences on metal3, with 6 um more between the drivers and the side switches in the lower row. Magic couples metal3 edges up to 8 um apart, so without a fence a stub beside a driver picked up that driver's clock and its partner on the other side did not.
-3. In the lower channel the X tracks are screened from the clocks below them by VDD, and from each other by VCMI (order from the devices: PH1, RST, PH2, VDD, XP, VCMI, XN, VCMO). At the left edge the RST and PH2 risers are the outermost, and OP and ON each run between two quiet risers (RST, PH2, VDD, OP, VSS, ON, VCMI).
+3. In the lower channel the X tracks are screened from the clocks below them by VDD, and from each other by VCMI (order from the devices: PH1, RST, PH2, VDD, XP, VCMI, XN, VCMO, OP, ON, VSS, FP, FN, SHIELD). SHIELD is a VSS track joined by the fences, so that the X jumps of all four columns face VSS rather than FN. At the left edge the RST and PH2 risers are the outermost, and OP and ON each run between two quiet risers (RST, PH2, VDD, OP, VSS, ON, VCMI).
 
 The fences and gaps widen the cell from 182.2 um to 202.2 um. The height is unchanged at 174.4 um.
 
@@ -39,15 +39,15 @@ The output offset is vod at 0 g in the frame record of the typical bench (frames
 
 | frame | dc_ff | vod before (V) | vod after (V) |
 |---|---|---|---|
-| 1 | +55 | +0.501751 | +0.497066 |
-| 2 | 0 | +0.005288 | +0.000085 |
-| 3 | -55 | -0.491262 | -0.496796 |
+| 1 | +55 | +0.501751 | +0.496945 |
+| 2 | 0 | +0.005288 | -0.000043 |
+| 3 | -55 | -0.491262 | -0.496939 |
 
-The output offset thus fell from 5.29 mV to 0.085 mV, which is about 0.01 fF at the input. The typical_function row of the same runs gave a gain error of -0.027% before and -0.008% after. The gain bench at tt (`signoff sim signoff/linosa.toml gain --corner tt --samples 0 -j 1 --out build/signoff/h2_gain`) gives gain_error_pct = +0.011% with c_f_ff = 265.64 fF, and vod of +0.49714 V and -0.49682 V at +55 fF and -55 fF.
+The output offset thus fell from +5.29 mV to -0.043 mV, which is about 0.005 fF at the input. The typical_function row of the same runs gave a gain error of -0.027% before and -0.014% after. The gain bench at tt (`signoff sim signoff/linosa.toml gain --corner tt --samples 0 -j 1 --out build/signoff/h2_gain`) gives gain_error_pct = -0.007% with c_f_ff = 265.59 fF, and vod of +0.49701 V and -0.49694 V at +55 fF and -55 fF.
 
 ## 4 Cell sign-off
 
-`signoff run signoff/osa.toml -j 1` on the changed cell ended in SIGNOFF PASS. DRC has no violation in the kit's KLayout deck, LVS matches, and the planted fault osa_crossed_cf is caught by LVS. The sc_offset rows of that run (five fixed-seed mismatch samples at each corner, limit +-1.5 fF) gave -0.102 to -0.010 fF at tt, -0.056 to +0.071 fF at ss and -0.334 to -0.002 fF at ff. The fault patch was moved to the new line of the C_F exit, with its slip unchanged.
+`signoff run signoff/osa.toml -j 1` on the changed cell ended in SIGNOFF PASS. DRC has no violation in the kit's KLayout deck, LVS matches, and the planted fault osa_crossed_cf is caught by LVS. The sc_offset rows of that run (five fixed-seed mismatch samples at each corner, limit +-1.5 fF) gave -0.102 to -0.010 fF at tt, -0.058 to +0.070 fF at ss and -0.334 to -0.001 fF at ff. The fault patch was moved to the new line of the C_F exit, with its slip unchanged.
 
 ## 5 Failures and fixes
 
@@ -71,6 +71,10 @@ After 5.1, RST still reached ON with 0.454 fF and OP with 0.186 fF, and HP with 
 
 The fences between the lower side switches also brought SFR_ENB to XP and XN from 0.112 fF and 0.052 fF to 0.048 fF and 0.049 fF. Stubs placed on the left of the N-side devices, as an exact mirror of the P side, changed no figure by more than 0.002 fF and were not kept.
 
+### 5.3 FN beside the X jumps
+
+With the tracks across the whole row, FN was the top track of the lower channel over every column, and the metal4 jump of each column's X plate ended 0.55 um above it. The coupling from F to the other side's X became 0.302 fF (FN to XP) against 0.209 fF (FP to XN), and from F to its own X 1.875 fF (P) against 1.972 fF (N), from `signoff extract signoff/osa.toml osa`. The VSS track SHIELD above FN gave 0.205 fF and 0.209 fF, and 1.875 fF on both sides, from the same command. The coupling of the phases did not change.
+
 ## 6 Open points
 
-The cross coupling from F to the other side's X rose from 0.165 fF (FN to XP) and 0.152 fF (FP to XN) to 0.302 fF and 0.209 fF, about 0.1 fF of it from the FN stubs of the lower row. This does not come from a clock, but it is a 0.04% difference between the two sides' C_F and has not been traced further.
+The largest remaining difference between the two sides is 0.014 fF, from the S_OR enables to OP and ON. The channel's typical and gain benches have been run with this cell at tt only.

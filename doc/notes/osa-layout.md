@@ -33,7 +33,7 @@ The wiring capacitance between F and X adds to C_F. It is read from build/extrac
 | side | F to X wiring (fF) | share of C_F |
 |---|---|---|
 | P | 1.88 | 0.71% |
-| N | 1.97 | 0.75% |
+| N | 1.88 | 0.71% |
 
 The capacitance from B to the nets that move with the output is listed below, from the same netlist. The first drawn cell is given for comparison (section 4.4).
 
@@ -54,8 +54,8 @@ The pedestal bench holds the outputs at VCMO with ideal sources, loads B with 0.
 | corner | offset_ff (fF) |
 |---|---|
 | tt | -0.102 to -0.010 |
-| ss | -0.056 to +0.071 |
-| ff | -0.334 to -0.002 |
+| ss | -0.058 to +0.070 |
+| ff | -0.334 to -0.001 |
 
 Without mismatch (`signoff sim signoff/osa.toml pedestal --corner tt --samples 0 -j 1`) the layout gives -0.020 fF, the schematic 0.000 fF (same command with `--schematic`). Before the tracks were extended and the fences added, the same runs gave -0.016 to +0.059 fF at tt, -0.016 to +0.047 fF at ss, -0.062 to +0.036 fF at ff and +0.014 fF without mismatch.
 
@@ -118,9 +118,9 @@ The channel's gain bench simulates osa from build/extracted/osa.spice, with c_f_
 
 | row | first drawn cell | before balancing | this cell | schematic |
 |---|---|---|---|---|
-| tt, gain_error_pct | -0.302% | -0.002% | +0.011% | -0.012% |
-| tt, c_f_ff | 265.82 fF | 265.79 fF | 265.64 fF | 263.71 fF |
-| tt with the sensor's rest capacitance at 810 fF | -0.098% | +0.199% | +0.220% | +0.172% |
+| tt, gain_error_pct | -0.302% | -0.002% | -0.007% | -0.012% |
+| tt, c_f_ff | 265.82 fF | 265.79 fF | 265.59 fF | 263.71 fF |
+| tt with the sensor's rest capacitance at 810 fF | -0.098% | +0.199% | +0.202% | +0.172% |
 | ss, gain_error_pct | not run | +0.159% | not run | +0.138% |
 | ss, c_f_ff | not run | 291.58 fF | not run | 289.50 fF |
 | ff, gain_error_pct | not run | +0.014% | not run | -0.021% |
@@ -130,4 +130,4 @@ The channel's gain bench simulates osa from build/extracted/osa.spice, with c_f_
 
 The F to X wiring adds 0.7% to C_F, which the gain bench takes into c_f_ff. The wiring from X to the opposite output is 0.67 fF on each side (XP to ON, XN to OP). B still sees 0.66 fF of the other side's X and about 19 fF of its own H, most of it inside the S_C devices.
 
-The cell before balancing gave the channel an output offset of about 5 mV at every corner (+0.5018 V and -0.4914 V at +55 fF and -55 fF at tt in the gain bench), because PH2 reached XP with 1.96 fF and XN with 0.54 fF. The clock tracks are now balanced (see "osa: clock coupling into the two sides"), and the gain bench at tt reads +0.49714 V and -0.49682 V. The other corners have not been run with this cell.
+The cell before balancing gave the channel an output offset of about 5 mV at every corner (+0.5018 V and -0.4914 V at +55 fF and -55 fF at tt in the gain bench), because PH2 reached XP with 1.96 fF and XN with 0.54 fF. The clock tracks are now balanced (see "osa: clock coupling into the two sides"), and the gain bench at tt reads +0.49701 V and -0.49694 V. The other corners have not been run with this cell.
