@@ -361,46 +361,46 @@ C {lab_pin.sym} 1782 1520 2 0 {name=l103 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1782 1550 2 0 {name=l104 sig_type=std_logic lab=CMC}
 T {connect to CMC during OUE} 1702 1565 0 0 0.2 0.2 {}
 T {input common-mode loop: sensing capacitors, C_IC pair and auto-zero switch with dummies} 600 1740 0 0 0.35 0.35 {}
-C {sg13g2_pr/cap_cmim.sym} 700 1880 0 0 {name=CSP1 model=cap_cmim w=5.36u l=5.36u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 1880 0 0 {name=CSP1 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 1850 0 0 {name=l105 sig_type=std_logic lab=G}
 C {lab_pin.sym} 700 1910 0 0 {name=l106 sig_type=std_logic lab=XP}
-T {44 fF unit, senses the X common mode} 640 1925 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1093 1880 0 0 {name=CSP2 model=cap_cmim w=5.36u l=5.36u m=1 spiceprefix=X}
+T {75 fF unit, senses the X common mode} 640 1925 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1093 1880 0 0 {name=CSP2 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1093 1850 0 0 {name=l107 sig_type=std_logic lab=G}
 C {lab_pin.sym} 1093 1910 0 0 {name=l108 sig_type=std_logic lab=XP}
-T {44 fF unit, senses the X common mode} 1033 1925 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1486 1880 0 0 {name=CSP3 model=cap_cmim w=5.36u l=5.36u m=1 spiceprefix=X}
+T {75 fF unit, senses the X common mode} 1033 1925 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1486 1880 0 0 {name=CSP3 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1486 1850 0 0 {name=l109 sig_type=std_logic lab=G}
 C {lab_pin.sym} 1486 1910 0 0 {name=l110 sig_type=std_logic lab=XP}
-T {44 fF unit, senses the X common mode} 1426 1925 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1915 1880 0 0 {name=CSP4 model=cap_cmim w=5.36u l=5.36u m=1 spiceprefix=X}
+T {75 fF unit, senses the X common mode} 1426 1925 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1915 1880 0 0 {name=CSP4 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1915 1850 0 0 {name=l111 sig_type=std_logic lab=G}
 C {lab_pin.sym} 1915 1910 0 0 {name=l112 sig_type=std_logic lab=XP}
-T {44 fF unit, senses the X common mode} 1855 1925 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2344 1880 0 0 {name=CSN1 model=cap_cmim w=5.36u l=5.36u m=1 spiceprefix=X}
+T {75 fF unit, senses the X common mode} 1855 1925 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2344 1880 0 0 {name=CSN1 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 2344 1850 0 0 {name=l113 sig_type=std_logic lab=G}
 C {lab_pin.sym} 2344 1910 0 0 {name=l114 sig_type=std_logic lab=XN}
-T {44 fF unit, senses the X common mode} 2284 1925 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2728 1880 0 0 {name=CSN2 model=cap_cmim w=5.36u l=5.36u m=1 spiceprefix=X}
+T {75 fF unit, senses the X common mode} 2284 1925 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2728 1880 0 0 {name=CSN2 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 2728 1850 0 0 {name=l115 sig_type=std_logic lab=G}
 C {lab_pin.sym} 2728 1910 0 0 {name=l116 sig_type=std_logic lab=XN}
-T {44 fF unit, senses the X common mode} 2668 1925 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3112 1880 0 0 {name=CSN3 model=cap_cmim w=5.36u l=5.36u m=1 spiceprefix=X}
+T {75 fF unit, senses the X common mode} 2668 1925 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3112 1880 0 0 {name=CSN3 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 3112 1850 0 0 {name=l117 sig_type=std_logic lab=G}
 C {lab_pin.sym} 3112 1910 0 0 {name=l118 sig_type=std_logic lab=XN}
-T {44 fF unit, senses the X common mode} 3052 1925 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3496 1880 0 0 {name=CSN4 model=cap_cmim w=5.36u l=5.36u m=1 spiceprefix=X}
+T {75 fF unit, senses the X common mode} 3052 1925 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3496 1880 0 0 {name=CSN4 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 3496 1850 0 0 {name=l119 sig_type=std_logic lab=G}
 C {lab_pin.sym} 3496 1910 0 0 {name=l120 sig_type=std_logic lab=XN}
-T {44 fF unit, senses the X common mode} 3436 1925 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 2060 0 0 {name=CICP model=cap_cmim w=17.8u l=17.8u m=1 spiceprefix=X}
+T {75 fF unit, senses the X common mode} 3436 1925 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 2060 0 0 {name=CICP model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 2030 0 0 {name=l121 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 700 2090 0 0 {name=l122 sig_type=std_logic lab=Y}
-T {C_IC, 0.48 pF, below the 0.5 pF limit} 640 2105 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1093 2060 0 0 {name=CICN model=cap_cmim w=17.8u l=17.8u m=1 spiceprefix=X}
+T {C_IC, 0.50 pF, at the 0.5 pF limit} 640 2105 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1093 2060 0 0 {name=CICN model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 1093 2030 0 0 {name=l123 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 1093 2090 0 0 {name=l124 sig_type=std_logic lab=Y}
-T {C_IC, 0.48 pF, below the 0.5 pF limit} 1033 2105 0 0 0.2 0.2 {}
+T {C_IC, 0.50 pF, at the 0.5 pF limit} 1033 2105 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1486 2060 0 0 {name=MNAZ l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -474,9 +474,9 @@ C {lab_pin.sym} 2296 2390 2 0 {name=l150 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2296 2420 2 0 {name=l151 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2296 2450 2 0 {name=l152 sig_type=std_logic lab=VNC}
 T {one fifth of a PMOS unit, 1 uA} 2216 2465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2606 2420 0 0 {name=MB2 l=8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2606 2420 0 0 {name=MB2 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 2586 2420 0 0 {name=l153 sig_type=std_logic lab=VNC}
 C {lab_pin.sym} 2626 2390 2 0 {name=l154 sig_type=std_logic lab=VNC}
 C {lab_pin.sym} 2626 2420 2 0 {name=l155 sig_type=std_logic lab=VSS}

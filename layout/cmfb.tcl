@@ -10,7 +10,7 @@ snap internal
 # ============================================================================
 array set size {
     MA1 {4 0.5 4}      MA2 {14 0.7 8}     MA3 {6 2 4}        MA4 {9.33 4 3}
-    MB1 {1.2 0.5 1}    MB2 {0.3 8 1}      MB3 {0.6 1 1}      MB4 {0.6 0.5 1}
+    MB1 {1.2 0.5 1}    MB2 {0.5 8 1}      MB3 {0.6 1 1}      MB4 {0.6 0.5 1}
     MB5 {5 1 4}        MB6 {0.6 1 1}
     MPAZ {0.6 0.13 1}  MNAZ {0.3 0.13 1}  MPAD {0.3 0.13 1}  MNAD {0.15 0.13 1}
     logicp {1 0.13 1}  logicn {0.5 0.13 1}
@@ -447,25 +447,29 @@ foreach side {P N} bottomnet {RAP RAN} topnet {RBP RBN} {
     drop6 $topnet $rowend $ytop($side)
 }
 
-# CS: sensing capacitors from XP and XN to G, same order
+# CS: sensing capacitors from XP and XN to G, same order, in larger units
+# on a pitch of their own
+set csw 7.0
+set cspitch 8.9
 set count(P) 0
 set count(N) 0
 unset firstx
 for {set k 0} {$k < 8} {incr k} {
     set side [lindex $order $k]
-    set ux [expr {$xcap + 4 + $k * $unitpitch}]
-    unit XCS$side[incr count($side)] $ux $ys $unitw
+    set ux [expr {$xcap + 4 + $k * $cspitch}]
+    unit XCS$side[incr count($side)] $ux $ys $csw
     set dir [expr {$side eq "P" ? -1 : 1}]
-    set ybottom($side) [tab5 $ux $ys $unitw $dir]
+    set ybottom($side) [tab5 $ux $ys $csw $dir]
     if {![info exists firstx($side)]} { set firstx($side) $ux }
 }
+set csend [expr {$ux + $csw / 2.0 + 2.1}]
 stub XP $firstx(P) $ybottom(P)
 stub XN $firstx(N) $ybottom(N)
-rect metal6 [expr {$xcap + 4 - 0.85}] [expr {$ys - 1.0}] [expr {$rowend + 0.85}] [expr {$ys + 1.0}]
-drop6 G $rowend $ys
+rect metal6 [expr {$xcap + 4 - 0.85}] [expr {$ys - 1.0}] [expr {$csend + 0.85}] [expr {$ys + 1.0}]
+drop6 G $csend $ys
 
 # C_IC pair, bottom plates joined as Y
-set cicw 17.8
+set cicw 18.2
 set xi1 [expr {$xcap + $cicw / 2.0 + 0.6}]
 set xi2 [expr {$xi1 + $cicw + 1.3}]
 unit XCICP $xi1 $yi $cicw
