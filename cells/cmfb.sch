@@ -401,33 +401,33 @@ C {sg13g2_pr/cap_cmim.sym} 1093 2060 0 0 {name=CICN model=cap_cmim w=18.2u l=18.
 C {lab_pin.sym} 1093 2030 0 0 {name=l123 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 1093 2090 0 0 {name=l124 sig_type=std_logic lab=Y}
 T {C_IC, 0.50 pF, at the 0.5 pF limit} 1033 2105 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1486 2060 0 0 {name=MNAZ l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1486 2060 0 0 {name=MNAZ l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 1466 2060 0 0 {name=l125 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 1506 2030 2 0 {name=l126 sig_type=std_logic lab=G}
 C {lab_pin.sym} 1506 2060 2 0 {name=l127 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1506 2090 2 0 {name=l128 sig_type=std_logic lab=Y}
-T {auto-zero, small against charge injection} 1426 2105 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1915 2060 0 0 {name=MPAZ l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {auto-zero, wide enough to settle G within PH1 at ss} 1426 2105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1915 2060 0 0 {name=MPAZ l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 1895 2060 0 0 {name=l129 sig_type=std_logic lab=REFB}
 C {lab_pin.sym} 1935 2030 2 0 {name=l130 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1935 2060 2 0 {name=l131 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1935 2090 2 0 {name=l132 sig_type=std_logic lab=G}
-T {auto-zero, small against charge injection} 1855 2105 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2344 2060 0 0 {name=MPAD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {auto-zero, wide enough to settle G within PH1 at ss} 1855 2105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2344 2060 0 0 {name=MPAD l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 2324 2060 0 0 {name=l240 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 2364 2030 2 0 {name=l241 sig_type=std_logic lab=G}
 C {lab_pin.sym} 2364 2060 2 0 {name=l242 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2364 2090 2 0 {name=l243 sig_type=std_logic lab=G}
 T {half-size dummy, takes back the charge of MPAZ} 2284 2105 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2728 2060 0 0 {name=MNAD l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2728 2060 0 0 {name=MNAD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 2708 2060 0 0 {name=l244 sig_type=std_logic lab=REFB}
 C {lab_pin.sym} 2748 2030 2 0 {name=l245 sig_type=std_logic lab=G}
 C {lab_pin.sym} 2748 2060 2 0 {name=l246 sig_type=std_logic lab=VSS}
