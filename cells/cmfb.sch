@@ -481,7 +481,7 @@ C {lab_pin.sym} 2586 2420 0 0 {name=l153 sig_type=std_logic lab=VNC}
 C {lab_pin.sym} 2626 2390 2 0 {name=l154 sig_type=std_logic lab=VNC}
 C {lab_pin.sym} 2626 2420 2 0 {name=l155 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2626 2450 2 0 {name=l156 sig_type=std_logic lab=VSS}
-T {diode, VNC about 0.2 V above VBN} 2546 2465 0 0 0.2 0.2 {}
+T {diode, VNC low so that MA3 stays saturated while Y falls} 2546 2465 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2954 2420 0 0 {name=MB3 l=1u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}

@@ -14,7 +14,7 @@ The regions of the cell are listed below from left to right (transistors) and fr
 | amplifier | replica bias MB1 to MB6, then MA1 over MA4 and MA2 over MA3 |
 | auto-zero | MPAZ over MNAZ, then the dummies MPAD over MNAD |
 | switches | P-side refresh switches, then the N side in mirrored order |
-| row 1 | CS, eight units |
+| row 1 | CS, eight 75 fF units on a pitch of 8.9 um |
 | row 2 | C_IC pair, then CC, four units in two rows |
 | row 3 | CR, eight units |
 
@@ -39,20 +39,17 @@ The table below compares the schematic with the extracted layout. The schematic 
 
 | corner | netlist | phase margin (deg) | loop gain (dB) | crossover (MHz) | X shift, +60 fC (mV) | X shift, -60 fC (mV) |
 |---|---|---|---|---|---|---|
-| tt | schematic | 88.4 | 37.5 | 2.34 | 0.13 | -0.23 |
-| tt | layout | 89.5 | 30.1 | 2.21 | 0.45 | -0.28 |
-| ss | schematic | 89.0 | 38.7 | 2.51 | 0.20 | -0.08 |
-| ss | layout | 89.9 | 31.5 | 2.38 | 0.40 | -0.20 |
-| ff | schematic | 89.0 | 30.6 | 2.30 | 0.16 | -1.10 |
-| ff | layout | 90.3 | 26.7 | 2.17 | 0.56 | -1.12 |
-| ff, 1.08 V | schematic | 89.1 | 30.1 | 2.13 | 0.21 | -0.85 |
-| ff, 1.08 V | layout | 90.4 | 26.2 | 2.02 | 0.58 | -0.92 |
+| tt | schematic | 86.9 | 38.6 | 2.42 | 0.12 | -0.18 |
+| tt | layout | 87.8 | 31.3 | 2.31 | 0.30 | -0.32 |
+| ss | schematic | 87.2 | 39.3 | 2.59 | 0.12 | -0.13 |
+| ss | layout | 88.1 | 32.4 | 2.48 | 0.28 | -0.24 |
+| ff | schematic | 87.5 | 32.5 | 2.41 | 0.15 | -0.87 |
+| ff | layout | 88.6 | 28.1 | 2.29 | 0.37 | -0.99 |
+FHL_ROWS
+These figures are for the cell with 75 fF sensing units, C_IC at 0.50 pF and the wider auto-zero switch (doc/notes/cmfb-input-loop-charge.md). The layout rows come from the sign-off run, which passes the lock, DRC (the kit's KLayout deck), LVS and the row at all three corners.
 
-The rows at 1.08 V come from the same commands with `--at vdd=1.08` and were run on the layout before the sides were mirrored (doc/notes/cmfb-layout-coupling.md, section 6). The other layout rows come from the sign-off run after that change, which passes the lock, DRC (the kit's KLayout deck), LVS and the row at all three corners. The extracted netlist holds 555 fF of wiring capacitance.
-
-The loop gain of the layout is 4 to 8 dB below the schematic. The cause is 0.58 fF between G and Y, most of it inside the auto-zero switch itself (doc/notes/cmfb-layout-coupling.md).
+The loop gain of the layout is 4 to 7 dB below the schematic. The cause is 0.83 fF between G and Y, most of it inside the auto-zero switch and its dummies (doc/notes/cmfb-layout-coupling.md).
 
 ## 4 Open
 
 - No dummy capacitor units surround the arrays. A ring of them would also equalise the outer units of CS and CR, at the cost of dummy devices on the sheet.
-- The channel benches have not been run with the layout of this cell.

@@ -38,3 +38,16 @@ No block stopped working and no binding row was missed. The output stack cannot 
 ## 3 Other benches at the crossings
 
 The noise bench (row noise, 85 C) was run at the crossings that reach 85 C with the bias of the first corner pass (doc/notes/noise-cds-weighting.md): 241.4 aF at fast_hot_low, 223.1 aF at tt with wcs and 245.6 aF at ss with bcs, against 300 aF. With the replica-biased cascodes and the bench that reads the OTA's devices from its own output, the operating point of the PH2 configuration no longer converges at fast_hot_low, on the schematic and on the extracted core alike, so that crossing has no current noise figure (doc/notes/noise-extracted.md); it is open. The input common-mode loop's charge steps at the crossings are in doc/notes/cmfb-input-loop-bias.md: at fast_hot_low a step of -60 fC a side leaves -0.85 mV at the end of PH2, which misses the 0.5 mV of the plan (open, as at ff).
+
+## 4 Rest capacitance at fast_hot_low
+
+At fast_hot_low with the sensor's rest capacitance at 990 fF, C_CM (810 fF at cap bcs) leaves about 194 fC of common-mode charge on each X node. The input common-mode loop moves it onto C_IC, and Y falls by about 0.45 V, so the NMOS cascode of the input amplifier leaves saturation and the X common mode ends above its PH1 level. The gain error moves roughly by -δ/VDD for that X common-mode error δ.
+
+The table gives the gain bench there on the extracted core, before and after the input-loop changes of doc/notes/cmfb-input-loop-charge.md. The figures of this cell come from `signoff sim signoff/linosa.toml gain --corner ff --at vdd=1.08 --at crest=9.9e-13 --samples 0 -j 1`, which also runs the full-trim case with the same sensor. The earlier cell's figures come from a hand run of the same deck with the earlier extracted cmfb.
+
+| cmfb | gain error (%) | X common-mode error (mV) | settling step (mV) | gain error, full trim (%) |
+|---|---|---|---|---|
+| earlier cell | -0.572 | +3.39 | +0.155 | not run |
+| this cell | -0.441 | +1.59 | +0.145 | -0.461 |
+
+The limit of 0.5% is met with 0.06% to spare. The remaining X common-mode error is 1.6 mV, against the 0.5 mV of the LINOSA architecture, section 6.4.
