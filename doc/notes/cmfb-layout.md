@@ -45,8 +45,10 @@ The table below compares the schematic with the extracted layout. The schematic 
 | ss | layout | 88.1 | 32.4 | 2.48 | 0.28 | -0.24 |
 | ff | schematic | 87.5 | 32.5 | 2.41 | 0.15 | -0.87 |
 | ff | layout | 88.6 | 28.1 | 2.29 | 0.37 | -0.99 |
-FHL_ROWS
-These figures are for the cell with 75 fF sensing units, C_IC at 0.50 pF and the wider auto-zero switch (doc/notes/cmfb-input-loop-charge.md). The layout rows come from the sign-off run, which passes the lock, DRC (the kit's KLayout deck), LVS and the row at all three corners.
+| ff, 1.08 V | schematic | 87.6 | 32.0 | 2.23 | 0.18 | -0.67 |
+| ff, 1.08 V | layout | 88.7 | 27.8 | 2.12 | 0.39 | -0.81 |
+
+These figures are for the cell with 75 fF sensing units, C_IC at 0.50 pF and the wider auto-zero switch (doc/notes/cmfb-input-loop-charge.md). The layout rows at tt, ss and ff come from the sign-off run, which passes the lock, DRC (the kit's KLayout deck), LVS and the row at all three corners. The rows at 1.08 V come from `signoff sim signoff/cmfb.toml cmloop --corner ff --at vdd=1.08 --samples 0 -j 1`, with `--schematic` for the schematic row.
 
 The loop gain of the layout is 4 to 7 dB below the schematic. The cause is 0.83 fF between G and Y, most of it inside the auto-zero switch and its dummies (doc/notes/cmfb-layout-coupling.md).
 
