@@ -20,7 +20,7 @@ The layout keeps its outline (96.3 um by 119.6 um). The sensing units sit on a p
 
 ### 2.1 Auto-zero not settled at ss
 
-The gain bench at ss was run by hand with Y and G saved. The transmission gate of the auto-zero switch conducts poorly there, because G and Y rest near 0.55 V at 1.08 V and -40 C, where neither device has much gate drive. In attempt 1, G lagged Y by up to 28 mV after the reset phase, and both were still moving by about 0.3 mV/ns when PH1 ended. The loop then restores X to a level set by an unsettled G. With the earlier cell this offset was positive and hidden by the larger negative error of the loop's finite gain. Once the loop gain was raised (attempt 1 below), it showed as +1.45 mV. Doubling the width of the switch and its dummies left -0.73 mV (attempt 2).
+The gain bench at ss was run by hand with Y and G saved. The transmission gate of the auto-zero switch conducts poorly there, because G and Y rest near 0.55 V at 1.08 V and -40 C, where neither device has much gate drive. In attempt 1, G lagged Y by up to 28 mV after the reset phase, and Y was still rising by about 0.3 mV/ns when PH1 ended. The loop then restores X to a level set by an unsettled G. With the earlier cell this offset was positive and hidden by the larger negative error of the loop's finite gain. Once the loop gain was raised (attempt 1 below), it showed as +1.45 mV. Doubling the width of the switch and its dummies left -0.73 mV (attempt 2).
 
 ### 2.2 Coupling from G to Y
 
@@ -28,11 +28,11 @@ The extracted G to Y wiring capacitance acts as a Miller capacitor round the amp
 
 ### 2.3 Swing at fast_hot_low
 
-With the 990 fF sensor at fast_hot_low, Y falls about 0.45 V from its rest near 0.71 V, and MA3 leaves saturation (-0.18 V of margin at the end of PH2 in the cell deck of section 3). The lower VNC gives MA3 about 0.1 V more room, but at ss MA4 then keeps only 27 mV at rest, so VNC cannot come down further with the present diode.
+With the 990 fF sensor at fast_hot_low, Y falls about 0.45 V from its rest near 0.71 V, and MA3 leaves saturation. At the end of PH2 its margin in the cell deck of section 3 is -0.18 V in the earlier cell and -0.12 V in this one. The lower VNC gives MA3 about 0.1 V more room at fast_hot_low, but at ss MA4 then keeps only 27 mV at rest, so VNC cannot come down further with the present diode.
 
 ## 3 Attempts
 
-The table gives the X common-mode error at the sampling edge (xcm_error_mv) and, for fast_hot_low with the 990 fF sensor, the gain error with that error in brackets. All figures come from the extracted core. The first row is the sign-off run of the earlier cell, except the fast_hot_low entry, which is a hand run as described below. Attempts 1 and 2 are hand runs of the deck that `signoff sim signoff/linosa.toml gain --corner ss --samples 0 -j 1` writes, with the cmfb subcircuit replaced by the attempt's extracted netlist and the corner, supply, temperature and crest lines changed. That deck reproduced the earlier cell's ss figures exactly (+0.115% and -2.04 mV). Attempt 2 is the cell of this commit, and section 4 gives its figures from `signoff sim`.
+The table gives the X common-mode error at the sampling edge (xcm_error_mv) and, for fast_hot_low with the 990 fF sensor, the gain error with that error in brackets. All figures come from the extracted core. The first row is the earlier cell, with ss from `signoff sim signoff/linosa.toml gain --corner ss --samples 0 -j 1`, tt and ff as recorded for the last sign-off run, and fast_hot_low from a hand run as described below. Attempts 1 and 2 are hand runs of the deck that `signoff sim signoff/linosa.toml gain --corner ss --samples 0 -j 1` writes, with the cmfb subcircuit replaced by the attempt's extracted netlist and the corner, supply, temperature and crest lines changed. That deck reproduced the earlier cell's ss figures exactly (+0.115% and -2.04 mV). Attempt 2 is the cell of this branch, and section 4 gives its figures from `signoff sim`.
 
 | attempt | change | tt (mV) | ss (mV) | ff (mV) | fast_hot_low, 990 fF (%) |
 |---|---|---|---|---|---|
@@ -84,7 +84,7 @@ The gain bench on the extracted core gives the figures below, from `signoff sim 
 
 The same runs give the other gain rows, all within 0.5%. The rest capacitance row at tt reads +0.132% at 810 fF and -0.074% at 990 fF, with X common-mode errors of -2.11 mV and +0.52 mV. The full-trim row reads -0.042% at tt. At ff the rest capacitance cases read -0.006% and -0.129% and the full trim -0.057%. At ss with 810 fF (not a row) the gain error is +0.282% and the X common-mode error -4.01 mV.
 
-MISMATCH
+The mismatch row at ss (`signoff sim signoff/linosa.toml gain --corner ss --samples 3 --at crest=9e-13 -j 1`, three fixed-seed samples) reads +0.143%, +0.122% and -0.203%, with X common-mode errors of -1.03 mV, -1.26 mV and -0.79 mV. The earlier cell read -0.224% to +0.229% there, with -0.43 mV to -1.97 mV.
 
 ## 5 Open
 
