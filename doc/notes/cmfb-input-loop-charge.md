@@ -84,7 +84,7 @@ The gain bench on the extracted core gives the figures below, from `signoff sim 
 
 The same runs give the other gain rows, all within 0.5%. The rest capacitance row at tt reads +0.132% at 810 fF and -0.074% at 990 fF, with X common-mode errors of -2.11 mV and +0.52 mV. The full-trim row reads -0.042% at tt. At ff the rest capacitance cases read -0.006% and -0.129% and the full trim -0.057%. At ss with 810 fF (not a row) the gain error is +0.282% and the X common-mode error -4.01 mV.
 
-The mismatch row at ss (`signoff sim signoff/linosa.toml gain --corner ss --samples 3 --at crest=9e-13 -j 1`, three fixed-seed samples) reads +0.143%, +0.122% and -0.203%, with X common-mode errors of -1.03 mV, -1.26 mV and -0.79 mV. The earlier cell read -0.224% to +0.229% there, with -0.43 mV to -1.97 mV.
+The mismatch row at ss (`signoff sim signoff/linosa.toml gain --corner ss --samples 3 --at crest=9e-13 -j 1`, three fixed-seed samples) reads +0.143%, +0.122% and -0.203%, with X common-mode errors of -1.03 mV, -1.26 mV and -0.79 mV. The design review gives -0.224% to +0.229% there for the earlier cell (row F5), with X common-mode errors of -0.43 mV to -1.97 mV.
 
 ## 5 Open
 
