@@ -361,73 +361,73 @@ C {lab_pin.sym} 1782 1520 2 0 {name=l103 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1782 1550 2 0 {name=l104 sig_type=std_logic lab=CMC}
 T {connect to CMC during OUE} 1702 1565 0 0 0.2 0.2 {}
 T {input common-mode loop: sensing capacitors, C_IC pair and auto-zero switch with dummies} 600 1740 0 0 0.35 0.35 {}
-C {sg13g2_pr/cap_cmim.sym} 700 1880 0 0 {name=CSP1 model=cap_cmim w=5.36u l=5.36u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 1880 0 0 {name=CSP1 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 1850 0 0 {name=l105 sig_type=std_logic lab=G}
 C {lab_pin.sym} 700 1910 0 0 {name=l106 sig_type=std_logic lab=XP}
-T {44 fF unit, senses the X common mode} 640 1925 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1093 1880 0 0 {name=CSP2 model=cap_cmim w=5.36u l=5.36u m=1 spiceprefix=X}
+T {75 fF unit, senses the X common mode} 640 1925 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1093 1880 0 0 {name=CSP2 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1093 1850 0 0 {name=l107 sig_type=std_logic lab=G}
 C {lab_pin.sym} 1093 1910 0 0 {name=l108 sig_type=std_logic lab=XP}
-T {44 fF unit, senses the X common mode} 1033 1925 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1486 1880 0 0 {name=CSP3 model=cap_cmim w=5.36u l=5.36u m=1 spiceprefix=X}
+T {75 fF unit, senses the X common mode} 1033 1925 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1486 1880 0 0 {name=CSP3 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1486 1850 0 0 {name=l109 sig_type=std_logic lab=G}
 C {lab_pin.sym} 1486 1910 0 0 {name=l110 sig_type=std_logic lab=XP}
-T {44 fF unit, senses the X common mode} 1426 1925 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1915 1880 0 0 {name=CSP4 model=cap_cmim w=5.36u l=5.36u m=1 spiceprefix=X}
+T {75 fF unit, senses the X common mode} 1426 1925 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1915 1880 0 0 {name=CSP4 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1915 1850 0 0 {name=l111 sig_type=std_logic lab=G}
 C {lab_pin.sym} 1915 1910 0 0 {name=l112 sig_type=std_logic lab=XP}
-T {44 fF unit, senses the X common mode} 1855 1925 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2344 1880 0 0 {name=CSN1 model=cap_cmim w=5.36u l=5.36u m=1 spiceprefix=X}
+T {75 fF unit, senses the X common mode} 1855 1925 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2344 1880 0 0 {name=CSN1 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 2344 1850 0 0 {name=l113 sig_type=std_logic lab=G}
 C {lab_pin.sym} 2344 1910 0 0 {name=l114 sig_type=std_logic lab=XN}
-T {44 fF unit, senses the X common mode} 2284 1925 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2728 1880 0 0 {name=CSN2 model=cap_cmim w=5.36u l=5.36u m=1 spiceprefix=X}
+T {75 fF unit, senses the X common mode} 2284 1925 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2728 1880 0 0 {name=CSN2 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 2728 1850 0 0 {name=l115 sig_type=std_logic lab=G}
 C {lab_pin.sym} 2728 1910 0 0 {name=l116 sig_type=std_logic lab=XN}
-T {44 fF unit, senses the X common mode} 2668 1925 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3112 1880 0 0 {name=CSN3 model=cap_cmim w=5.36u l=5.36u m=1 spiceprefix=X}
+T {75 fF unit, senses the X common mode} 2668 1925 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3112 1880 0 0 {name=CSN3 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 3112 1850 0 0 {name=l117 sig_type=std_logic lab=G}
 C {lab_pin.sym} 3112 1910 0 0 {name=l118 sig_type=std_logic lab=XN}
-T {44 fF unit, senses the X common mode} 3052 1925 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3496 1880 0 0 {name=CSN4 model=cap_cmim w=5.36u l=5.36u m=1 spiceprefix=X}
+T {75 fF unit, senses the X common mode} 3052 1925 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3496 1880 0 0 {name=CSN4 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 3496 1850 0 0 {name=l119 sig_type=std_logic lab=G}
 C {lab_pin.sym} 3496 1910 0 0 {name=l120 sig_type=std_logic lab=XN}
-T {44 fF unit, senses the X common mode} 3436 1925 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 2060 0 0 {name=CICP model=cap_cmim w=17.8u l=17.8u m=1 spiceprefix=X}
+T {75 fF unit, senses the X common mode} 3436 1925 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 2060 0 0 {name=CICP model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 2030 0 0 {name=l121 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 700 2090 0 0 {name=l122 sig_type=std_logic lab=Y}
-T {C_IC, 0.48 pF, below the 0.5 pF limit} 640 2105 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1093 2060 0 0 {name=CICN model=cap_cmim w=17.8u l=17.8u m=1 spiceprefix=X}
+T {C_IC, 0.50 pF, at the 0.5 pF limit} 640 2105 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1093 2060 0 0 {name=CICN model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 1093 2030 0 0 {name=l123 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 1093 2090 0 0 {name=l124 sig_type=std_logic lab=Y}
-T {C_IC, 0.48 pF, below the 0.5 pF limit} 1033 2105 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1486 2060 0 0 {name=MNAZ l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {C_IC, 0.50 pF, at the 0.5 pF limit} 1033 2105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1486 2060 0 0 {name=MNAZ l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 1466 2060 0 0 {name=l125 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 1506 2030 2 0 {name=l126 sig_type=std_logic lab=G}
 C {lab_pin.sym} 1506 2060 2 0 {name=l127 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1506 2090 2 0 {name=l128 sig_type=std_logic lab=Y}
-T {auto-zero, small against charge injection} 1426 2105 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1915 2060 0 0 {name=MPAZ l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {auto-zero, wide enough to settle G within PH1 at ss} 1426 2105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1915 2060 0 0 {name=MPAZ l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 1895 2060 0 0 {name=l129 sig_type=std_logic lab=REFB}
 C {lab_pin.sym} 1935 2030 2 0 {name=l130 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1935 2060 2 0 {name=l131 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1935 2090 2 0 {name=l132 sig_type=std_logic lab=G}
-T {auto-zero, small against charge injection} 1855 2105 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2344 2060 0 0 {name=MPAD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {auto-zero, wide enough to settle G within PH1 at ss} 1855 2105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2344 2060 0 0 {name=MPAD l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 2324 2060 0 0 {name=l240 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 2364 2030 2 0 {name=l241 sig_type=std_logic lab=G}
 C {lab_pin.sym} 2364 2060 2 0 {name=l242 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2364 2090 2 0 {name=l243 sig_type=std_logic lab=G}
 T {half-size dummy, takes back the charge of MPAZ} 2284 2105 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2728 2060 0 0 {name=MNAD l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2728 2060 0 0 {name=MNAD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 2708 2060 0 0 {name=l244 sig_type=std_logic lab=REFB}
 C {lab_pin.sym} 2748 2030 2 0 {name=l245 sig_type=std_logic lab=G}
 C {lab_pin.sym} 2748 2060 2 0 {name=l246 sig_type=std_logic lab=VSS}
@@ -474,14 +474,14 @@ C {lab_pin.sym} 2296 2390 2 0 {name=l150 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2296 2420 2 0 {name=l151 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2296 2450 2 0 {name=l152 sig_type=std_logic lab=VNC}
 T {one fifth of a PMOS unit, 1 uA} 2216 2465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2606 2420 0 0 {name=MB2 l=8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2606 2420 0 0 {name=MB2 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 2586 2420 0 0 {name=l153 sig_type=std_logic lab=VNC}
 C {lab_pin.sym} 2626 2390 2 0 {name=l154 sig_type=std_logic lab=VNC}
 C {lab_pin.sym} 2626 2420 2 0 {name=l155 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2626 2450 2 0 {name=l156 sig_type=std_logic lab=VSS}
-T {diode, VNC about 0.2 V above VBN} 2546 2465 0 0 0.2 0.2 {}
+T {diode, VNC low so that MA3 stays saturated while Y falls} 2546 2465 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2954 2420 0 0 {name=MB3 l=1u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
