@@ -16,22 +16,22 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 
 ## 2 Block benches
 
-The table gives the figures of that run (schematic). Margins are VDS - VDSAT of the output stack of the OTA, the lowest device.
+The table gives the figures of that run (schematic), made again after the NMOS cascodes of the OTA went to 24u with their replica and the input common-mode loop of cmfb was strengthened. Margins are VDS - VDSAT of the output stack of the OTA, the lowest device.
 
 | figure | limit | tt | slow_cold | fast_hot_low | tt_passive_wcs | tt_passive_bcs | ss_passive_bcs | ff_passive_wcs |
 |---|---|---|---|---|---|---|---|---|
 | bias start-up (us) | at most 10 | 0.24 | 0.46 | 0.11 | 0.23 | 0.25 | 0.46 | 0.01 |
-| OTA gain at the common-mode level (dB) | at least 42 | 57.7 | 57.0 | 55.6 | 58.4 | 57.0 | 55.8 | 60.2 |
-| OTA gain at 0.31 V per side (dB) | target 46 | 48.0 | 47.2 | 31.2 | 50.5 | 44.8 | 41.1 | 54.1 |
-| output-stack margin at rest (mV) | target 50 | 63 | 57 | 59 | 59 | 68 | 64 | 71 |
-| output-stack margin at 0.31 V per side (mV) | target 50 | -29 | -23 | -121 | -19 | -41 | -42 | -31 |
-| phase margin, lower of PH1N and PH2 (deg) | at least 60 | 91.3 | 94.7 | 91.9 | 91.1 | 91.6 | 95.0 | 90.6 |
-| output CMFB margin (deg) | at least 45 | 86.8 | 82.7 | 88.0 | 87.3 | 86.2 | 81.8 | 89.7 |
-| input common-mode loop margin (deg) | at least 45 | 88.7 | 89.1 | 89.4 | 88.4 | 89.0 | 89.6 | 88.6 |
+| OTA gain at the common-mode level (dB) | at least 42 | 57.9 | 57.2 | 55.7 | 58.6 | 57.2 | 56.0 | 60.4 |
+| OTA gain at 0.31 V per side (dB) | target 46 | 48.5 | 47.8 | 31.4 | 50.8 | 45.3 | 41.8 | 54.4 |
+| output-stack margin at rest (mV) | target 50 | 64 | 55 | 61 | 60 | 68 | 61 | 73 |
+| output-stack margin at 0.31 V per side (mV) | target 50 | -29 | -23 | -115 | -19 | -41 | -42 | -28 |
+| phase margin, lower of PH1N and PH2 (deg) | at least 60 | 91.4 | 94.7 | 92.0 | 91.1 | 91.7 | 95.0 | 90.7 |
+| output CMFB margin (deg) | at least 45 | 86.8 | 82.7 | 87.9 | 87.3 | 86.1 | 81.8 | 89.7 |
+| input common-mode loop margin (deg) | at least 45 | 87.1 | 87.3 | 87.8 | 86.8 | 87.5 | 88.0 | 87.0 |
 | S_C pedestal, differential (mV) | within 0.6 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | EXC within 0.01% of its rail (ns) | target 62.5 | 7.6 | 10.0 | 7.2 | 7.6 | 7.6 | 10.0 | 5.7 |
 
-The pedestal reads zero because the schematic is symmetric and has no mismatch; the drawn osa is judged with mismatch in its own configuration (row sc_offset).
+The pedestal reads zero because the schematic is symmetric and has no mismatch; the drawn osa is judged with mismatch in its own configuration (row sc_offset). At fast_hot_low and ff_passive_wcs the operating point of the osa_switch bench converged only through ngspice's transient fallback, which the run notes; the pedestal it gives there is the same as at the other crossings.
 
 No block stopped working and no binding row was missed. The output stack cannot keep 50 mV above saturation at 0.31 V per side at any of these conditions (doc/notes/ota-swing-margin.md). Where the gain at that swing falls below the 46 dB target (fast_hot_low, tt_passive_bcs, ss_passive_bcs), the full scale is smaller than 0.31 V: VDD·55 fF/C_F is 0.25 V per side at fast_hot_low and ss_passive_bcs and 0.28 V at tt_passive_bcs. The channel's gain at fast_hot_low is given in section 3.
 
