@@ -91,4 +91,4 @@ The mismatch row at ss (`signoff sim signoff/linosa.toml gain --corner ss --samp
 - The X common mode at the sampling edge misses the 0.5 mV of the LINOSA architecture, section 6.4, at ss (-0.73 mV) and ff (+0.67 mV) and at fast_hot_low (+0.58 mV at 900 fF, +1.59 mV at 990 fF). With 810 fF it reaches -2.11 mV at tt and -4.01 mV at ss, where Y rises by about 0.23 V and MA2 leaves saturation.
 - The coupling from G to Y (section 2.2) is the largest single loss of loop gain. A T-shaped auto-zero switch, two switches in series with their middle node held at YR in PH2, would remove the part inside the switch and let it grow wider for ss.
 - The cascoded PMOS input leaves MA1 and MA2 only 48 mV and 25 mV of margin at ff at rest (cell deck), because Y rests one VSG of MA1 below VDD. More loop gain at ff and a larger swing for the rest capacitance cases need a different input stage, for example a folded one with Y's rest level set apart from the input's VSG.
-- Two attempts on the limit are recorded here, and no third was made.
+- Two attempts on the 0.5 mV are recorded here. The earlier ones (a longer VPC diode with longer cascodes, then VPC from a replica of MA1 through a follower) are in doc/notes/cmfb-input-loop-gain.md and doc/notes/cmfb-input-loop-bias.md, four in all, and the figure stays in signoff/pending with its best values.
