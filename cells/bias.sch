@@ -134,16 +134,16 @@ C {lab_pin.sym} 2220 1130 2 0 {name=l66 sig_type=std_logic lab=NX}
 C {lab_pin.sym} 2220 1160 2 0 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 1190 2 0 {name=l68 sig_type=std_logic lab=VSS}
 T {replica of the sink, short of saturation: NX sets M9/M10} 2140 1205 0 0 0.2 0.2 {}
-T {common-mode references: VCMO = 0.5 VDD, VCMI = 0.45 VDD, 200 kOhm in all, so both settle within a frame of power-up} 600 1380 0 0 0.35 0.35 {}
-C {sg13g2_pr/rhigh.sym} 700 1520 0 0 {name=RT w=1u l=70.55u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {common-mode references: VCMO = 0.5 VDD, VCMI = 0.45 VDD, 100 kOhm in all, 2u wide so that the ratios keep their contacts, and both settle within a frame of power-up at ss, where the X and C_F resets load them} 600 1380 0 0 0.35 0.35 {}
+C {sg13g2_pr/rhigh.sym} 700 1520 0 0 {name=RT w=2u l=70.55u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 1490 0 0 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 700 1550 0 0 {name=l52 sig_type=std_logic lab=VCMO}
 T {100 kOhm} 640 1565 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 960 1520 0 0 {name=RM w=1u l=7u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 960 1520 0 0 {name=RM w=2u l=7u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 1490 0 0 {name=l53 sig_type=std_logic lab=VCMO}
 C {lab_pin.sym} 960 1550 0 0 {name=l54 sig_type=std_logic lab=VCMI}
 T {10 kOhm} 900 1565 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1220 1520 0 0 {name=RB w=1u l=63.45u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1220 1520 0 0 {name=RB w=2u l=63.45u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1220 1490 0 0 {name=l55 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 1220 1550 0 0 {name=l56 sig_type=std_logic lab=VSS}
 T {90 kOhm} 1160 1565 0 0 0.2 0.2 {}
