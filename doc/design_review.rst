@@ -29,19 +29,19 @@ osa drawn and extracted, bias and caparray as schematics).
      - high
      - An input common-mode loop in cmfb holds (X+ + X-)/2 at its PH1 level during PH2 through a 0.48 pF C_IC pair, with a loop gain of 34 dB at tt. F is reset to VCMO.
      - Row gain_error at tt, ss and ff; rows gain_error_rest_capacitance (sensor at 810 fF and 990 fF) and gain_error_full_trim (TRIM at +15 against a -24 fF imbalance); pm bench figure cm_in_pm_deg.
-     - Rest capacitance -0.197% and -0.187%, full trim -0.186%, both at tt (sign-off run). cm_in_pm_deg 88.6 deg at tt. The loop gain falls to 9.7 dB at ff (doc/notes/cmfb-input-loop-gain.md), which is open for the corner work.
+     - Rest capacitance +0.158% (810 fF) and -0.063% (990 fF), full trim -0.024%, all at tt; cm_in_pm_deg 88.2, 88.4 and 89.0 deg and input loop gain 31.3, 32.3 and 27.9 dB at tt, ss, ff (extracted core, sign-off run). The X common-mode error that the loop leaves is under F5.
    * - R2
      - An ideal gain taken from the nominal 264 fF makes a perfect channel read -8.9% at ss and +10.9% at ff, because the sensor is not cap_cmim.
      - high
      - The reference takes C_F from the drawn units in the netlist with the corner's cap_cmim model (area term, 40 aF/um of perimeter, temperature coefficients) and prints it as c_f_ff.
      - linosa::gain::cf_ff and its tcltest cases (tests/tcl/gain.test); gain and typical benches print c_f_ff.
-     - c_f_ff 263.7 fF at tt, 289.5 fF at ss, 237.9 fF at ff (sign-off run). The tcltest cases pass.
+     - c_f_ff 265.6 fF at tt, 291.4 fF at ss, 239.8 fF at ff, units and F-to-X wiring of the extracted osa (sign-off run). The tcltest cases pass.
    * - R3
      - A 3.2 fF trim unit gives 1.45 fF steps and 21.8 fF of range at cap bcs, so a code computed with the nominal 1.6 fF step leaves 2.2 fF at ss.
      - high
      - Trim runs on the die's own process, capacitor and mismatch models at 27 C and 1.2 V, and the trim bench measures the step on the die from codes 0 and 8 of each sign in successive frames.
      - Trim bench (rows trim_residual and pretrim_offset, five mismatch samples at tt, ss and ff); tcltest cases of the code search with steps of 1.45 fF and 1.75 fF (tests/tcl/trim.test, trimbench.test).
-     - trim_residual from -0.65 to 0.78 fF at tt, -0.78 to 0.94 fF at ss and -0.90 to 0.68 fF at ff over five samples each; step 1.60 fF at tt (sign-off run). The tcltest cases pass.
+     - trim_residual from -0.82 to 0.78 fF at tt, -0.86 to 0.78 fF at ss and -0.74 to 0.53 fF at ff over five samples each; step 1.60 fF at tt (extracted core, sign-off run). The tcltest cases pass.
    * - R4
      - The output was sampled on the clock edge that opens S_FO and S_HR, whose charge moves each output by up to 0.67 mV at 0.25 V, a race of under 1 ns.
      - medium
@@ -59,31 +59,31 @@ osa drawn and extracted, bias and caparray as schematics).
      - medium
      - The OTA is designed for 50 dB at the common-mode level and 46 dB at 0.31 V per side.
      - ota bench figures a0_db, a_swing_db and a_fs_db at tt, ss, ff; crossing run at 85 C and 1.08 V (doc/notes/ota-crossing.md).
-     - a0_db 57.7, 57.0, 58.5 dB at tt, ss, ff (extracted core, sign-off run); a_swing_db 48.0, 47.2 and 49.2 dB, and 31.2 dB at ff, 1.08 V, 85 C (schematic, crossings run). The margin at 0.31 V per side is covered under F4; the gain error at that crossing is -0.332% (row gain_error_fast_hot_low).
+     - a0_db 57.9, 57.2, 58.6 dB at tt, ss, ff (extracted core, sign-off run); a_swing_db 48.5, 47.8 and 49.8 dB, and 31.4 dB at ff, 1.08 V, 85 C (schematic, crossings run). The margin at 0.31 V per side is covered under F4; the gain error at that crossing is -0.330% (row gain_error_fast_hot_low, sign-off run).
    * - R7
      - In test mode the trim drives still followed EXC_EN, so a die trimmed to code 15 put 68 fF into one test frame.
      - medium
      - TEST gates the trim drives, so test mode is untrimmed.
      - Sequencer testbench case with TEST and TRIM at full code; the test bench holds TRIM at +15.
-     - Testbench 0 failures; test_response from -1.18% to -0.55% at tt, -1.16% to -0.47% at ss and -1.27% to -0.64% at ff with TRIM at +15 (extracted core, sign-off run).
+     - Testbench 0 failures; test_response from -0.91% to -0.68% at tt, -0.90% to -0.63% at ss and -0.97% to -0.75% at ff with TRIM at +15 (extracted core, sign-off run).
    * - R8
      - The CMFB refreshed only on PH1 and PH2 edges, which do not come while RST_N holds the sequencer through the supply ramp, so the first frame kept 75 mV of output common-mode error.
      - medium
-     - The sequencer holds RST high while RST_N is low, and the CMFB refresh capacitors sit on VCMO and VBN during RST. The VCMI and VCMO dividers were made stiffer (200 kOhm in all), because their settling after the ramp was the slower part (doc/notes/cmfb-reset-settling.md). Every bench discards frames until the output common mode has settled and prints how many.
+     - The sequencer holds RST high while RST_N is low, and the CMFB refresh capacitors sit on VCMO and VBN during RST. The VCMI and VCMO dividers were made stiffer (200 kOhm in all, then 100 kOhm), because their settling after the ramp was the slower part (doc/notes/cmfb-reset-settling.md, doc/notes/bias-divider-settling.md). Every bench discards frames until the output common mode has settled and prints how many.
      - typical bench prints voc of every frame and frames_discarded.
-     - During RST the refresh capacitors now sit on the outputs (F8). One frame discarded at tt; voc 0.561, 0.576, 0.577, 0.577 V (typical bench, extracted core, sign-off run). The common mode settles 23 mV below VCMO, which is open.
+     - During RST the refresh capacitors now sit on the outputs (F8). One frame discarded in every channel run; voc 0.573, 0.578, 0.578, 0.578 V at tt (typical bench, extracted core, sign-off run). The common mode settles 22 mV below VCMO, which no row bounds.
    * - R9
      - The trim bench needed four whole-channel transients per corner and sample, 88 in all at 2 CPU minutes.
      - medium
      - One transient holds both polarities in successive frames (gain at +55 fF and -55 fF, trim at +20 fF and -20 fF). The channel decks restore ngspice's truncation tolerance (doc/notes/trim-run-time.md).
      - make check prints the CPU time of every run of the sign-off run, and the duration of the run.
-     - The channel transients now run four frames. In the sign-off run of the extracted core the typical transient took 120 CPU seconds and the gain transients 92 to 152, so two CPU minutes are not held by every run (open), and the 15 trim runs 209 to 256 CPU seconds for the trim transient and 118 to 150 for the one at the corner, with eight simulations sharing the machine; the four sign-off runs together took 1247 s on 8 cores, and 1984 s in a later run of the same design, with the typical transient at 151 CPU seconds there (make check's reports); open.
+     - The channel transients run four frames, and the bench clock comes through a bridge with 1 ns edges, whose edges set no breakpoints (doc/notes/channel-numerics.md). In the sign-off run the typical transient took 102 CPU seconds, the gain and test transients 88 to 116, and the 15 trim runs 188 to 235 CPU seconds for the die transient (nine frames) and 119 to 137 for the one at the corner, with eight simulations sharing the machine. The four sign-off runs together took 1158 s on 8 cores (make check's reports).
    * - C1
      - An offset of the input common-mode amplifier (3 mV on an ff die) becomes a gain error of 0.23% that no row sees, because no capacitor stores it.
      - medium
      - The amplifier is auto-zeroed during RST and PH1 (its input G shorted to its output Y) while S_X holds both X nodes at VCMI, so PH2 returns to the true PH1 level.
      - Row gain_error_mismatch: gain bench with three fixed-seed mismatch samples, now at ss, where the gain error is largest.
-     - Gain error from -0.224% to +0.229% over the three samples at ss against +0.115% without mismatch (extracted core, sign-off run); the spread follows the X common-mode error of F5 (-0.43 to -1.97 mV).
+     - Gain error from -0.174% to +0.105% over the three samples at ss against -0.002% without mismatch, with X common-mode errors of -0.36 to -0.55 mV (extracted core, sign-off run).
    * - F1
      - The schematics were written by generator scripts and checked against them in make check, so a sheet edited as a source failed CI and ``make schematics`` undid the edit.
      - high
@@ -101,7 +101,7 @@ osa drawn and extracted, bias and caparray as schematics).
      - high
      - C_H of 0.5 pF, PH2 of 750 ns (step + 7 to 18), and a reference current that holds at ss (doc/notes/gain-ss-error.md).
      - Row gain_error at tt, ss and ff; the gain bench prints settle_step_mv, the movement of the output over the last 100 ns of PH2.
-     - Extracted core: -0.023%, +0.115%, -0.075% at tt, ss, ff (sign-off run). The output moves 0.17, 0.23 and 0.14 mV in the last 100 ns of PH2 (0.03% to 0.06% of the output); with a PH2 time constant under 90 ns the residue left at the sampling edge is about half of that.
+     - Extracted core: -0.008%, -0.002%, -0.042% at tt, ss, ff (sign-off run). The output moves 0.31, 0.40 and 0.27 mV in the last 100 ns of PH2 (0.04% to 0.1% of the output); with a PH2 time constant under 90 ns the residue left at the sampling edge is about half of that, 0.048% at ss.
    * - F4
      - The OTA's folding sources and sinks sat 4.6 mV and 10.4 mV above saturation at ss at rest, and the NMOS cascodes were in triode at ff at 0.25 V per side.
      - medium
@@ -111,15 +111,15 @@ osa drawn and extracted, bias and caparray as schematics).
    * - F5
      - The input common-mode amplifier was in triode at both extremes (MA1 at ss, MA2 at ff), so the X common mode moved 1.3 mV in the last PH2 at ss, more for one sign of common-mode charge than the other.
      - medium
-     - VPC follows a replica of MA1 through a follower, and the PMOS cascode is wider (doc/notes/cmfb-input-loop-bias.md).
+     - VPC follows a replica of MA1 through a follower, and the PMOS cascode is wider (doc/notes/cmfb-input-loop-bias.md). Then larger sensing units, C_IC at its 0.5 pF limit, a lower VNC and a wider auto-zero switch (doc/notes/cmfb-input-loop-charge.md).
      - pm bench (input loop gain and margin); cmloop bench with 60 fC steps; gain bench prints xcm_error_mv at the sampling edge.
-     - Every amplifier device is saturated at rest at every corner and crossing; loop gain 37.6, 38.8, 30.7 dB at tt, ss, ff. X common-mode error at the sampling edge (extracted core, sign-off run): -0.22 mV at tt, -2.04 mV at ss and +0.93 mV at ff, which misses the 0.5 mV of the plan at ss and ff and is open; a negative charge step lifts Y by Q/C_IC and pushes the PMOS cascode out of saturation (doc/notes/cmfb-input-loop-bias.md).
+     - X common-mode error at the sampling edge -0.23 mV at tt, -0.87 mV at ss and +0.68 mV at ff (extracted core, sign-off run), from -0.22, -2.04 and +0.93 mV before the last change, and +1.59 mV at ff, 1.08 V, 85 C with the sensor at 990 fF, where the gain error is -0.441% (doc/notes/crossings.md). The 0.5 mV of the plan is missed at ss and ff after four recorded attempts and stays in signoff/pending; every gain row is met.
    * - F6
      - The noise bench integrated from 200 kHz, where the CDS weight 4·sin²(πfT) is still 0.88, so the figure was set by the cut.
      - medium
      - Each spectrum is weighted by the CDS and OSA transfer from 1 kHz, and the OTA's noise in the C_OSA sample and the PH2 output is combined device by device (doc/notes/noise-cds-weighting.md).
      - Row noise at 85 C at tt, ss, ff.
-     - 219.6, 248.1 and 197.3 aF at tt, ss, ff on the extracted core (sign-off run). At the ff, 1.08 V, 85 C crossing the bench's operating point does not converge (doc/notes/crossings.md); open.
+     - 220.5, 249.3 and 198.1 aF at tt, ss, ff on the extracted core (sign-off run). At the ff, 1.08 V, 85 C crossing the operating point failed until the bench's charge nodes were moved off 0 V; it now gives 241.5 aF (doc/notes/crossings.md).
    * - F7
      - benches/channel.inc set reltol 1e-3 and xtrtol 30, four times looser than ngspice's trtol of 7, and its comment said the opposite.
      - medium
@@ -149,13 +149,13 @@ osa drawn and extracted, bias and caparray as schematics).
      - medium
      - PH2 of 750 ns and the input-loop repair of F5; the gain bench prints the X common-mode error.
      - Gain bench figure xcm_error_mv at tt, ss, ff.
-     - See F5: within 0.5 mV at tt, -2.04 mV at ss and +0.93 mV at ff on the extracted core; open.
+     - See F5: -0.23 mV at tt, -0.87 mV at ss and +0.68 mV at ff on the extracted core (sign-off run); in signoff/pending.
    * - P4
      - With C_F from the drawn units alone, wiring between F and X in the drawn osa reads as gain error.
      - medium
      - The reference takes C_F as every cap_cmim unit and every extracted capacitor between F and X, averaged over both sides (linosa::gain::cf_mean_ff).
      - tcltest cases of the net-based C_F (tests/tcl/gain.test); the gain bench on the extracted osa prints c_f_ff.
-     - 265.82 fF at tt on the extracted osa against 263.71 fF of units (2.07 fF and 2.15 fF of wiring on the two sides).
+     - 265.59 fF at tt on the extracted osa against 263.71 fF of units (sign-off run); the redrawn osa has 1.875 fF of own-side F-to-X wiring on each side (doc/notes/osa-clock-coupling.md).
 
 2 Runs named above
 ------------------
@@ -172,7 +172,7 @@ which ``make check`` starts.
    * - Run
      - Command
    * - sign-off run
-     - ``make check`` in a clean clone, which runs ``signoff run signoff/linosa.toml -j 8``; figures from build/signoff/linosa/spec/values.csv
+     - ``make check`` in a clean clone of commit 036d5fd on 2026-12-21, which runs ``signoff run signoff/linosa.toml -j 8``; figures from build/signoff/linosa/spec/values.csv and each run's log
    * - crossing run (R6)
      - ``signoff sim signoff/linosa.toml ota --corner ff --at vdd=1.08``
    * - crossings run

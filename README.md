@@ -42,76 +42,77 @@ top level (spice/linosa.spice). Every net marked +/- is a pair.
 The channel is signed off with its core drawn: ota, cmfb and osa are laid
 out in Magic (layout/) and every channel bench simulates their extracted
 netlists (capacitance only, each transistor's fingers merged), while bias,
-caparray and the interface buffers stay schematics with estimated wire loads
+caparray and the phase buffers stay schematics with estimated wire loads
 for the routing between cells. The drawn cells pass their own sign-off
 (SIGNOFF PASS for signoff/ota.toml, cmfb.toml and osa.toml in the same
 `make check`); their figures come from their extracted netlists.
 
 | cell | size (um) | DRC | LVS | own row | figure (tt, ss, ff) |
 |---|---|---|---|---|---|
-| ota | 33.0 x 57.9 | clean | match | ota_gain, at least 42 dB (OTA alone, bench-side bias and common-mode loop) | 56.9, 55.5, 58.6 dB |
-| cmfb | 96.3 x 119.6 | clean | match | input_cm_phase_margin, at least 45 deg | 89.5, 89.9, 90.3 deg |
-| osa | 182.2 x 174.4 | clean | match | sc_offset, within 1.5 fF (5 samples at each corner) | -0.016 to 0.059, -0.016 to 0.047, -0.062 to 0.036 fF |
+| ota | 33.0 x 57.9 | clean | match | ota_gain, at least 42 dB (OTA alone, bench-side bias and common-mode loop) | 57.0, 55.7, 58.8 dB |
+| cmfb | 96.3 x 119.6 | clean | match | input_cm_phase_margin, at least 45 deg | 87.8, 88.1, 88.6 deg |
+| osa | 202.2 x 174.4 | clean | match | sc_offset, within 1.5 fF (5 samples at each corner) | -0.102 to -0.010, -0.058 to 0.070, -0.334 to -0.001 fF |
 
 The table below gives every row of the channel at the three corners (tt:
 1.2 V, 27 C; ss: 1.08 V, -40 C, cap wcs; ff: 1.32 V, 85 C, cap bcs), from the
 extracted core as described above, in the sign-off run of `make check` in a
-clean clone on 2026-12-21 (`signoff run signoff/linosa.toml`), whose CPU
-times are quoted below. Rows with mismatch give the range of their
+clean clone on 2026-12-21 (commit 036d5fd, `signoff run
+signoff/linosa.toml`). signoff marks them "on the schematic" because bias
+and caparray have no layout. Rows with mismatch give the range of their
 fixed-seed samples.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| typical_function, gain error (%) | within 0.5 | -0.027 | | | met |
-| supply_current (uA) | at most 250 | 123.3 | | | met |
-| gain_error (%) | within 0.5 | -0.023 | +0.115 | -0.075 | met |
-| gain_error_goal (%), stretch | within 0.1 | -0.023 | +0.115 | -0.075 | missed at ss |
-| ota_gain (dB) | at least 42 | 57.7 | 57.0 | 58.5 | met |
-| phase_margin (deg) | at least 60 | 91.4 | 95.4 | 91.1 | met |
-| cm_phase_margin (deg) | at least 45 | 86.0 | 82.2 | 88.9 | met |
+| typical_function, gain error (%) | within 0.5 | -0.009 | | | met |
+| supply_current (uA) | at most 250 | 129.6 | | | met |
+| gain_error (%) | within 0.5 | -0.008 | -0.002 | -0.042 | met |
+| gain_error_goal (%), stretch | within 0.1 | -0.008 | -0.002 | -0.042 | met |
+| ota_gain (dB) | at least 42 | 57.9 | 57.2 | 58.6 | met |
+| phase_margin (deg) | at least 60 | 91.4 | 95.4 | 91.2 | met |
+| cm_phase_margin (deg) | at least 45 | 86.3 | 82.3 | 89.0 | met |
 | bias_startup (us) | at most 10 | 0.24 | 0.46 | 0.03 | met |
-| test_response (%) | within 3 | -1.18 to -0.55 | -1.16 to -0.47 | -1.27 to -0.64 | met |
-| trim_residual (fF) | within 1.5 | -0.68 to 0.79 | -0.62 to 1.01 | -0.91 to 0.39 | met |
-| pretrim_offset (fF), reported | none | -0.11 to 1.02 | -0.05 to 1.06 | -0.31 to 0.89 | measured |
-| noise (aF), at 85 C | at most 300 | 219.6 | 248.1 | 197.3 | met |
+| test_response (%) | within 3 | -0.91 to -0.68 | -0.90 to -0.63 | -0.97 to -0.75 | met |
+| trim_residual (fF) | within 1.5 | -0.82 to 0.78 | -0.86 to 0.78 | -0.74 to 0.53 | met |
+| pretrim_offset (fF), reported | none | -0.57 to 0.03 | -0.44 to 0.11 | -0.75 to 0.00 | measured |
+| noise (aF), at 85 C | at most 300 | 220.5 | 249.3 | 198.1 | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | met |
 | model_gain, nonlinearity | within 0.3, 0.2 | | | | model not built |
 | flow_setup_slack, flow_hold_slack, flow_violations | 0 | | | | flow not built |
 
 The project's own rows hold the review cases in the same run: the gain error
-is -0.079% and +0.180% with the sensor's rest capacitance at 990 fF and 810 fF
-(tt), -0.043% at TRIM code +15 against a -24 fF imbalance (tt), -0.224% to
-+0.229% over three mismatch samples at ss, and -0.332% at the crossing of ff,
+is -0.063% and +0.158% with the sensor's rest capacitance at 990 fF and 810 fF
+(tt), -0.024% at TRIM code +15 against a -24 fF imbalance (tt), -0.174% to
++0.105% over three mismatch samples at ss, and -0.330% at the crossing of ff,
 85 C and 1.08 V. The bench sensor's charge agrees with an ideal 955 fF
 capacitor (row bench_sensor).
 
-At tt the typical run gives OUTP - OUTN = +0.5018 V at +1 g and -0.4913 V at
--1 g, with C_F = 265.8 fF from the extracted units and wiring between F and
-X. The 5 mV offset between the two (about 0.6 fF at the input) comes from
-the drawn osa and is removed by trim (doc/notes/osa-layout.md). The plots in
-doc/plots/ show the typical run and the three OSA steps of the first channel
-(schematic, before this corner pass) and the three drawn cells.
+At tt the typical run gives OUTP - OUTN = +0.4971 V at +1 g, +0.0001 V at
+0 g and -0.4968 V at -1 g, with C_F = 265.6 fF from the extracted units and
+wiring between F and X. The plots in doc/plots/ show the typical run and the
+three OSA steps of the first channel (schematic, before this corner pass) and
+the three drawn cells.
 
 ![typical run](doc/plots/typical.png)
 
-Still open after this pass, each recorded in doc/design_review.rst and
-doc/notes: the X common mode at the sampling edge is -2.0 mV at ss and
-+0.9 mV at ff against the 0.5 mV of the plan (extracted core); the loose
-transient numerics agree with the configuration's within 0.004% and 0.016% at
-tt and ff but 0.032% at ss (schematic); the output stack of the OTA cannot
-keep 50 mV above saturation at 0.31 V per side, and its NMOS cascodes are to
-be widened with their drawn row; the output common mode settles 23 mV below
-VCMO; and the noise bench's operating point does not converge at the ff,
-1.08 V, 85 C crossing.
+Two figures of the plan are missed after recorded attempts and stay in
+signoff/pending with their best values. The X common mode at the sampling
+edge is -0.23, -0.87 and +0.68 mV at tt, ss and ff against 0.5 mV (extracted
+core, same run); every gain row is met with it (doc/notes/cmfb-input-loop-charge.md).
+The output stack of the OTA cannot keep 50 mV above saturation at 0.31 V per
+side, which the arithmetic in doc/notes/ota-swing-margin.md shows no bias
+can reach. The output common mode settles 22 mV below VCMO at tt (0.578 V
+against 0.600 V), which no row bounds.
 
-The four sign-off runs together took 1247 s on 8 cores in that run and
-1984 s in a later clean-clone run of the same design (make check prints
-each), so the 30 minutes aimed at are not held by every run. One
-whole-channel transient (power-up and four frames) took 120 CPU seconds in
-the typical run at tt of the first and 151 in the second, and 92 to 152 CPU
-seconds across the gain runs of the first, with eight simulations sharing the
-machine, so the two CPU minutes aimed at are met by some runs and missed by
-others (open).
+The four sign-off runs together took 1158 s on 8 cores in that run (1068 s
+in the run before, on commit 1b4e901), against the 30 minutes aimed at. One
+whole-channel transient (power-up and four frames) took 102 CPU seconds in
+the typical run at tt, and 88 to 116 CPU seconds across the gain and test
+runs, with eight simulations sharing the machine; the two transients of a
+trim run took 188 to 235 (nine frames) and 119 to 137 CPU seconds. make
+check prints both budgets. The time went down from 1984 s because the bench
+clock now comes through a bridge with 1 ns edges instead of a pulse source,
+whose breakpoints cost a dozen time points at every edge
+(doc/notes/channel-numerics.md).
 
 ## 3 Use
 
@@ -124,7 +125,7 @@ test command: it builds everything from source (netlists, the sequencer and the
 drawn cells' layouts), runs the tcltest cases and the sequencer testbench, runs
 `signoff run` on every configuration in signoff/ (the drawn ota, cmfb and osa,
 then the channel), and prints the pending list, the duration of each run and
-the CPU seconds of each simulation of the channel's run.
+the CPU seconds of each simulation of the channel's run, with their budgets.
 
 The other commands are listed in the table below.
 
