@@ -77,7 +77,7 @@ osa drawn and extracted, bias and caparray as schematics).
      - medium
      - One transient holds both polarities in successive frames (gain at +55 fF and -55 fF, trim at +20 fF and -20 fF). The channel decks restore ngspice's truncation tolerance (doc/notes/trim-run-time.md).
      - make check prints the CPU time of every run of the sign-off run, and the duration of the run.
-     - The channel transients run four frames, and the bench clock comes through a bridge with 1 ns edges, whose edges set no breakpoints (doc/notes/channel-numerics.md). In the sign-off run the typical transient took 102 CPU seconds, the gain and test transients 88 to 116, and the 15 trim runs 188 to 235 CPU seconds for the die transient (nine frames) and 119 to 137 for the one at the corner, with eight simulations sharing the machine. The four sign-off runs together took 1158 s on 8 cores (make check's reports).
+     - The channel transients run four frames, and the bench clock comes through a bridge with 1 ns edges, whose edges set no breakpoints (doc/notes/channel-numerics.md). In the sign-off run the typical transient took 102 CPU seconds, the gain and test transients 88 to 116, and the 15 trim runs 188 to 235 CPU seconds for the die transient (nine frames) and 119 to 137 for the one at the corner, with eight simulations sharing the machine. The four sign-off runs together took 1158 s on 8 cores (make check's reports). A later clean-clone run of the same design took 1209 s, with the longest channel transient at 119.6 CPU seconds (gain at ss), so the two CPU minutes hold with little margin on a full machine; the typical transient alone takes 92.
    * - C1
      - An offset of the input common-mode amplifier (3 mV on an ff die) becomes a gain error of 0.23% that no row sees, because no capacitor stores it.
      - medium

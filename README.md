@@ -108,8 +108,12 @@ in the run before, on commit 1b4e901), against the 30 minutes aimed at. One
 whole-channel transient (power-up and four frames) took 102 CPU seconds in
 the typical run at tt, and 88 to 116 CPU seconds across the gain and test
 runs, with eight simulations sharing the machine; the two transients of a
-trim run took 188 to 235 (nine frames) and 119 to 137 CPU seconds. make
-check prints both budgets. The time went down from 1984 s because the bench
+trim run took 188 to 235 (nine frames) and 119 to 137 CPU seconds. The
+typical run alone took 92 CPU seconds. A clean-clone run of commit bc6f444,
+which changed only documents, gave the same figures in 1209 s, with the
+typical transient at 113 CPU seconds and the gain run at ss at 119.6, so the
+two CPU minutes hold with little margin when the machine is full. make check
+prints both budgets. The time went down from 1984 s because the bench
 clock now comes through a bridge with 1 ns edges instead of a pulse source,
 whose breakpoints cost a dozen time points at every edge
 (doc/notes/channel-numerics.md).
