@@ -69,15 +69,15 @@ proc linosa::gain::subckt_lines {path name} {
 }
 
 # ----------------------------------------------------------------------------
-# Feedback capacitor
+# MIM capacitors
 # ----------------------------------------------------------------------------
-# C_F of one side (P or N) in fF: the cap_cmim units between F and X of the
-# osa subcircuit in a netlist, at a capacitor corner (typ, bcs or wcs) and a
-# temperature in C, plus every plain capacitor between the same two nets.
+# Capacitance in fF between two nets of a subcircuit in a netlist, at a
+# capacitor corner (typ, bcs or wcs) and a temperature in C: the cap_cmim
+# units between them plus every plain capacitor between the same two nets.
 # The units are found by their nets, so the schematic and the extracted
-# layout read alike; an extracted netlist adds the wiring between F and X,
-# which is reset and charged with C_F.
-proc linosa::gain::cf_ff {netlist cap_corner temp_c {side P}} {
+# layout read alike. Returns the capacitance and the number of units; what
+# names the capacitor in errors.
+proc linosa::gain::cmim_ff {netlist subckt net_a net_b cap_corner temp_c {what capacitor}} {
     variable area_f_per_um2
     variable fringe_f_per_um
     variable tc1
@@ -86,19 +86,16 @@ proc linosa::gain::cf_ff {netlist cap_corner temp_c {side P}} {
     variable corner_scale
 
     if {![dict exists $corner_scale $cap_corner]} {
-        error "C_F: unknown capacitor corner \"$cap_corner\", expected one of [dict keys $corner_scale]"
+        error "$what: unknown capacitor corner \"$cap_corner\", expected one of [dict keys $corner_scale]"
     }
     if {![string is double -strict $temp_c] || abs($temp_c) > 1000} {
-        error "C_F: temperature \"$temp_c\" is not a number in C"
+        error "$what: temperature \"$temp_c\" is not a number in C"
     }
-    if {$side ni {P N}} {
-        error "C_F: unknown side \"$side\", expected P or N"
-    }
-    set pair [lsort [list F$side X$side]]
+    set pair [lsort [string toupper [list $net_a $net_b]]]
 
     set units {}
     set wiring 0.0
-    foreach line [subckt_lines $netlist osa] {
+    foreach line [subckt_lines $netlist $subckt] {
         set line [regsub -all {\s*=\s*} $line =]
         set words [regexp -all -inline {\S+} $line]
         set name [lindex $words 0]
@@ -118,28 +115,28 @@ proc linosa::gain::cf_ff {netlist cap_corner temp_c {side P}} {
         switch -glob -nocase -- $name {
             C* {
                 if {[llength $plain] != 1 || [catch {spice_number [lindex $plain 0]} value]} {
-                    error "C_F: capacitor $name has no plain value"
+                    error "$what: capacitor $name has no plain value"
                 }
                 set wiring [expr {$wiring + $value}]
                 continue
             }
             X* {}
             default {
-                error "C_F: $name between [join $pair { and }] is neither a capacitor nor a cap_cmim unit"
+                error "$what: $name between [join $pair { and }] is neither a capacitor nor a cap_cmim unit"
             }
         }
         if {![string equal -nocase [lindex $plain end] cap_cmim]} {
-            error "C_F: $name between [join $pair { and }] is not a cap_cmim unit"
+            error "$what: $name between [join $pair { and }] is not a cap_cmim unit"
         }
         foreach key {w l} {
             if {![dict exists $parameters $key]} {
-                error "C_F: $name has no $key"
+                error "$what: $name has no $key"
             }
             if {[catch {spice_number [dict get $parameters $key]} value]} {
-                error "C_F: $name $key $value"
+                error "$what: $name $key $value"
             }
             if {$value <= 0} {
-                error "C_F: $name $key is not positive"
+                error "$what: $name $key is not positive"
             }
             set size($key) [expr {$value * 1e6}]
         }
@@ -151,23 +148,34 @@ proc linosa::gain::cf_ff {netlist cap_corner temp_c {side P}} {
     }
 
     set count 0
-    foreach unit $units {
-        incr count [expr {int([lindex $unit 2])}]
-    }
-    if {$count != 6} {
-        error "C_F: netlist $netlist holds $count cap_cmim units between [join $pair { and }], expected 6"
-    }
-
     set area [expr {$area_f_per_um2 * [dict get $corner_scale $cap_corner]}]
     set delta [expr {$temp_c - $tnom}]
     set temperature [expr {1.0 + $tc1 * $delta + $tc2 * $delta * $delta}]
     set total 0.0
     foreach unit $units {
         lassign $unit width length multiplier
+        incr count [expr {int($multiplier)}]
         set total [expr {$total + $multiplier
                          * ($area * $width * $length + $fringe_f_per_um * 2.0 * ($width + $length))}]
     }
-    return [expr {($total * $temperature + $wiring) * 1e15}]
+    return [list [expr {($total * $temperature + $wiring) * 1e15}] $count]
+}
+
+# ----------------------------------------------------------------------------
+# Feedback capacitor
+# ----------------------------------------------------------------------------
+# C_F of one side (P or N) in fF: the six cap_cmim units between F and X of
+# the osa subcircuit, with the wiring between the two nets, which is reset
+# and charged with C_F in an extracted layout.
+proc linosa::gain::cf_ff {netlist cap_corner temp_c {side P}} {
+    if {$side ni {P N}} {
+        error "C_F: unknown side \"$side\", expected P or N"
+    }
+    lassign [cmim_ff $netlist osa F$side X$side $cap_corner $temp_c C_F] total count
+    if {$count != 6} {
+        error "C_F: netlist $netlist holds $count cap_cmim units between F$side and X$side, expected 6"
+    }
+    return $total
 }
 
 # Mean C_F of the two sides in fF, which sets the differential gain.
@@ -179,13 +187,6 @@ proc linosa::gain::cf_mean_ff {netlist cap_corner temp_c} {
 
 # ----------------------------------------------------------------------------
 # Gain error
-# Mean C_F of the two sides in fF, which sets the differential gain.
-proc linosa::gain::cf_mean_ff {netlist cap_corner temp_c} {
-    set plus  [cf_ff $netlist $cap_corner $temp_c P]
-    set minus [cf_ff $netlist $cap_corner $temp_c N]
-    return [expr {($plus + $minus) / 2.0}]
-}
-
 # ----------------------------------------------------------------------------
 # Gain error in percent of the usable normal frames at dC = c + d and c - d
 # (c the static imbalance center_ff, d the largest |dc_ff - c|) against the
