@@ -19,7 +19,7 @@ VDD_ff := 1.32
 .PHONY: all netlists build typical sim test trim check cpu-report crossings model logic flow
 all: build
 
-include mk/logic.mk mk/tcl.mk mk/plot.mk mk/layout.mk
+include mk/logic.mk mk/flow.mk mk/tcl.mk mk/plot.mk mk/layout.mk
 
 # ----------------------------------------------------------------------------
 # Netlists from the schematics
@@ -104,7 +104,7 @@ cpu-report:
 # ----------------------------------------------------------------------------
 # Parts not built yet
 # ----------------------------------------------------------------------------
-model logic flow:
+model:
 	@echo "make $@: this part of LINOSA is not built yet (listed in signoff/pending)"; exit 1
 
 # ----------------------------------------------------------------------------
