@@ -77,7 +77,7 @@ fixed-seed samples.
 | noise (aF), at 85 C | at most 300 | 220.5 | 249.3 | 198.1 | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | met |
 | model_gain, nonlinearity | within 0.3, 0.2 | | | | model not built |
-| flow_setup_slack, flow_hold_slack, flow_violations | 0 | | | | flow not built |
+| flow_setup_slack, flow_hold_slack, flow_violations | 0 | | | | met in the flow run below, not in this run |
 
 The project's own rows hold the review cases in the same run: the gain error
 is -0.063% and +0.158% with the sensor's rest capacitance at 990 fF and 810 fF
@@ -93,6 +93,28 @@ three OSA steps of the first channel (schematic, before this corner pass) and
 the three drawn cells.
 
 ![typical run](doc/plots/typical.png)
+
+The sequencer goes through the kit's stock OpenROAD-flow-scripts (platform
+ihp-sg13g2, sg13g2_stdcell) by flow/run.sh. The routed design is then timed
+by flow/measure.tcl with parasitics extracted by OpenRCX, a 5% derate and
+one Liberty corner loaded at a time. The table below gives the figures of
+`make logic` in a clean clone of commit 26dd80a with an empty HOME and two
+threads. `signoff sim signoff/linosa.toml flow --corner tt` gave the same
+figures and the same routed database.
+
+| figure | value |
+|---|---|
+| setup slack, slow corner (1.08 V, 125 C) | 29.49 ns |
+| hold slack, fast corner (1.32 V, -40 C) | 0.0996 ns |
+| routing and antenna violations | 0 |
+| cells, fillers excluded | 264 |
+| cell area | 3924.5 um2 (46% of the core) |
+| flow run time | 3.4 min (3.9 min in the signoff sim run) |
+
+The setup slack is large because half of the 62.5 ns period is given to the
+outside at every port. The hold slack sits at the flow's 0.1 ns repair
+margin. 27 of the cells are delay cells that the flow added for hold, most
+of them on the input paths, whose minimum delay is zero.
 
 Two figures of the plan are missed after recorded attempts and stay in
 signoff/pending with their best values. The X common mode at the sampling
@@ -144,12 +166,15 @@ The other commands are listed in the table below.
 | `make layout` | the drawn cells from their Magic scripts (layout/*.tcl) into build/layout |
 | `make pex` | the extracted netlists of the drawn cells in build/extracted, through `signoff extract` |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (crossings/crossings.toml, outside CI; doc/notes/crossings.md) |
-| `make model`, `make logic` | parts not built yet; each stops with a message |
+| `make logic` | sequencer testbench, then the flow and its figures |
+| `make flow` | the flow alone, into build/flow |
+| `make model` | part not built yet; stops with a message |
 
 ## 4 Tools
 
 LINOSA needs the tools below, as they are installed on the design machine.
-.ci/run installs the Debian packages it uses (make, patch, Tcl) when they are
+.ci/run installs the Debian packages it uses (make, patch, Tcl, GNU time and
+PyYAML) when they are
 missing, and fails when one of the others is missing.
 
 | tool | use |
@@ -161,6 +186,7 @@ missing, and fails when one of the others is missing.
 | Icarus Verilog 13 | sequencer testbench and co-simulation |
 | Tcl 8.6 with tcltest | measurement code and its tests |
 | gnuplot, KLayout's Python module | the plots only; not used by CI |
+| OpenROAD-flow-scripts in FLOW_HOME (platform ihp-sg13g2), with OpenROAD and Yosys | the sequencer's flow to a routed design, and its timing |
 | IHP SG13G2 PDK under PDK_ROOT | devices, models and standard cells |
 
 ## 5 Files
@@ -173,6 +199,7 @@ The repository holds sources only. Netlists, runs and reports go to build/.
 | layout/ | one Magic script for each drawn cell (ota, cmfb, osa) |
 | spice/ | top level and estimated wire loads |
 | rtl/, tb/ | sequencer and its Icarus testbench |
+| flow/ | the sequencer's flow settings, constraints, run script and measurement |
 | benches/ | ngspice decks, one for each row and the block benches |
 | tcl/ | measurement code (package linosa), the trim bench and the bench post-processing |
 | signoff/ | sign-off configurations of the channel and of each drawn cell, the locked limits and the pending list |
