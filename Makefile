@@ -19,7 +19,7 @@ VDD_ff := 1.32
 .PHONY: all netlists build typical sim test trim check cpu-report crossings model logic flow
 all: build
 
-include mk/logic.mk mk/model.mk mk/tcl.mk mk/plot.mk mk/layout.mk
+include mk/logic.mk mk/model.mk mk/flow.mk mk/tcl.mk mk/plot.mk mk/layout.mk
 
 # ----------------------------------------------------------------------------
 # Netlists from the schematics
@@ -100,12 +100,6 @@ cpu-report:
 	  printf '  %-48s %s\n' "$$(dirname $${log#build/signoff/linosa/spec/})" \
 	    "$$(grep -E '^cpu_(trim|corner)_s = ' $$log | tr '\n' ' ')"; \
 	done
-
-# ----------------------------------------------------------------------------
-# Parts not built yet
-# ----------------------------------------------------------------------------
-logic flow:
-	@echo "make $@: this part of LINOSA is not built yet (listed in signoff/pending)"; exit 1
 
 # ----------------------------------------------------------------------------
 # Crossings of the ranges, outside CI
