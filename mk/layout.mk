@@ -6,6 +6,7 @@ MAGIC_RC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_DIR   := build/layout
 LAYOUT_CELLS ?= $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUT_VIEWS := $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.mag)
+PYTHON       ?= $(or $(PYTHON_EXE),python3)
 
 # Each script draws its cell in the current folder and writes every cell it
 # made with `writeall force`; Magic runs in the layout folder so the
@@ -24,11 +25,12 @@ layout: $(LAYOUT_VIEWS)
 
 # Extracted netlists in build/extracted, through the match of each cell's
 # own configuration, and the same with each transistor's fingers merged for
-# the channel's transients.
+# the channel's transients. Ends with the size of each cell.
 pex: layout netlists
 	@for cell in $(LAYOUT_CELLS); do \
 	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
 	  tclsh tcl/merge_parallel.tcl build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
 	done
+	@$(PYTHON) tools/layout_size.py $(LAYOUT_CELLS:%=build/extracted/%.gds)
 
 .PHONY: layout pex
