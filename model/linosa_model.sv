@@ -25,28 +25,28 @@ module linosa_model (
   // --------------------------------------------------------------------------
   // Parameters
   // --------------------------------------------------------------------------
-  // Defaults are the design values at tt; the model bench passes every one
-  // from its block runs and the netlist at the corner.
+  // Defaults are the values that the model bench takes at tt from its block
+  // runs and the extracted netlist; the bench passes every one at its corner.
   real vdd        = 1.2;      // V
-  real a0_db      = 57.0;     // differential DC gain at the output CM level
-  real a_fs_db    = 56.0;     // the same at vod = fs_vod_v
+  real a0_db      = 57.9;     // differential DC gain at the output CM level
+  real a_fs_db    = 55.4;     // the same at vod = fs_vod_v
   real fs_vod_v   = 0.5;      // V, differential
-  real swing_v    = 0.9;      // V, differential open-loop limit
-  real tau2_ns    = 110.0;    // PH2 loop, 1/(2 pi f_c)
-  real tau1_ns    = 15.0;     // PH1N loop
-  real sc_step_mv = 0.0;      // differential step of B as S_C opens
-  real cmin_db    = 40.0;     // DC loop gain of the input common-mode loop
-  real cf_ff      = 264.0;
-  real cosa_ff    = 2000.0;
-  real ch_ff      = 500.0;
+  real swing_v    = 1.04;     // V, differential open-loop limit
+  real tau2_ns    = 75.6;     // PH2 loop, 1/(2 pi f_c)
+  real tau1_ns    = 11.6;     // PH1N loop
+  real sc_step_mv = -0.025;   // differential step of B as S_C opens
+  real cmin_db    = 31.3;     // DC loop gain of the input common-mode loop
+  real cf_ff      = 265.6;
+  real cosa_ff    = 2009.6;
+  real ch_ff      = 504.1;
   real cb_ff      = 200.0;    // input pair gate, per side
   real cl_ff      = 700.0;    // next stage, CMFB and wiring at O, per side
   real c0_ff      = 900.0;    // sensor rest capacitance
   real cpar_ff    = 2500.0;   // parasitic capacitance of each input
-  real ccm_ff     = 900.0;
-  real ctrim_ff   = 3.2;      // one trim unit
-  real ct_ff      = 44.0;
-  real cxo_ff     = 400.0;    // C_IC, switches and wiring at X
+  real ccm_ff     = 900.1;
+  real ctrim_ff   = 3.21;     // one trim unit
+  real ct_ff      = 43.95;
+  real cxo_ff     = 900.0;    // C_IC, sensing units, switches and wiring at X
   real cx, cxe, k;
 
   function automatic real take(string name, real value);

@@ -25,7 +25,7 @@ customMatch near near
 # An OTA of 240 dB that settles in 1 ps, an input common-mode loop of
 # 240 dB and no S_C step
 set ideal {a0_db 240 a_fs_db 240 tau2_ns 0.001 tau1_ns 0.001 cmin_db 240 sc_step_mv 0
-           vdd 1.2 cf_ff 264}
+           vdd 1.2 cf_ff 264 ct_ff 44}
 
 proc vod_of {parameters frames} {
     set record [linosa::model::run $::vvp $::folder run $parameters $frames]
@@ -48,7 +48,7 @@ test model-1.3 {the output follows VDD} -body {
 } -match near -result {0.55}
 
 test model-1.4 {a negative dC gives the same output of the other sign at the design gain} -body {
-    lassign [vod_of {} {{dc_ff 55} {dc_ff -55}}] plus minus
+    lassign [vod_of {sc_step_mv 0} {{dc_ff 55} {dc_ff -55}}] plus minus
     list [expr {$plus > 0.49}] [expr {abs($plus + $minus) < 1e-9}]
 } -result {1 1}
 
