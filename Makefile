@@ -84,21 +84,22 @@ check: build pex tcl-test logic-test
 
 # CPU seconds of every ngspice run of the last sign-off run: the analysis
 # time that ngspice prints after a deck's last analysis (the transient of a
-# channel bench), and the trim bench's own figures for its two transients.
+# channel bench), and the command benches' own figures for their transients
+# (two in trim, one in model).
 cpu-report:
 	@logs=$$(ls build/signoff/linosa/spec/*/*/run.log 2>/dev/null); \
 	[ -n "$$logs" ] || { echo "cpu-report: no run logs in build/signoff/linosa/spec"; exit 1; }; \
 	typical=$$(sed -n 's/^Total analysis time (seconds) = *//p' build/signoff/linosa/spec/typical/tt/run.log 2>/dev/null | tail -n 1); \
 	echo "whole-channel transient, typical at tt: $${typical:-not printed} CPU s (budget 120 s)"; \
-	echo "CPU seconds of each run (last analysis of a deck, both transients of trim):"; \
+	echo "CPU seconds of each run (last analysis of a deck, transients of trim and model):"; \
 	for log in $$logs; do \
 	  seconds=$$(sed -n 's/^Total analysis time (seconds) = *//p' $$log | tail -n 1); \
 	  printf '  %-48s %s\n' "$$(dirname $${log#build/signoff/linosa/spec/})" "$${seconds:-not printed}"; \
 	done; \
-	for log in build/signoff/linosa/spec/trim/*/command.log; do \
+	for log in build/signoff/linosa/spec/trim/*/command.log build/signoff/linosa/spec/model/*/command.log; do \
 	  [ -f "$$log" ] || continue; \
 	  printf '  %-48s %s\n' "$$(dirname $${log#build/signoff/linosa/spec/})" \
-	    "$$(grep -E '^cpu_(trim|corner)_s = ' $$log | tr '\n' ' ')"; \
+	    "$$(grep -E '^cpu_(trim|corner|channel)_s = ' $$log | tr '\n' ' ')"; \
 	done
 
 # ----------------------------------------------------------------------------
