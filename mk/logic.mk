@@ -7,6 +7,7 @@ RTL_DIR   := build/rtl
 RTL_SRC   := rtl/sequencer.sv
 COSIM_SRC := rtl/sequencer_cosim.sv
 TB_SRC    := tb/tb_sequencer.sv
+TB_MODEL  := model/linosa_model.sv
 TB_LOG    := $(RTL_DIR)/tb_sequencer.log
 
 # ----------------------------------------------------------------------------
@@ -16,9 +17,9 @@ $(RTL_DIR)/sequencer.vvp: $(COSIM_SRC) $(RTL_SRC)
 	@mkdir -p $(RTL_DIR)
 	$(IVERILOG) -g2012 -o $@ $(COSIM_SRC) $(RTL_SRC)
 
-$(RTL_DIR)/tb_sequencer.vvp: $(TB_SRC) $(RTL_SRC)
+$(RTL_DIR)/tb_sequencer.vvp: $(TB_SRC) $(TB_MODEL) $(RTL_SRC)
 	@mkdir -p $(RTL_DIR)
-	$(IVERILOG) -g2012 -o $@ $(TB_SRC) $(RTL_SRC)
+	$(IVERILOG) -g2012 -o $@ $(TB_SRC) $(TB_MODEL) $(RTL_SRC)
 
 # ----------------------------------------------------------------------------
 # Testbench runs

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// tb_sequencer.sv : self-checking Icarus testbench of the sequencer
+// tb_sequencer.sv : self-checking testbench of the sequencer and model
 // ----------------------------------------------------------------------------
 `timescale 1ns/1ps
 
@@ -17,6 +17,8 @@ module tb_sequencer;
   logic       rst, ph1, ph1n, ph2, exc_en, testp, testn, valid;
   logic [3:0] trimp, trimn;
   logic [15:0] observed;
+  real        dc_ff = 0.0;
+  real        outp, outn;
 
   int failures        = 0;
   int unknown_outputs = 0;
@@ -30,7 +32,25 @@ module tb_sequencer;
     .rst, .ph1, .ph1n, .ph2, .exc_en, .trimp, .trimn, .testp, .testn, .valid
   );
 
+  linosa_model model (
+    .rst, .ph1, .ph1n, .ph2, .exc_en, .trimp, .trimn, .testp, .testn,
+    .dc_ff, .outp, .outn
+  );
+
   assign observed = {rst, ph1, ph1n, ph2, exc_en, trimp, trimn, testp, testn, valid};
+
+  // --------------------------------------------------------------------------
+  // Bench sensor
+  // --------------------------------------------------------------------------
+  // A new dC is set in RST of every frame, as the channel benches set it. It
+  // steps through -55 to +55 fF in 5 fF steps, and moves by at least 35 fF
+  // from one frame to the next.
+  int sensor_frame = 0;
+
+  always @(posedge rst) begin
+    dc_ff = 5.0 * ((7 * sensor_frame) % 23) - 55.0;
+    sensor_frame++;
+  end
 
   // --------------------------------------------------------------------------
   // Frame table
@@ -142,8 +162,12 @@ module tb_sequencer;
     end
   endtask
 
+  function automatic bit is_number(real value);
+    return value == value && value - value == 0.0;
+  endfunction
+
   task automatic compare(string where);
-    int unknown = count_unknown(observed);
+    int unknown = count_unknown(observed) + !is_number(outp) + !is_number(outn);
     unknown_outputs += unknown;
     if (observed !== expected)
       fail($sformatf("%s, outputs %b, expected %b", where, observed, expected));
@@ -174,6 +198,60 @@ module tb_sequencer;
         fail("output moved at the sampling edge");
     end
   end
+
+  // --------------------------------------------------------------------------
+  // Output at the sampling edge
+  // --------------------------------------------------------------------------
+  // The ideal of a frame uses the pins that the reference model took in
+  // cycle 0 rather than the sequencer's registers, so that a pin registered
+  // late or on the wrong side still shows at the output.
+  int output_checks [2][2];
+  int polarity_checks [2];
+  int output_misses = 0;
+  real worst_error = 0.0;
+  real error_limit = 0.0;
+
+  function automatic real ideal_vod(bit test_mode, bit polarity, logic [4:0] code, real dc);
+    real charge;
+    if (test_mode)
+      charge = (polarity ? -2.0 : 2.0) * model.ct_ff * model.vdd;
+    else
+      charge = 2.0 * dc * model.vdd
+               + (code[4] ? -1.0 : 1.0) * code[3:0] * model.ctrim_ff * model.vdd;
+    return charge / model.cf_ff;
+  endfunction
+
+  // Gain of a single step, 1 - 1/(1 + A*beta) with beta of the PH2 loop
+  function automatic real one_step_gain();
+    real cx, cxe, beta, gain;
+    cx   = model.c0_ff + model.cpar_ff + model.ccm_ff + 15.0 * model.ctrim_ff
+           + model.ct_ff + model.cxo_ff;
+    cxe  = cx + model.cosa_ff * model.cb_ff / (model.cosa_ff + model.cb_ff);
+    beta = model.cosa_ff / (model.cosa_ff + model.cb_ff) * model.cf_ff / (cxe + model.cf_ff);
+    gain = 10.0 ** (model.a0_db / 20.0);
+    return 1.0 - 1.0 / (1.0 + gain * beta);
+  endfunction
+
+  task automatic check_sample();
+    real vod, wanted;
+    vod    = model.vod_now();
+    wanted = ideal_vod(model_test, model_pol, model_trim, dc_ff);
+    if (model_single) wanted *= one_step_gain();
+    error_limit = 0.005 * 2.0 * model.vdd * 55.0 / model.cf_ff;
+    output_checks[model_test][model_single]++;
+    if (model_test) polarity_checks[model_pol]++;
+    if (vod - wanted > worst_error) worst_error = vod - wanted;
+    if (wanted - vod > worst_error) worst_error = wanted - vod;
+    if (!is_number(vod - wanted))   worst_error = vod - wanted;
+    if (!(vod - wanted <= error_limit && wanted - vod <= error_limit)) begin
+      output_misses++;
+      fail($sformatf("vod %.2f mV, expected %.2f mV (test %b, single step %b, trim %b, dC %.0f fF)",
+                     1e3 * vod, 1e3 * wanted, model_test, model_single, model_trim, dc_ff));
+    end
+  endtask
+
+  always @(negedge valid)
+    if (checking && rst_n === 1'b1 && model_running) check_sample();
 
   // --------------------------------------------------------------------------
   // Order rules of a step
@@ -357,6 +435,15 @@ module tb_sequencer;
     case_reset_mid_frame();
 
     if (frame_count < 100) fail("too few frames ran");
+    for (int t = 0; t < 2; t++)
+      for (int s = 0; s < 2; s++)
+        if (output_checks[t][s] == 0)
+          fail($sformatf("no output check with test %0d and single step %0d", t, s));
+    foreach (polarity_checks[p])
+      if (polarity_checks[p] == 0) fail($sformatf("no output check of a test frame at polarity %0d", p));
+    $display("output checks = %0d, misses = %0d, worst error %.3f mV of %.3f mV",
+             output_checks[0][0] + output_checks[0][1] + output_checks[1][0]
+             + output_checks[1][1], output_misses, 1e3 * worst_error, 1e3 * error_limit);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish(0);
