@@ -44,11 +44,13 @@ module tb_sequencer;
   // --------------------------------------------------------------------------
   // A new dC is set in RST of every frame, as the channel benches set it. It
   // steps through -55 to +55 fF in 5 fF steps, and moves by at least 35 fF
-  // from one frame to the next.
-  int sensor_frame = 0;
+  // from one frame to the next, unless a case asks for a value of its own.
+  int  sensor_frame    = 0;
+  bit  sensor_directed = 0;
+  real sensor_next_ff  = 0.0;
 
   always @(posedge rst) begin
-    dc_ff = 5.0 * ((7 * sensor_frame) % 23) - 55.0;
+    dc_ff = sensor_directed ? sensor_next_ff : 5.0 * ((7 * sensor_frame) % 23) - 55.0;
     sensor_frame++;
   end
 
@@ -372,8 +374,22 @@ module tb_sequencer;
     run_frames(2);
   endtask
 
-  // Every pin moves at once, in each cycle of a frame in turn. The model
-  // applies the new pins from the next frame only.
+  // Full dC with full trim of the same sign gives the largest outputs, where
+  // the OTA gain has fallen most.
+  task automatic case_full_scale();
+    for (int i = 0; i < 4; i++) begin
+      go_to_cycle(63);
+      set_pins(0, i < 2, (i % 2) ? 5'b11111 : 5'b01111);
+      sensor_next_ff  = (i % 2) ? -55.0 : 55.0;
+      sensor_directed = 1;
+    end
+    go_to_cycle(63);
+    sensor_directed = 0;
+    set_pins(0, 0, 5'b00000);
+  endtask
+
+  // Every pin moves at once, in each cycle of a frame in turn. The reference
+  // model applies the new pins from the next frame only.
   task automatic case_pin_changes();
     for (int c = 0; c < 64; c++) begin
       set_pins(0, 0, 5'b00101);
@@ -413,6 +429,19 @@ module tb_sequencer;
     run_frames(2);
   endtask
 
+  // New pins at every falling clock edge, so that every frame runs on the
+  // setting of its own cycle 0 while the pins keep moving under it.
+  task automatic case_pin_churn(int frames);
+    int seed = 19;
+    repeat (64 * frames) begin
+      @(negedge clk);
+      set_pins($random(seed) & 1, $random(seed) & 1, 5'($random(seed)));
+    end
+    @(negedge clk);
+    set_pins(0, 0, 5'b00000);
+    run_frames(1);
+  endtask
+
   // --------------------------------------------------------------------------
   // Sequence
   // --------------------------------------------------------------------------
@@ -431,7 +460,9 @@ module tb_sequencer;
     case_single_step();
     case_test_mode();
     case_test_full_trim();
+    case_full_scale();
     case_pin_changes();
+    case_pin_churn(24);
     case_reset_mid_frame();
 
     if (frame_count < 100) fail("too few frames ran");
