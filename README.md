@@ -139,7 +139,7 @@ The other commands are listed in the table below.
 | `make test STEPS=1`, `make test STEPS=3` | production test mode at tt: test pair at alternating polarity, one or three steps; with both records it prints the loop gain that the tester infers |
 | `make trim` | the tester's trim procedure at tt and 27 C: trim step measured on the die, 5-bit code, residual |
 | `make netlists` | netlists from cells/*.sch |
-| `make logic-test`, `make tcl-test` | sequencer testbench in Icarus; tcltest cases of the measurement code |
+| `make logic-test`, `make tcl-test` | sequencer testbench around the real-number model in Icarus (about 40 s); tcltest cases of the measurement code |
 | `make plots` | the plots of doc/plots/ from a fresh typical run (needs gnuplot) |
 | `make layout` | the drawn cells from their Magic scripts (layout/*.tcl) into build/layout |
 | `make pex` | the extracted netlists of the drawn cells in build/extracted, through `signoff extract` |
