@@ -331,10 +331,10 @@ module linosa_model (
     outn = 0.5 * vdd + 0.5 * o;
   endfunction
 
-  // Outputs follow the settling on a 0.5 ns grid, which holds every clock
-  // edge of the 62.5 ns period.
+  // Outputs follow the settling on a 2.5 ns grid, which holds every clock
+  // edge of the 62.5 ns period; vod_now() gives the exact value at any time.
   always begin
-    #0.5;
+    #2.5;
     if (loop != NONE) begin
       advance();
       drive_outputs();

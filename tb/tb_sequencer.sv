@@ -223,14 +223,19 @@ module tb_sequencer;
     return charge / model.cf_ff;
   endfunction
 
-  // Gain of a single step, 1 - 1/(1 + A*beta) with beta of the PH2 loop
-  function automatic real one_step_gain();
-    real cx, cxe, beta, gain;
+  // Gain of a single step, 1 - 1/(1 + A*beta) with beta of the PH2 loop.
+  // The model's OTA holds an output v with the input (v + v^3/(3 vk^2))/A0,
+  // so A is its large-signal gain at the frame's output level.
+  function automatic real one_step_gain(real level);
+    real cx, cxe, beta, gain, inv_vk2;
     cx   = model.c0_ff + model.cpar_ff + model.ccm_ff + 15.0 * model.ctrim_ff
            + model.ct_ff + model.cxo_ff;
     cxe  = cx + model.cosa_ff * model.cb_ff / (model.cosa_ff + model.cb_ff);
     beta = model.cosa_ff / (model.cosa_ff + model.cb_ff) * model.cf_ff / (cxe + model.cf_ff);
-    gain = 10.0 ** (model.a0_db / 20.0);
+    inv_vk2 = (10.0 ** ((model.a0_db - model.a_fs_db) / 20.0) - 1.0)
+              / (model.fs_vod_v * model.fs_vod_v);
+    if (inv_vk2 < 0.0) inv_vk2 = 0.0;
+    gain = 10.0 ** (model.a0_db / 20.0) / (1.0 + level * level * inv_vk2 / 3.0);
     return 1.0 - 1.0 / (1.0 + gain * beta);
   endfunction
 
@@ -238,7 +243,7 @@ module tb_sequencer;
     real vod, wanted;
     vod    = model.vod_now();
     wanted = ideal_vod(model_test, model_pol, model_trim, dc_ff);
-    if (model_single) wanted *= one_step_gain();
+    if (model_single) wanted *= one_step_gain(wanted);
     error_limit = 0.005 * 2.0 * model.vdd * 55.0 / model.cf_ff;
     output_checks[model_test][model_single]++;
     if (model_test) polarity_checks[model_pol]++;
