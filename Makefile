@@ -15,6 +15,12 @@ AT     := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 VDD_tt := 1.2
 VDD_ss := 1.08
 VDD_ff := 1.32
+TEMP_tt := 27
+TEMP_ss := -40
+TEMP_ff := 85
+CAP_tt := typ
+CAP_ss := wcs
+CAP_ff := bcs
 
 .PHONY: all netlists build typical sim test trim check cpu-report crossings model logic flow
 all: build
@@ -51,7 +57,9 @@ test: build
 	signoff sim $(CONFIG) test --corner $(CORNER) --samples 0 --at single_step=$$single $(AT); \
 	status=$$?; \
 	cp build/signoff/linosa.sim.test/spec/test/*/frames.txt build/test/steps$(STEPS).frames || exit 1; \
-	tclsh tcl/test_report.tcl build/test $(or $(VDD),$(VDD_$(CORNER))) && exit $$status
+	cp build/signoff/linosa.sim.test/spec/test/*/cells.spice build/test/cells.spice || exit 1; \
+	tclsh tcl/test_report.tcl build/test $(or $(VDD),$(VDD_$(CORNER))) build/test/cells.spice \
+	  $(CAP_$(CORNER)) $(or $(TEMP),$(TEMP_$(CORNER))) && exit $$status
 
 trim: build
 	signoff sim $(CONFIG) trim --corner tt --samples 0

@@ -39,7 +39,7 @@ module linosa_model (
   real cf_ff      = 265.6;
   real cosa_ff    = 2009.6;
   real ch_ff      = 504.1;
-  real cb_ff      = 200.0;    // input pair gate, per side
+  real cb_ff      = 70.0;     // input pair gate and wiring at B, per side
   real cl_ff      = 700.0;    // next stage, CMFB and wiring at O, per side
   real c0_ff      = 900.0;    // sensor rest capacitance
   real cpar_ff    = 2500.0;   // parasitic capacitance of each input

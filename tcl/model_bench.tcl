@@ -20,28 +20,6 @@ namespace eval modelbench {
         pedestal {deck benches/pedestal.sp figures {sc_step_diff_mv}}
     }
 
-    # Capacitors read from the netlist: model name, cell and the two nets
-    variable capacitors {
-        cosa_ff  osa      BP XP
-        ch_ff    osa      HP ON
-        ccm_ff   caparray XP CMP
-        ct_ff    caparray XP TSP
-        ctrim_ff caparray XP TRP0
-    }
-
-    # Bench sensor and parasitic capacitance of channel.inc, and estimates
-    # of what no block run gives: the input pair's gate as in the pedestal
-    # bench, the next stage with the CMFB and wiring at O, and C_IC with the
-    # sensing units, switches and wiring at X. The last two only move the
-    # feedback factors and the first jump of PH2.
-    variable fixed {
-        c0_ff   900.0
-        cpar_ff 2500.0
-        cb_ff   200.0
-        cl_ff   700.0
-        cxo_ff  900.0
-    }
-
     variable environment {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CAP
                           SIGNOFF_TEMP SIGNOFF_VDD PDK_ROOT}
 }
@@ -91,22 +69,6 @@ proc modelbench::block {name header netlist vdd} {
         dict set figures $figure [linosa::noise::log_figure $name.log $figure]
     }
     return $figures
-}
-
-# Capacitors of the model in fF at the run's capacitor corner and
-# temperature
-proc modelbench::capacitors {netlist cap temp} {
-    variable capacitors
-    variable fixed
-    set result [dict create cf_ff [linosa::gain::cf_mean_ff $netlist $cap $temp]]
-    foreach {name cell net_a net_b} $capacitors {
-        lassign [linosa::gain::cmim_ff $netlist $cell $net_a $net_b $cap $temp $name] value count
-        if {$count == 0} {
-            error "$name: no cap_cmim unit between $net_a and $net_b in $cell"
-        }
-        dict set result $name $value
-    }
-    return [dict merge $result $fixed]
 }
 
 # ----------------------------------------------------------------------------
@@ -172,7 +134,7 @@ proc modelbench::run {} {
     foreach name {ota pm pedestal} {
         set figures [dict merge $figures [block $name $header $netlist $vdd]]
     }
-    set parameters [linosa::model::parameters $figures [capacitors $netlist $cap $temp] $vdd]
+    set parameters [linosa::model::parameters $figures [linosa::model::capacitors $netlist $cap $temp] $vdd]
     set cf [dict get $parameters cf_ff]
 
     # Model at +55 fF and -55 fF

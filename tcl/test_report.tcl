@@ -8,7 +8,6 @@ namespace eval testreport {
     # Design values, LINOSA architecture, section 3
     variable ct_ff  44.0
     variable cf_ff  264.0
-    variable beta   0.044
     variable steps  {1 3}
 }
 
@@ -19,11 +18,12 @@ proc testreport::figure {name value} {
 # Prints the figures of the records steps1.frames and steps3.frames found in
 # a folder: for each the response in V and its error against the design,
 # C_T/C_F from the three-step response, and where both exist epsilon, the
-# loop gain A*beta and the OTA gain A = A*beta/beta in dB.
-proc testreport::report {folder vdd} {
+# loop gain A*beta and the OTA gain A = A*beta/beta in dB. beta comes from
+# the die's capacitors (a dict as linosa::model::capacitors gives it),
+# which the OTA gain needs.
+proc testreport::report {folder vdd {capacitors {}}} {
     variable ct_ff
     variable cf_ff
-    variable beta
     variable steps
 
     linosa::frames::require_positive $vdd vdd "test report"
@@ -51,6 +51,11 @@ proc testreport::report {folder vdd} {
                      [lindex [dict get $responses 3] 0]] epsilon loop_gain
         figure epsilon $epsilon
         figure loop_gain $loop_gain
+        if {[dict size $capacitors] == 0} {
+            error "the OTA gain needs the die's capacitors for beta"
+        }
+        set beta [linosa::model::beta $capacitors]
+        figure beta $beta
         figure ota_gain_db [expr {20.0 * log10($loop_gain / $beta)}]
     }
     return
@@ -58,15 +63,21 @@ proc testreport::report {folder vdd} {
 
 # Runs as a report only when started as a script, so tests can source it.
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $::argv] < 1 || [llength $::argv] > 2} {
-        puts stderr "usage: tclsh tcl/test_report.tcl folder ?vdd?"
+    if {[llength $::argv] ni {1 2 5}} {
+        puts stderr "usage: tclsh tcl/test_report.tcl folder ?vdd? ?netlist cap temp?"
         exit 2
     }
-    lassign $::argv folder vdd
+    lassign $::argv folder vdd netlist cap temp
     if {$vdd eq ""} {
         set vdd 1.2
     }
-    if {[catch {testreport::report $folder $vdd} message]} {
+    if {[catch {
+        set capacitors {}
+        if {$netlist ne ""} {
+            set capacitors [linosa::model::capacitors $netlist $cap $temp]
+        }
+        testreport::report $folder $vdd $capacitors
+    } message]} {
         puts stderr "test_report.tcl: $message"
         exit 1
     }

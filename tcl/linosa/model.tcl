@@ -5,6 +5,68 @@ namespace eval linosa::model {
     variable names {vdd a0_db a_fs_db fs_vod_v swing_v tau2_ns tau1_ns sc_step_mv
                     cmin_db cf_ff cosa_ff ch_ff cb_ff cl_ff c0_ff cpar_ff ccm_ff
                     ctrim_ff ct_ff cxo_ff}
+
+    # Capacitors read from a netlist: model name, cell and the two nets
+    variable drawn {
+        cosa_ff  osa      BP XP
+        ch_ff    osa      HP ON
+        ccm_ff   caparray XP CMP
+        ct_ff    caparray XP TSP
+        ctrim_ff caparray XP TRP0
+    }
+
+    # The bench sensor and parasitic capacitance of the channel benches, and
+    # estimates of what no netlist gives: the input pair's gate at B (56 fF
+    # from an operating point of the transfer phase at tt) and its wiring,
+    # the next stage with the CMFB and wiring at O, and C_IC (0.5 pF) with
+    # the sensing units (0.3 pF) of cmfb, switches and wiring at X. The last
+    # three move only the feedback factors and the first jump of PH2.
+    variable fixed {
+        c0_ff   900.0
+        cpar_ff 2500.0
+        cb_ff   70.0
+        cl_ff   700.0
+        cxo_ff  900.0
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Capacitors
+# ----------------------------------------------------------------------------
+# Capacitors of the model in fF from a netlist at a capacitor corner and a
+# temperature, with the fixed values above.
+proc linosa::model::capacitors {netlist cap temp} {
+    variable drawn
+    variable fixed
+    set result [dict create cf_ff [linosa::gain::cf_mean_ff $netlist $cap $temp]]
+    foreach {name cell net_a net_b} $drawn {
+        lassign [linosa::gain::cmim_ff $netlist $cell $net_a $net_b $cap $temp $name] value count
+        if {$count == 0} {
+            error "$name: no cap_cmim unit between $net_a and $net_b in $cell"
+        }
+        dict set result $name $value
+    }
+    return [dict merge $fixed $result]
+}
+
+# Feedback factor of the transfer phase: C_F over the whole capacitance at
+# X, with C_OSA in series with the OTA input, behind the C_OSA divider.
+proc linosa::model::beta {capacitors} {
+    foreach name {cf_ff cosa_ff cb_ff c0_ff cpar_ff ccm_ff ctrim_ff ct_ff cxo_ff} {
+        if {![dict exists $capacitors $name]} {
+            error "feedback factor: capacitor $name is missing"
+        }
+        set value [dict get $capacitors $name]
+        if {![string is double -strict $value] || [catch {expr {$value + 0.0}}] || $value < 0} {
+            error "feedback factor: $name \"$value\" is not a capacitance in fF"
+        }
+        set $name $value
+    }
+    linosa::frames::require_positive $cf_ff cf_ff "feedback factor"
+    linosa::frames::require_positive $cosa_ff cosa_ff "feedback factor"
+    set cx [expr {double($c0_ff) + $cpar_ff + $ccm_ff + 15.0 * $ctrim_ff + $ct_ff + $cxo_ff}]
+    set series [expr {double($cosa_ff) * $cb_ff / ($cosa_ff + $cb_ff)}]
+    return [expr {double($cosa_ff) / ($cosa_ff + $cb_ff) * $cf_ff / ($cx + $series + $cf_ff)}]
 }
 
 # ----------------------------------------------------------------------------

@@ -177,4 +177,43 @@ test parameters-1.3 {a crossover of zero fails} -body {
     linosa::model::parameters $figures {} 1.2
 } -returnCodes error -match glob -result {*fc_phi2_mhz*}
 
+test capacitors-1.1 {capacitors from a netlist at the typical corner, with the fixed values} -body {
+    set values [linosa::model::capacitors [file join $root tests cases model_caps.spice] typ 27]
+    lmap name {cf_ff cosa_ff ch_ff ccm_ff ct_ff ctrim_ff cpar_ff} {dict get $values $name}
+} -match near -result {264.462 2001.016 500.254 900.112950 43.952 3.20775 2500}
+
+test capacitors-1.2 {the wcs corner scales the area term of the units by 1.1} -body {
+    set values [linosa::model::capacitors [file join $root tests cases model_caps.spice] wcs 27]
+    lmap name {cosa_ff ct_ff} {dict get $values $name}
+} -match near -result {2199.47152 48.26144}
+
+test capacitors-2.1 {a netlist without the trim unit fails} -setup {
+    set path [makeFile [string map {"XTRP0 XP TRP0" "XTRP0 XP TRP1"} \
+        [linosa::read_text [file join $root tests cases model_caps.spice] case]] no_trim.spice]
+} -body {
+    linosa::model::capacitors $path typ 27
+} -cleanup {
+    removeFile no_trim.spice
+} -returnCodes error -result {ctrim_ff: no cap_cmim unit between XP and TRP0 in caparray}
+
+# beta = C_OSA/(C_OSA + C_B) * C_F/(C_X + C_OSA*C_B/(C_OSA + C_B) + C_F)
+set beta_case {cf_ff 264 cosa_ff 2000 cb_ff 0 c0_ff 900 cpar_ff 2500 ccm_ff 900
+               ctrim_ff 0 ct_ff 44 cxo_ff 672}
+
+test beta-1.1 {feedback factor without and with a series capacitance at B} -body {
+    list [linosa::model::beta $beta_case] [linosa::model::beta [dict replace $beta_case cb_ff 2000]]
+} -match near -result {0.05 0.0210191083}
+
+test beta-1.2 {each trim unit counts fifteen times at X} -body {
+    linosa::model::beta [dict replace $beta_case ctrim_ff 1 cxo_ff 657]
+} -match near -result 0.05
+
+test beta-2.1 {a missing capacitor fails} -body {
+    linosa::model::beta [dict remove $beta_case ct_ff]
+} -returnCodes error -result {feedback factor: capacitor ct_ff is missing}
+
+test beta-2.2 {a garbled capacitor fails} -body {
+    linosa::model::beta [dict replace $beta_case cpar_ff 2.5p]
+} -returnCodes error -result {feedback factor: cpar_ff "2.5p" is not a capacitance in fF}
+
 cleanupTests

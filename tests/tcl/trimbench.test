@@ -417,13 +417,18 @@ steps3_response_error_pct = -1
 ct_over_cf = 0.165
 } -result {}
 
+# Capacitors with beta = 264/5280 = 0.05: no series capacitance at B, and
+# 5016 fF at X
+set capacitors {cf_ff 264 cosa_ff 2000 cb_ff 0 c0_ff 900 cpar_ff 2500 ccm_ff 900
+                ctrim_ff 0 ct_ff 44 cxo_ff 672}
+
 test report-1.2 {both records: epsilon, loop gain and OTA gain} -setup {
     set folder [makeDirectory report_both]
-    # epsilon 0.1: r1 = 0.4*0.9, r3 = 0.4*0.999
+    # epsilon 0.1: r1 = 0.4*0.9, r3 = 0.4*0.999; A = 9/0.05 = 180
     write_record [file join $folder steps1.frames] [test_rows 0.36 6]
     write_record [file join $folder steps3.frames] [test_rows 0.3996 6]
 } -body {
-    testreport::report $folder 1.2
+    testreport::report $folder 1.2 $capacitors
 } -cleanup {
     removeDirectory report_both
 } -output {steps1_response_v = 0.36
@@ -433,8 +438,20 @@ steps3_response_error_pct = -0.1
 ct_over_cf = 0.1665
 epsilon = 0.1
 loop_gain = 9
-ota_gain_db = 46.2158
+beta = 0.05
+ota_gain_db = 45.1055
 } -result {}
+
+test report-1.4 {both records without the die's capacitors fail at the OTA gain} -setup {
+    set folder [makeDirectory report_no_caps]
+    write_record [file join $folder steps1.frames] [test_rows 0.36 6]
+    write_record [file join $folder steps3.frames] [test_rows 0.3996 6]
+} -body {
+    testreport::report $folder 1.2
+} -cleanup {
+    removeDirectory report_no_caps
+} -returnCodes error -match glob -output {*loop_gain = 9
+} -result {the OTA gain needs the die's capacitors for beta}
 
 test report-1.3 {VDD scales the design response} -setup {
     set folder [makeDirectory report_vdd]
