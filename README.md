@@ -158,17 +158,17 @@ The other commands are listed in the table below.
 | command | what it does |
 |---|---|
 | `make sim BENCH=gain CORNER=ss VDD=1.08 TEMP=-40` | one bench at one corner (VDD and TEMP are optional) |
-| `make test STEPS=1`, `make test STEPS=3` | production test mode at tt: test pair at alternating polarity, one or three steps; with both records it prints the loop gain that the tester infers |
+| `make test STEPS=1`, `make test STEPS=3` | production test mode at tt: test pair at alternating polarity, one or three steps; with both records it prints the loop gain that the tester infers and the OTA gain, with beta from the die's capacitors in the run's netlist |
 | `make trim` | the tester's trim procedure at tt and 27 C: trim step measured on the die, 5-bit code, residual |
 | `make netlists` | netlists from cells/*.sch |
-| `make logic-test`, `make tcl-test` | sequencer testbench around the real-number model in Icarus (about 40 s); tcltest cases of the measurement code |
+| `make logic-test`, `make tcl-test` | sequencer testbench around the real-number model in Icarus (about 12 s); tcltest cases of the measurement code and the model |
 | `make plots` | the plots of doc/plots/ from a fresh typical run (needs gnuplot) |
 | `make layout` | the drawn cells from their Magic scripts (layout/*.tcl) into build/layout |
-| `make pex` | the extracted netlists of the drawn cells in build/extracted, through `signoff extract` |
+| `make pex` | the extracted netlists of the drawn cells in build/extracted, through `signoff extract`, and the size of each cell |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (crossings/crossings.toml, outside CI; doc/notes/crossings.md) |
 | `make logic` | sequencer testbench, then the flow and its figures |
 | `make flow` | the flow alone, into build/flow |
-| `make model` | part not built yet; stops with a message |
+| `make model` | the model bench at one corner (CORNER, VDD and TEMP as for `make sim`): block runs, the real-number model and the whole channel on the extracted core, with the figures of rows model_gain and nonlinearity |
 
 ## 4 Tools
 
@@ -183,7 +183,7 @@ missing, and fails when one of the others is missing.
 | ngspice 45 with d_cosim and ivlng | every bench; the sequencer runs in Icarus inside the transistor runs |
 | xschem | netlists of the leaf cells |
 | Magic 8.3, Netgen and KLayout | layout of the drawn cells, their extraction, LVS and DRC (run by `signoff`) |
-| Icarus Verilog 13 | sequencer testbench and co-simulation |
+| Icarus Verilog 13 | sequencer testbench, real-number model and co-simulation |
 | Tcl 8.6 with tcltest | measurement code and its tests |
 | gnuplot, KLayout's Python module | the plots only; not used by CI |
 | OpenROAD-flow-scripts in FLOW_HOME (platform ihp-sg13g2), with OpenROAD and Yosys | the sequencer's flow to a routed design, and its timing |
@@ -199,9 +199,10 @@ The repository holds sources only. Netlists, runs and reports go to build/.
 | layout/ | one Magic script for each drawn cell (ota, cmfb, osa) |
 | spice/ | top level and estimated wire loads |
 | rtl/, tb/ | sequencer and its Icarus testbench |
+| model/ | real-number SystemVerilog model of the channel and its frame runner |
 | flow/ | the sequencer's flow settings, constraints, run script and measurement |
 | benches/ | ngspice decks, one for each row and the block benches |
-| tcl/ | measurement code (package linosa), the trim bench and the bench post-processing |
+| tcl/ | measurement code (package linosa), the trim and model benches and the bench post-processing |
 | signoff/ | sign-off configurations of the channel and of each drawn cell, the locked limits and the pending list |
 | crossings/ | configuration of the crossing runs |
 | tests/ | tcltest cases, their inputs and the planted faults |
