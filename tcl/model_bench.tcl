@@ -99,21 +99,13 @@ proc modelbench::sweep_frames {} {
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
-proc modelbench::figure {name value} {
-    puts [format "%s = %.6g" $name $value]
-}
-
 proc modelbench::run {} {
     variable root
     variable runner
     variable environment
     variable sensor_ff
 
-    foreach name $environment {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {
-            error "environment variable $name is not set"
-        }
-    }
+    trimbench::require_environment $environment
     set folder  [file normalize $::env(SIGNOFF_DIR)]
     set header  [file normalize $::env(SIGNOFF_HEADER)]
     set netlist [file normalize $::env(SIGNOFF_NETLIST)]
@@ -163,13 +155,7 @@ proc modelbench::run {} {
     set inl [linosa::model::inl_pct $points [expr {2.0 * $ideal * $sensor_ff}]]
 
     # Whole channel at +55 fF and -55 fF in one transient
-    set target [lindex [trimbench::cosim_model [trimbench::inline [file join $root $trimbench::fixture]] \
-        $trimbench::cosim_link] 1]
-    if {![file isfile $target]} {
-        error "$target does not exist (make build/rtl/sequencer.vvp)"
-    }
-    file delete $trimbench::cosim_link
-    file link -symbolic $trimbench::cosim_link $target
+    trimbench::link_sequencer
     trimbench::write_file channel.sp [trimbench::deck "whole channel at +55 fF and -55 fF" \
         $schedule $header $netlist $library [list vdd $vdd]]
     set cpu [trimbench::simulate channel]
@@ -178,15 +164,15 @@ proc modelbench::run {} {
     set channel_error [linosa::gain::error_pct $kept $cf $vdd]
 
     foreach name {a0_db a_fs_db tau2_ns tau1_ns sc_step_mv cmin_db cf_ff cosa_ff ch_ff ccm_ff} {
-        figure $name [dict get $parameters $name]
+        trimbench::figure $name [dict get $parameters $name]
     }
-    figure frames_discarded $discarded
-    figure frames_discarded $channel_discarded
-    figure model_gain_error_pct $model_error
-    figure channel_gain_error_pct $channel_error
-    figure gain_diff_pct [linosa::model::diff_pct $model_error $channel_error]
-    figure inl_pct $inl
-    figure cpu_channel_s $cpu
+    trimbench::figure frames_discarded $discarded
+    trimbench::figure frames_discarded $channel_discarded
+    trimbench::figure model_gain_error_pct $model_error
+    trimbench::figure channel_gain_error_pct $channel_error
+    trimbench::figure gain_diff_pct [linosa::model::diff_pct $model_error $channel_error]
+    trimbench::figure inl_pct $inl
+    trimbench::figure cpu_channel_s $cpu
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -405,20 +405,36 @@ proc trimbench::figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-proc trimbench::run {} {
-    variable root
-    variable fixture
-    variable environment
-    variable stdcells
-    variable cosim_link
-    variable die_temp
-    variable die_vdd
-
-    foreach name $environment {
+# Fails unless every variable of names is set in the environment.
+proc trimbench::require_environment {names} {
+    foreach name $names {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "environment variable $name is not set"
         }
     }
+}
+
+# Links the compiled sequencer that the fixture's d_cosim model names into
+# the current folder.
+proc trimbench::link_sequencer {} {
+    variable root
+    variable fixture
+    variable cosim_link
+    set target [lindex [cosim_model [inline [file join $root $fixture]] $cosim_link] 1]
+    if {![file isfile $target]} {
+        error "$target does not exist (make build/rtl/sequencer.vvp)"
+    }
+    file delete $cosim_link
+    file link -symbolic $cosim_link $target
+}
+
+proc trimbench::run {} {
+    variable environment
+    variable stdcells
+    variable die_temp
+    variable die_vdd
+
+    require_environment $environment
     set folder  [file normalize $::env(SIGNOFF_DIR)]
     set header  [file normalize $::env(SIGNOFF_HEADER)]
     set netlist [file normalize $::env(SIGNOFF_NETLIST)]
@@ -430,13 +446,7 @@ proc trimbench::run {} {
     }
     cd $folder
 
-    # Sequencer link
-    set target [lindex [cosim_model [inline [file join $root $fixture]] $cosim_link] 1]
-    if {![file isfile $target]} {
-        error "$target does not exist (make build/rtl/sequencer.vvp)"
-    }
-    file delete $cosim_link
-    file link -symbolic $cosim_link $target
+    link_sequencer
 
     # Die at 27 C and 1.2 V
     set die_schedule [die_schedule]
