@@ -34,8 +34,8 @@ osa drawn and extracted, bias and caparray as schematics).
      - An ideal gain taken from the nominal 264 fF makes a perfect channel read -8.9% at ss and +10.9% at ff, because the sensor is not cap_cmim.
      - high
      - The reference takes C_F from the drawn units in the netlist with the corner's cap_cmim model (area term, 40 aF/um of perimeter, temperature coefficients) and prints it as c_f_ff.
-     - linosa::gain::cf_ff and its tcltest cases (tests/tcl/gain.test); gain and typical benches print c_f_ff.
-     - c_f_ff 265.6 fF at tt, 291.4 fF at ss, 239.8 fF at ff, units and F-to-X wiring of the extracted osa (sign-off run). The tcltest cases pass.
+     - linosa::gain::cf_ff and its tcltest cases (tests/tcl/gain.test); gain and typical benches print c_f_ff, and the model bench takes the same C_F for the model and prints it as cf_ff.
+     - c_f_ff 265.6 fF at tt, 291.4 fF at ss, 239.8 fF at ff, units and F-to-X wiring of the extracted osa (sign-off run), and the same in the model bench. The tcltest cases pass.
    * - R3
      - A 3.2 fF trim unit gives 1.45 fF steps and 21.8 fF of range at cap bcs, so a code computed with the nominal 1.6 fF step leaves 2.2 fF at ss.
      - high
