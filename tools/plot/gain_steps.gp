@@ -1,13 +1,13 @@
 # ----------------------------------------------------------------------------
 # gain_steps.gp : output of each OSA step against the ideal
 # ----------------------------------------------------------------------------
-# Called by typical.sh with steps and output set.
+# Called by typical.sh with steps, output and design set.
 load steps.'.gp'
 data = steps.'.dat'
 
 set terminal pngcairo size 800,420 font 'sans,9' linewidth 1
 set output output
-set multiplot layout 1,2 title sprintf("typical bench at tt (1.2 V, 27 C), from the schematic: +1 g frame (+55 fF), output at the end of each PH2")
+set multiplot layout 1,2 title sprintf("typical bench at tt (1.2 V, 27 C), extracted core, design %s: +1 g frame (+55 fF), output at the end of each PH2", design) noenhanced
 
 set xrange [-0.4:2.6]
 set xtics ('step 0' 0, 'step 1' 1, 'step 2' 2)

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # typical.gp : channel outputs and OSA steps of the typical run
 # ----------------------------------------------------------------------------
-# Called by typical.sh with waves, steps and output set.
+# Called by typical.sh with waves, steps, output and design set.
 load steps.'.gp'
 
 half    = 0.6
@@ -11,7 +11,7 @@ error_mv = '(($2 - $3) - ideal_v) * 1e3'
 
 set terminal pngcairo size 800,560 font 'sans,9' linewidth 1
 set output output
-set multiplot title "typical bench at tt (1.2 V, 27 C), from the schematic: +1 g, 0 g and -1 g frames"
+set multiplot title sprintf("typical bench at tt (1.2 V, 27 C), extracted core (ota, cmfb, osa drawn), design %s: +1 g, 0 g and -1 g frames", design) noenhanced
 
 # ----------------------------------------------------------------------------
 # Outputs over the run

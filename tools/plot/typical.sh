@@ -5,7 +5,7 @@
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 
-for command in signoff ngspice tclsh gnuplot; do
+for command in signoff ngspice tclsh gnuplot git; do
   command -v "$command" >/dev/null || { echo "typical.sh: $command not found"; exit 1; }
 done
 
@@ -13,6 +13,7 @@ tool=tools/plot
 out=build/plots/typical
 run=$out/spec/typical/tt
 plots=doc/plots
+design=$(git describe --always --dirty)
 
 # ----------------------------------------------------------------------------
 # Bench through signoff
@@ -21,6 +22,16 @@ mkdir -p build/plots "$plots"
 signoff sim signoff/linosa.toml typical --corner tt --out "$out" | tee build/plots/typical.log \
   || { echo "typical.sh: the typical bench failed, see build/plots/typical.log"; exit 1; }
 test -f "$run/run.sp" || { echo "typical.sh: signoff left no $run/run.sp"; exit 1; }
+
+# The plot titles say extracted core, so no drawn cell may have run from its
+# schematic.
+schematics=$(sed -n 's/^Not a sign-off\. Schematic of \(.*\); runs in .*/\1/p' build/plots/typical.log)
+[ -n "$schematics" ] || { echo "typical.sh: build/plots/typical.log names no schematic cells"; exit 1; }
+for cell in ota cmfb osa; do
+  case ", $schematics," in
+    *", $cell,"*) echo "typical.sh: $cell ran from its schematic"; exit 1 ;;
+  esac
+done
 
 # ----------------------------------------------------------------------------
 # Waveforms from a copy of the run deck
@@ -55,9 +66,9 @@ test -s "$run/waves.txt" || { echo "typical.sh: waveform run wrote no $run/waves
 tclsh "$tool/steps.tcl" "$run/waves.txt" "$run/cells.spice" 1.2 \
   build/plots/steps.dat build/plots/steps.gp
 
-gnuplot -e "waves='$run/waves.txt'; steps='build/plots/steps'; output='$plots/typical.png'" \
+gnuplot -e "waves='$run/waves.txt'; steps='build/plots/steps'; output='$plots/typical.png'; design='$design'" \
   "$tool/typical.gp"
-gnuplot -e "steps='build/plots/steps'; output='$plots/gain_steps.png'" \
+gnuplot -e "steps='build/plots/steps'; output='$plots/gain_steps.png'; design='$design'" \
   "$tool/gain_steps.gp"
 
 ls -l "$plots/typical.png" "$plots/gain_steps.png"
