@@ -5,13 +5,18 @@ PLOT_TOOL   := tools/plot
 MODEL_SWEEP ?= build/model/sweep.txt
 MODEL_RUN   ?= $(MODEL_SWEEP)
 
-# Needs gnuplot, which CI does not install. The typical bench runs twice
-# (signoff, then its copy with waveforms), about five minutes of one core.
-# The gain bench at three corners runs 15 whole-channel transients and the
-# noise bench three operating points, on two cores for about 20 minutes.
+# Needs gnuplot and KLayout's Python module, which CI does not install. The
+# typical bench runs twice (signoff, then its copy with waveforms), about
+# five minutes of one core. The gain bench at three corners runs 15
+# whole-channel transients and the noise bench three operating points, on
+# two cores for about 20 minutes.
 plots: build pex
 	$(PLOT_TOOL)/typical.sh
 	$(PLOT_TOOL)/corners.sh
+	@test -n "$(PYTHON_EXE)" || { echo "plots: PYTHON_EXE is not set"; exit 1; }
+	for cell in $(LAYOUT_CELLS); do \
+	  $(PYTHON_EXE) $(PLOT_TOOL)/layout_png.py build/extracted/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; \
+	done
 
 # Output of the real-number model against acceleration, from the sweep file
 # that the model bench writes (MODEL_SWEEP) and the name of its run
