@@ -39,6 +39,9 @@ top level (spice/linosa.spice). Every net marked +/- is a pair.
 
 ## 2 Results
 
+The datasheet (doc/datasheet.md) collects these figures with the pins, the
+frame timing, production test, trim and layout.
+
 The channel is signed off with its core drawn: ota, cmfb and osa are laid
 out in Magic (layout/) and every channel bench simulates their extracted
 netlists (capacitance only, each transistor's fingers merged), while bias,
@@ -140,7 +143,8 @@ The other commands are listed in the table below.
 | `make trim` | the tester's trim procedure at tt and 27 C: trim step measured on the die, 5-bit code, residual |
 | `make netlists` | netlists from cells/*.sch |
 | `make logic-test`, `make tcl-test` | sequencer testbench in Icarus; tcltest cases of the measurement code |
-| `make plots` | the plots of doc/plots/ from a fresh typical run (needs gnuplot) |
+| `make plots` | the plots of doc/plots/ from fresh typical, gain and noise runs and the extracted layouts (needs gnuplot and KLayout's Python module) |
+| `make model-plot MODEL_SWEEP=FILE` | the model's output against acceleration from the model bench's sweep file (needs gnuplot) |
 | `make layout` | the drawn cells from their Magic scripts (layout/*.tcl) into build/layout |
 | `make pex` | the extracted netlists of the drawn cells in build/extracted, through `signoff extract` |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (crossings/crossings.toml, outside CI; doc/notes/crossings.md) |
@@ -178,4 +182,4 @@ The repository holds sources only. Netlists, runs and reports go to build/.
 | signoff/ | sign-off configurations of the channel and of each drawn cell, the locked limits and the pending list |
 | crossings/ | configuration of the crossing runs |
 | tests/ | tcltest cases, their inputs and the planted faults |
-| doc/ | design review table, design notes and plots |
+| doc/ | datasheet, design review table, design notes and plots |
