@@ -12,7 +12,7 @@ set multiplot layout 1,2 title sprintf("typical bench at tt (1.2 V, 27 C), extra
 set xrange [-0.4:2.6]
 set xtics ('step 0' 0, 'step 1' 1, 'step 2' 2)
 set grid lc rgb '#dddddd'
-set key bottom right
+set key right center
 
 # ----------------------------------------------------------------------------
 # Output against the ideal

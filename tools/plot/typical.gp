@@ -28,11 +28,14 @@ set yrange [0:1.2]
 set ytics 0.2
 set grid lc rgb '#dddddd'
 set key bottom right horizontal
-do for [k = 2:frame_count - 1] {
+# Frames before the +1 g frame settle the common mode and get no label
+do for [k = 0:frame_count - 1] {
     t = value(sprintf('valid_us_%d', k))
     g = value(sprintf('g_%d', k))
-    set arrow from t, graph 0 to t, graph 1 nohead lc rgb '#999999' dt 2
-    set label (g == 0 ? '0 g' : sprintf('%+d g', g)) at t - 2.0, graph 0.93 center
+    if (t > frame_end_us - 0.01) {
+        set arrow from t, graph 0 to t, graph 1 nohead lc rgb '#999999' dt 2
+        set label (g == 0 ? '0 g' : sprintf('%+d g', g)) at t - 2.0, graph 0.93 center
+    }
 }
 plot waves using ($1 * 1e6):2 with lines lc rgb '#1f4e9a' title 'OUTP', \
      waves using ($1 * 1e6):3 with lines lc rgb '#c0392b' title 'OUTN', \
