@@ -1,0 +1,359 @@
+# LINOSA capacitance-to-voltage readout channel
+
+## 1 Description
+
+LINOSA is a fully differential capacitance-to-voltage readout channel for the
+MEMS accelerometer of a wearable sensor hub. It is one channel in IHP SG13G2
+on 1.2 V sg13_lv devices, with a single supply of 1.08 V to 1.32 V from -40 C
+to 85 C. A 16 MHz clock gives a frame of 64 cycles, and every frame ends in
+one differential output sample, so the channel delivers 250 kS/s.
+
+The channel excites the proof mass with a full-supply step and integrates the
+charge of each electrode on a feedback capacitor C_F, so its gain is
+ratiometric. Each output side moves by VDD·ΔC/C_F, which is 0.25 V at 55 fF
+(1 g) with the 264 fF of C_F. A folded-cascode OTA of modest gain reaches a
+gain error well below 0.5% with 2.5 pF of parasitic capacitance on each sensor
+input, because every output sample is the last of three correlated
+double-sampling steps of oversampling successive approximation (OSA). In each
+step a calibration capacitor C_OSA with a hold capacitor C_H stores the
+previous step's 1/(Aβ) error and cancels it in the next transfer, so the error
+falls by ε = 1/(1 + Aβ) in every step. The C_OSA switch closes on a nested
+phase during which no other switch moves. The technique follows "Differential
+Capacitive Readout Circuit using Oversampling Successive Approximation
+Technique" (IEEE Transactions on Circuits and Systems I, 2018), sections II.A
+and II.B.
+
+An input common-mode loop holds the mean of the two summing nodes at its reset
+level during the transfer, so that common-mode charge from the sensor's rest
+capacitance or a one-sided trim code does not reach the gain. A capacitive
+trim array cancels a sensor imbalance of up to ±20 fF, and a test capacitor
+pair lets a tester read the loop gain and C_T/C_F without moving the sensor.
+
+The channel contains five analog leaf cells, a SystemVerilog sequencer and a
+SPICE top level, as the block diagram below shows. The OTA, the CMFB and the
+OSA network are drawn in Magic. Every net marked +/- is a pair.
+
+```
+                 +------------+  X+/-   +-------------+  B+/-   +-----------+  O+/-
+  EXC  <---------|  caparray  |----+----|     osa     |-------->|    ota    |---+----> OUTP
+  INP  o---------|  C_CM trim |    |    | C_F  C_OSA  |         |  folded   |   |      OUTN
+  INN  o---------|  test pair |    |    | C_H  S_C    |<--------|  cascode  |<+ |
+                 +------------+    |    +-------------+   O+/-  +-----------+ | |
+                       ^           |           ^                      CMC     | |
+                       |           |           |                  +--------+  | |
+                       |           +-----------|----------------->|  cmfb  |<-+-+
+                       |                       |                  | output |
+  CLK  o--->+-----------+                      |                  | and X  |
+  RST_N o-->| sequencer |----------------------+------------------+--------+-----> VALID
+  TEST o--->|   (RTL)   | EXC_EN TRIMP/N TESTP/N   RST PH1 PH1N PH2
+  TRIM o--->+-----------+
+                          bias: VBP VBPC VBN VBNC to ota and cmfb, VCMI and VCMO
+```
+
+## 2 Pins
+
+The pins of the channel are listed in the table below. Digital pins swing
+between VSS and VDD.
+
+| pin | direction | description |
+|---|---|---|
+| VDD | supply | 1.08 V to 1.32 V |
+| VSS | supply | ground |
+| CLK | input | 16 MHz clock, one frame every 64 rising edges |
+| RST_N | input | active-low reset, which holds RST high and restarts the frame |
+| TEST | input | production test mode, see section 5.1 |
+| SINGLE_STEP | input | runs only the third OSA step of each frame, for the one-step test result |
+| TRIM[4:0] | input | trim code in sign and magnitude, TRIM[4] selects the side |
+| EXC | output | excitation of the proof mass, a step from VSS to VDD in every transfer phase |
+| INP, INN | analog input | sensor electrodes, the summing nodes X+ and X- |
+| OUTP, OUTN | analog output | differential output, valid at the falling edge of VALID |
+| VALID | output | high in cycle 62 of every frame |
+
+The frame counter starts on the second rising edge of CLK after RST_N rises.
+TEST, SINGLE_STEP and TRIM are registered at the clock edge that starts cycle
+0, so a change acts from the next frame on and a whole frame runs on one
+setting. The first output after a change of these pins must be discarded.
+
+## 3 Frame timing
+
+The sequencer runs the frame below on the rising edge of CLK. One cycle is
+62.5 ns. The three OSA steps k = 0, 1 and 2 start at cycles 4, 24 and 44
+(step = 4 + 20k). The table gives the phases of one frame as the sequencer
+generates them.
+
+| cycles | RST | PH1 | PH1N | PH2 | EXC_EN | action |
+|---|---|---|---|---|---|---|
+| 0 | 0 | 0 | 0 | 0 | 0 | gap, pins registered |
+| 1 to 3 | 1 | 0 | 0 | 0 | 0 | every plate to its reference, outputs shorted, CMFB refreshed |
+| step + 0 | 0 | 1 | 0 | 0 | 1 (0 in step 0) | X to VCMI, C_F reset |
+| step + 1 | 0 | 1 | 0 | 0 | 0 | excitation falls while X is held |
+| step + 2 to 4 | 0 | 1 | 1 | 0 | 0 | C_H closes the loop, C_OSA charges |
+| step + 5 | 0 | 1 | 0 | 0 | 0 | S_C opens before anything else moves |
+| step + 6 | 0 | 0 | 0 | 0 | 0 | gap |
+| step + 7 to 18 | 0 | 0 | 0 | 1 | 1 | excitation and C_F together, transfer of 750 ns |
+| step + 19 | 0 | 0 | 0 | 0 | 1 | gap in steps 0 and 1, PH2 stays high in step 2 (cycle 63) |
+
+VALID is high in cycle 62, and the output is sampled at the clock edge that
+ends it. Nothing switches at that edge, because PH2 of the third step lasts
+until the end of cycle 63.
+
+The order within a step is fixed by the following rules, which the
+sequencer's testbench checks edge by edge:
+
+- PH1 rises first, and the excitation falls one cycle later while X is held.
+- PH1N rises no earlier than step + 2, so no plate moves while C_OSA charges,
+  and at least one cycle of PH1 follows it.
+- Nothing but PH1N moves on a PH1N edge.
+- One gap cycle separates PH1 from PH2, and the excitation rises with PH2.
+- One gap cycle follows PH2 in steps 0 and 1.
+
+With SINGLE_STEP the switches stay in reset (RST high) through cycles 4 to 43,
+and the third step starts with the excitation low as step 0 does. In test
+mode EXC_EN drives the test pair (TESTP and TESTN) instead of the sensor and
+C_CM, with the polarity alternating from frame to frame, and the trim drives
+stay low. In normal mode the trim drives follow EXC_EN on the side that
+TRIM[4] selects. From the fall of PH2 to the rise of PH1N the OTA runs open
+loop with B held.
+
+## 4 Electrical characteristics
+
+### 4.1 Conditions
+
+Unless another run is named, every figure of this section comes from the
+sign-off run of commit 036d5fd (`signoff run signoff/linosa.toml` in `make
+check` on a clean clone), as the README records it. The channel benches simulate the extracted core in that
+run, which means ota, cmfb and osa from their drawn layouts (capacitance
+only) while bias, caparray and the phase buffers stay schematics with
+estimated wire loads. signoff marks these figures "on the schematic" because
+bias and caparray have no layout. The corners of the run are given in the
+table below.
+
+| corner | process | VDD (V) | temperature (C) | resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.2 | 27 | typical |
+| ss | ss | 1.08 | -40 | wcs |
+| ff | ff | 1.32 | 85 | bcs |
+
+The noise row runs at 85 C at each of the three corners. The bench sensor has
+900 fF of rest capacitance and 2.5 pF of parasitic capacitance on each input
+and moves by 55 fF per g. CLK reaches the channel through 50 Ohm with 1 ns
+edges, and each output carries 0.5 pF.
+
+### 4.2 Channel
+
+The table below gives every row of the specification with its limit and its
+figures from the sign-off run on the extracted core. Typical is the tt
+corner, and min and max are taken over tt, ss and ff. Rows with
+mismatch give the range of their five fixed-seed samples, so their typical
+entry is the range at tt.
+
+| parameter | row | limit | min | typ | max | unit |
+|---|---|---|---|---|---|---|
+| gain error against VDD·ΔC/C_F at ±55 fF, three steps, untrimmed | gain_error | within ±0.5 | -0.042 | -0.008 | -0.002 | % |
+| gain error, stretch goal | gain_error_goal | within ±0.1 | -0.042 | -0.008 | -0.002 | % |
+| gain error of the typical run (+1 g, 0 g, -1 g), tt only | typical_function | within ±0.5 | | -0.009 | | % |
+| supply current, mean over whole frames, tt only | supply_current | at most 250 | | 129.6 | | uA |
+| OTA open-loop DC gain at the output common-mode level | ota_gain | at least 42 | 57.2 | 57.9 | 58.6 | dB |
+| phase margin, lower of the PH1N and PH2 loops | phase_margin | at least 60 | 91.2 | 91.4 | 95.4 | deg |
+| common-mode phase margin, lower of the output CMFB and the input loop | cm_phase_margin | at least 45 | 82.3 | 86.3 | 89.0 | deg |
+| bias start-up after a 10 us VDD ramp | bias_startup | at most 10 | 0.03 | 0.24 | 0.46 | us |
+| test-mode three-step response against VDD·C_T/C_F, TRIM at +15 | test_response | within ±3 | -0.97 | -0.91 to -0.68 | -0.63 | % |
+| offset after trim, ±20 fF sensor imbalance | trim_residual | within ±1.5 | -0.86 | -0.82 to 0.78 | 0.78 | fF |
+| offset before trim, reported | pretrim_offset | none | -0.75 | -0.57 to 0.03 | 0.11 | fF |
+| input-referred noise of one sample, estimate from .noise, 85 C | noise | at most 300 | 198.1 | 220.5 | 249.3 | aF rms |
+| model gain against the extracted transistors at ±55 fF | model_gain | within ±0.3 | see section 7 | | | % |
+| nonlinearity over ±1 g on the model, stretch goal | nonlinearity | at most 0.2 | see section 7 | | | % FS |
+| failed checks of the sequencer testbench | logic_bench | 0 | see the README | | | |
+| sequencer outputs unknown after reset | logic_reset | 0 | see the README | | | |
+| worst setup slack of the routed sequencer | flow_setup_slack | at least 0 | see the README | | | ns |
+| worst hold slack of the routed sequencer | flow_hold_slack | at least 0 | see the README | | | ns |
+| routing and antenna violations of the sequencer | flow_violations | 0 | see the README | | | |
+
+The noise figure is an estimate, because ngspice has no periodic noise
+analysis and its devices make no noise in a transient. It combines .noise
+runs of the calibrate and transfer configurations with the switches held
+static. In the typical run the channel gives OUTP - OUTN = +0.4971 V at
++1 g, +0.0001 V at 0 g and -0.4968 V at -1 g, with C_F = 265.6 fF from the
+extracted units and the wiring between F and X.
+
+### 4.3 Drawn cells
+
+Each drawn cell has its own configuration with one row on that cell alone.
+The table below gives these rows from the same `make check`, in which each
+configuration ended in SIGNOFF PASS. The figures come from the extracted
+netlists of the cells.
+
+| cell | row | limit | tt | ss | ff | unit |
+|---|---|---|---|---|---|---|
+| ota | ota_gain, OTA alone with bench-side bias and common-mode loop | at least 42 | 57.0 | 55.7 | 58.8 | dB |
+| cmfb | input_cm_phase_margin, each X node loaded as in the channel | at least 45 | 87.8 | 88.1 | 88.6 | deg |
+| osa | sc_offset, S_C pedestal referred to the input, five samples | within ±1.5 | -0.102 to -0.010 | -0.058 to 0.070 | -0.334 to -0.001 | fF |
+
+### 4.4 Review cases
+
+The project adds rows for the failing cases of its design review. Their
+figures from the same sign-off run on the extracted core are listed in the
+table below.
+
+| case | row | corner | limit | figure | unit |
+|---|---|---|---|---|---|
+| sensor rest capacitance at 810 fF and 990 fF | gain_error_rest_capacitance | tt | within ±0.5 | +0.158, -0.063 | % |
+| TRIM at +15 against a -24 fF imbalance | gain_error_full_trim | tt | within ±0.5 | -0.024 | % |
+| three fixed-seed mismatch samples | gain_error_mismatch | ss | within ±0.5 | -0.174 to +0.105 | % |
+| ff and 85 C at 1.08 V | gain_error_fast_hot_low | ff, 1.08 V | within ±0.5 | -0.330 | % |
+
+The charge of the bench sensor agrees with an ideal 955 fF capacitor in the
+same run (row bench_sensor).
+
+Two figures of the design plan are missed and are listed in signoff/pending
+with their best values. The X common mode at the sampling edge stays within
+0.5 mV of its PH1 level only at tt (-0.23 mV), and reaches -0.87 mV at ss and
++0.68 mV at ff. Every gain row is met with it. The output stack of the OTA
+cannot keep 50 mV above saturation at 0.31 V per side, where the lowest
+margin is -29 mV at tt, -23 mV at ss and -40 mV at ff on the schematic (design
+note "ota: output-stack margin with replica-biased cascodes", section 3). The
+output common mode settles at 0.578 V at tt, 22 mV below VCMO, which no row
+bounds.
+
+## 5 Production test and trim
+
+### 5.1 Test mode
+
+With TEST high the sensor, C_CM and the trim plates stay at rest, and EXC_EN
+drives the test pair instead. Each side has one test capacitor C_T of one
+44 fF unit, and the polarity of the test pair alternates from frame to frame.
+The test response is half the difference of two successive frames of
+opposite polarity. Its design value 2·VDD·C_T/C_F is 0.4 V at 1.2 V. After
+three steps the response is r3 = 2·VDD·(C_T/C_F)·(1 - ε³), and with
+SINGLE_STEP high, which runs the third step alone, it is
+r1 = 2·VDD·(C_T/C_F)·(1 - ε).
+
+The tester infers the following from the two results:
+
+- ε from the ratio r1/r3 = 1/(1 + ε + ε²), which gives
+  ε = (sqrt(4·r3/r1 - 3) - 1)/2.
+- The effective loop gain Aβ = (1 - ε)/ε. It holds at the signal level of
+  the test response (0.2 V per side) and includes the settling of each
+  transfer, so it is lower than the small-signal loop gain of the transfer
+  phase.
+- C_T/C_F = r3/(2·VDD), which the factor 1 - ε³ leaves low by ε³.
+- The OTA gain A = Aβ/β.
+
+β must be computed from the capacitor values at the capacitor corner of the
+die rather than taken as a constant, because C_F, C_OSA and every cap_cmim at
+X move by up to ±10% with the MIM corner while the sensor and its parasitic
+capacitance do not. With C_P for every capacitor from X to an AC ground other
+than C_F and C_OSA, and C_B for the capacitance at the OTA input B, the
+feedback factor of the transfer phase is
+
+β = C_F / (C_F + C_P + C_OSA·C_B/(C_OSA + C_B)) · C_OSA/(C_OSA + C_B).
+
+The capacitor values at tt are listed in the table below. C_F is the
+extracted value that the gain bench prints, and C_B comes from the extracted
+OTA (runs named below). The other cap_cmim values follow from the drawn sizes
+in the cells' netlists with the kit's model at the typical corner
+(1.5 fF/um² and 40 aF/um of perimeter).
+
+| capacitor | value (fF) | made of |
+|---|---|---|
+| C_F | 265.6 | six 43.95 fF units with the wiring between F and X, extracted (gain bench at tt) |
+| C_P | 5230 | 3.44 pF of sensor, parasitic and wiring, C_CM (900.1 fF), trim plates (48.1 fF), C_T (43.95 fF), the four sensing units of the input loop (298.5 fF) and C_IC (499.8 fF) |
+| C_OSA | 2001 | eight 250.13 fF units |
+| C_B | 56.4 | gate capacitance of the OTA input device at its operating point |
+
+These values give β = 0.0465 at tt. The junction capacitance of the switches
+at X and B and the wiring inside the drawn cells are not included in C_P and
+C_B.
+
+The test runs at tt gave the figures in the table below, on the extracted
+core. They come from `signoff sim signoff/linosa.toml test --corner tt
+--samples 0 -j 1` with `--at single_step=1` and `--at single_step=0` on the
+design of commit 036d5fd, without mismatch, and from tcl/test_report.tcl on
+the two frame records. C_B was taken from an operating point of the transfer
+configuration of the pm bench at tt (its deck run by hand with `.op`).
+
+| figure | value |
+|---|---|
+| one-step response r1 | 0.3822 V (-4.45% against 0.4 V) |
+| three-step response r3 | 0.3969 V (-0.78% against 0.4 V) |
+| ε | 0.0370 |
+| effective loop gain Aβ | 26.0 (28.3 dB) |
+| C_T/C_F | 0.1654, against 0.1655 for one 43.95 fF unit over 265.6 fF |
+| OTA gain A with β = 0.0465 | 559 (54.9 dB) |
+
+The small-signal loop gain of the transfer phase is 30.9 dB at tt in the pm
+bench (`signoff sim signoff/linosa.toml pm --corner tt --samples 0 -j 1`,
+extracted OTA and cmfb), against the 28.3 dB that the test mode infers at
+signal level.
+
+Note that tcl/test_report.tcl divides by the constant β = 0.044 of the
+design plan, which gives 55.4 dB for the same records. The OTA bench gives
+57.9 dB at the output common-mode level at tt in the sign-off run, and 48.5 dB
+at 0.31 V per side at tt on the schematic in the crossings run (design note
+"Crossings of the supply, temperature and passive ranges", section 2).
+
+### 5.2 Trim
+
+The trim array adds charge on one side only, set by TRIM[4], from up to 15
+units of 3.2 fF in binary groups of 1, 2, 4 and 8 units. One unit is 1.6 fF of
+ΔC, so the range is ±24 fF at the typical capacitor corner. The step moves with the MIM corner (1.45 fF at bcs,
+1.75 fF at wcs) while the sensor imbalance does not, so the step is measured
+on each die. The trim runs at 27 C and 1.2 V in the following order:
+
+1. The channel runs with the sensor at rest and TRIM at code 0. The offset,
+   which holds the sensor imbalance and the channel's own offset, is the mean
+   output times C_F/(2·VDD) in fF of ΔC.
+2. TRIM is set to code 8 of the side that opposes the offset, and the trim
+   step is the change of that offset divided by 8.
+3. The code is minus the offset divided by the step, rounded to the nearest
+   integer and held within ±15. It is written to TRIM in sign and magnitude.
+4. The residual offset is read at that code.
+
+The first output after every change of TRIM is discarded (section 2). The
+trim bench measures the step from codes 0 and 8 of each sign in successive
+frames with sensor imbalances of +20 fF and -20 fF, and then runs the same
+die at its corner with the two codes that it found. In the sign-off run the
+step was 1.60 fF at tt, and the rows trim_residual and pretrim_offset gave
+the ranges of section 4.2 over five mismatch samples at each corner.
+
+The table below gives one trim at tt without mismatch on the extracted core,
+from `signoff sim signoff/linosa.toml trim --corner tt --samples 0 -j 1` on
+the design of commit 036d5fd. The residual of about 0.77 fF is the
+quantization of 20 fF in steps of 1.603 fF, which code 12 leaves.
+
+| figure | +20 fF imbalance | -20 fF imbalance |
+|---|---|---|
+| trim step on the die | 1.603 fF | 1.603 fF |
+| offset before trim, imbalance removed | 0.010 fF | 0.014 fF |
+| code written to TRIM | -12 | +12 |
+| residual offset | +0.777 fF | -0.752 fF |
+
+## 6 Layout
+
+The OTA, the CMFB and the OSA network are drawn in Magic from one Tcl script
+each (layout/ota.tcl, layout/cmfb.tcl and layout/osa.tcl). The table below
+gives the bounding box of each cell in the GDS that `make pex` writes, and the
+DRC and LVS results of the cells' own configurations in the sign-off run of
+commit 036d5fd. DRC runs the kit's KLayout deck, and LVS compares the Magic
+extraction with the schematic in Netgen.
+
+| cell | width (um) | height (um) | area (um²) | DRC | LVS | plot |
+|---|---|---|---|---|---|---|
+| ota | 33.0 | 57.9 | 1911 | no violation | match | doc/plots/ota_layout.png |
+| cmfb | 96.3 | 119.6 | 11518 | no violation | match | doc/plots/cmfb_layout.png |
+| osa | 202.2 | 174.4 | 35255 | no violation | match | doc/plots/osa_layout.png |
+
+The three cells cover 48684 um². Bias, caparray and the phase buffers are
+not drawn, and the channel simulates them from their schematics with
+estimated wire loads.
+
+![ota](plots/ota_layout.png)
+
+![cmfb](plots/cmfb_layout.png)
+
+![osa](plots/osa_layout.png)
+
+## 7 Real-number model
+
+The real-number SystemVerilog model of the channel serves the rows
+model_gain and nonlinearity.
