@@ -12,7 +12,9 @@ done
 tool=tools/plot
 out=build/plots
 plots=doc/plots
-design=$(git describe --always --dirty)
+# Commit of the circuits and benches; plots and documents do not count
+design=$(git rev-parse --short HEAD)
+git diff --quiet HEAD -- . ':(exclude)doc' || design="$design with local changes"
 
 # ----------------------------------------------------------------------------
 # Bench runs

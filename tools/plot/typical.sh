@@ -13,7 +13,9 @@ tool=tools/plot
 out=build/plots/typical
 run=$out/spec/typical/tt
 plots=doc/plots
-design=$(git describe --always --dirty)
+# Commit of the circuits and benches; plots and documents do not count
+design=$(git rev-parse --short HEAD)
+git diff --quiet HEAD -- . ':(exclude)doc' || design="$design with local changes"
 
 # ----------------------------------------------------------------------------
 # Bench through signoff
