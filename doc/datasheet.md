@@ -69,7 +69,7 @@ between VSS and VDD.
 | OUTP, OUTN | analog output | differential output, valid at the falling edge of VALID |
 | VALID | output | high in cycle 62 of every frame |
 
-The frame counter starts on the second rising edge of CLK after RST_N rises.
+The frame counter starts two rising edges of CLK after RST_N rises.
 TEST, SINGLE_STEP and TRIM are registered at the clock edge that starts cycle
 0, so a change acts from the next frame on and a whole frame runs on one
 setting. The first output after a change of these pins must be discarded.
@@ -175,6 +175,21 @@ runs of the calibrate and transfer configurations with the switches held
 static. In the typical run the channel gives OUTP - OUTN = +0.4971 V at
 +1 g, +0.0001 V at 0 g and -0.4968 V at -1 g, with C_F = 265.6 fF from the
 extracted units and the wiring between F and X.
+
+The plots below come from `make plots` on commit 05cadd3, whose circuits and
+benches are those of commit 036d5fd, on the extracted core. Its typical,
+gain and noise runs gave the same figures as the sign-off run to the digits
+of the table. The first plot shows the typical run and the three OSA steps
+of its +1 g frame, the second the output after each step. The last two give
+the gain error and the noise terms at the three corners.
+
+![typical run](plots/typical.png)
+
+![OSA steps](plots/gain_steps.png)
+
+![gain error at the corners](plots/gain_corners.png)
+
+![noise terms at 85 C](plots/noise_terms.png)
 
 ### 4.3 Drawn cells
 
