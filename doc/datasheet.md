@@ -349,9 +349,9 @@ The OTA, the CMFB and the OSA network are drawn in Magic from one Tcl script
 each (layout/ota.tcl, layout/cmfb.tcl and layout/osa.tcl). The table below
 gives the bounding box of each cell in the GDS that `make pex` writes on
 commit 05cadd3 (layouts of commit 036d5fd), the plot that `make plots` draws
-from it, and the DRC and LVS results of the cells' own configurations in the sign-off run of
-commit 036d5fd. DRC runs the kit's KLayout deck, and LVS compares the Magic
-extraction with the schematic in Netgen.
+from it, and the DRC and LVS results of the cells' own configurations in the
+sign-off run of commit 036d5fd. DRC runs the kit's KLayout deck, and LVS
+compares the Magic extraction with the schematic in Netgen.
 
 | cell | width (um) | height (um) | area (um²) | DRC | LVS | plot |
 |---|---|---|---|---|---|---|
