@@ -6,7 +6,7 @@
 
 * Drawn capacitor sizes in fF at typ, replaced by the corner's values from
 * the reference capacitors below before any noise run
-.param cunit=43.95 cosa=250.13 ccm=225.03 cic=478.11 ctrim=3.208
+.param cunit=43.95 cosa=250.13 ccm=225.03 cic=499.76 csense=74.62 ctrim=3.208
 
 * ----------------------------------------------------------------------------
 * Supply and static phases
@@ -115,12 +115,14 @@ rhn     xosa.hn vcmi 1e9 noisy=0
 xref_unit ref_unit 0 cap_cmim w=5.36u   l=5.36u   m=1
 xref_osa  ref_osa  0 cap_cmim w=12.86u  l=12.86u  m=1
 xref_cm   ref_cm   0 cap_cmim w=12.195u l=12.195u m=1
-xref_ic   ref_ic   0 cap_cmim w=17.8u   l=17.8u   m=1
+xref_ic   ref_ic   0 cap_cmim w=18.2u   l=18.2u   m=1
+xref_sense ref_sense 0 cap_cmim w=7u    l=7u      m=1
 xref_trim ref_trim 0 cap_cmim w=1.41u   l=1.41u   m=1
 vref_unit ref_unit 0 dc 0 ac 1
 vref_osa  ref_osa  0 dc 0 ac 1
 vref_cm   ref_cm   0 dc 0 ac 1
 vref_ic   ref_ic   0 dc 0 ac 1
+vref_sense ref_sense 0 dc 0 ac 1
 vref_trim ref_trim 0 dc 0 ac 1
 
 * ----------------------------------------------------------------------------
@@ -142,7 +144,7 @@ vref_trim ref_trim 0 dc 0 ac 1
 * test (vntol, 1 uV) would ask X to settle to 1e-13 V, which the floating X
 * of PH2 at ff, 1.08 V and 85 C never did. At 10 V the relative test
 * applies. The offset has no small-signal part, so the spectra keep it out.
-.param cx='3440 + 4*ccm + 15*ctrim + 11*cunit + 8*cosa + cic'
+.param cx='3440 + 4*ccm + 15*ctrim + 7*cunit + 4*csense + 8*cosa + cic'
 .param qrest=10
 bx        q_x        0 v='(cx - 6*cunit - 8*cosa)*(v(xp) - v(xn))*1e3 + qrest'
 bcf_reset q_cf_reset 0 v='6*cunit*((v(xp) - v(xosa.fp)) - (v(xn) - v(xosa.fn)))*1e3 + qrest'
@@ -240,15 +242,17 @@ let c_unit = mag(i(vref_unit)) / omega * 1e15
 let c_osa  = mag(i(vref_osa))  / omega * 1e15
 let c_cm   = mag(i(vref_cm))   / omega * 1e15
 let c_ic   = mag(i(vref_ic))   / omega * 1e15
+let c_sense = mag(i(vref_sense)) / omega * 1e15
 let c_trim = mag(i(vref_trim)) / omega * 1e15
 alterparam cunit = $&c_unit
 alterparam cosa  = $&c_osa
 alterparam ccm   = $&c_cm
 alterparam cic   = $&c_ic
+alterparam csense = $&c_sense
 alterparam ctrim = $&c_trim
 reset
 let cf_ff = 6 * c_unit
-let cx_ff = 3440 + 4 * c_cm + 15 * c_trim + 11 * c_unit + 8 * c_osa + c_ic
+let cx_ff = 3440 + 4 * c_cm + 15 * c_trim + 7 * c_unit + 4 * c_sense + 8 * c_osa + c_ic
 set cf = "$&cf_ff"
 set cx = "$&cx_ff"
 

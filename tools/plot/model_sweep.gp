@@ -31,16 +31,16 @@ if (STATS_records < minimum_rows) {
 # ----------------------------------------------------------------------------
 # Straight line and full scale
 # ----------------------------------------------------------------------------
-# Least-squares line of vod against acceleration. Full scale is the line's
-# larger magnitude at the two ends of the sweep (the output at 1 g for a
-# sweep over +/-1 g).
+# Least-squares line of vod against acceleration. Full scale is the span of
+# the ideal output over the sweep, as the model bench takes it for inl_pct.
+stats data using 4 nooutput
+full_scale = STATS_max - STATS_min
 stats data using 1:3 nooutput
 slope     = STATS_slope
 intercept = STATS_intercept
 g_low     = STATS_min_x
 g_high    = STATS_max_x
 line(g)   = slope * g + intercept
-full_scale = abs(line(g_low)) > abs(line(g_high)) ? abs(line(g_low)) : abs(line(g_high))
 deviation_pct(g, vod) = 100.0 * (vod - line(g)) / full_scale
 
 stats data using (deviation_pct($1, $3)) nooutput

@@ -263,29 +263,31 @@ feedback factor of the transfer phase is
 
 β = C_F / (C_F + C_P + C_OSA·C_B/(C_OSA + C_B)) · C_OSA/(C_OSA + C_B).
 
-The capacitor values at tt are listed in the table below. C_F is the
-extracted value that the gain bench prints, and C_B comes from the extracted
-OTA (runs named below). The other cap_cmim values follow from the drawn sizes
-in the cells' netlists with the kit's model at the typical corner
-(1.5 fF/um² and 40 aF/um of perimeter).
+The test report (tcl/test_report.tcl, which `make test` runs on the two
+records) computes β this way from the die's own netlist at its capacitor
+corner. C_F and every cap_cmim unit at X and B come from the netlist, and
+five values are fixed. The sensor has 900 fF of rest capacitance and 2.5 pF
+of parasitic capacitance. C_B is 70 fF, which holds the 56.4 fF of gate
+capacitance of the OTA input device at its operating point (an operating
+point of the transfer configuration of the pm bench at tt, its deck run by
+hand with `.op`) and an allowance for the wiring of B. C_IC, the sensing
+units of the input loop, the switches and the wiring at X are taken as
+900 fF. The values at tt are listed in the table below.
 
 | capacitor | value (fF) | made of |
 |---|---|---|
-| C_F | 265.6 | six 43.95 fF units with the wiring between F and X, extracted (gain bench at tt) |
-| C_P | 5230 | 3.44 pF of sensor, parasitic and wiring, C_CM (900.1 fF), trim plates (48.1 fF), C_T (43.95 fF), the four sensing units of the input loop (298.5 fF) and C_IC (499.8 fF) |
-| C_OSA | 2001 | eight 250.13 fF units |
-| C_B | 56.4 | gate capacitance of the OTA input device at its operating point |
+| C_F | 265.6 | six 43.95 fF units with the wiring between F and X, extracted |
+| C_P | 5292 | sensor (900), parasitic (2500), C_CM (900.1), 15 trim units (48.1), C_T (43.95) and C_IC with the sensing units, switches and wiring (900) |
+| C_OSA | 2009.6 | eight units of the extracted osa |
+| C_B | 70 | gate capacitance of the OTA input device (56.4) and wiring |
 
-These values give β = 0.0465 at tt. The junction capacitance of the switches
-at X and B and the wiring inside the drawn cells are not included in C_P and
-C_B.
+These values give β = 0.0456 at tt. The real-number model of section 7 uses
+the same capacitors.
 
 The test runs at tt gave the figures in the table below, on the extracted
-core. They come from `signoff sim signoff/linosa.toml test --corner tt
---samples 0 -j 1` with `--at single_step=1` and `--at single_step=0` on the
-design of commit 036d5fd, without mismatch, and from tcl/test_report.tcl on
-the two frame records. C_B was taken from an operating point of the transfer
-configuration of the pm bench at tt (its deck run by hand with `.op`).
+core, without mismatch. They come from `make test STEPS=1` and `make test
+STEPS=3` on commit 48c6c3f, which run the test bench with SINGLE_STEP high
+and low and then the test report on the two frame records.
 
 | figure | value |
 |---|---|
@@ -294,18 +296,16 @@ configuration of the pm bench at tt (its deck run by hand with `.op`).
 | ε | 0.0370 |
 | effective loop gain Aβ | 26.0 (28.3 dB) |
 | C_T/C_F | 0.1654, against 0.1655 for one 43.95 fF unit over 265.6 fF |
-| OTA gain A with β = 0.0465 | 559 (54.9 dB) |
+| β from the capacitors | 0.0456 |
+| OTA gain A = Aβ/β | 570 (55.1 dB) |
 
 The small-signal loop gain of the transfer phase is 30.9 dB at tt in the pm
 bench (`signoff sim signoff/linosa.toml pm --corner tt --samples 0 -j 1`,
 extracted OTA and cmfb), against the 28.3 dB that the test mode infers at
-signal level.
-
-Note that tcl/test_report.tcl divides by the constant β = 0.044 of the
-design plan, which gives 55.4 dB for the same records. The OTA bench gives
-57.9 dB at the output common-mode level at tt in the sign-off run, and 48.5 dB
-at 0.31 V per side at tt on the schematic in the crossings run (design note
-"Crossings of the supply, temperature and passive ranges", section 2).
+signal level, which includes the settling of each transfer. The OTA gain of
+55.1 dB lies between the OTA bench's 57.9 dB at the output common-mode level
+and its 55.4 dB at full scale (0.5 V differential), as the ota block run of
+the model bench gives them at tt (section 7.2).
 
 ### 5.2 Trim
 
@@ -371,5 +371,130 @@ estimated wire loads.
 
 ## 7 Real-number model
 
-The real-number SystemVerilog model of the channel serves the rows
-model_gain and nonlinearity.
+### 7.1 Equations
+
+The real-number SystemVerilog model (model/linosa_model.sv) runs from the
+sequencer's own phases, RST, PH1, PH1N, PH2, EXC_EN and the trim and test
+drives, and gives OUTP and OUTN as real numbers. It solves the charge
+balance of the summing node X, the OTA input B, the output O and the free
+plate H of C_H in differential voltages, one switch configuration at a
+time. A node that floats keeps its charge, so every switch edge either
+holds a node to its reference or carries its charge into the next
+configuration. Edges that share a clock edge are taken with the switches
+that open first, then the plates, then the switches that close.
+
+The capacitance at X is C_X = C_0 + C_par + C_CM + 15·C_trim + C_T + C_xo,
+where C_0 and C_par are the bench sensor's 900 fF and 2.5 pF and C_xo holds
+C_IC, the sensing units of the input loop, switches and wiring. C_OSA couples
+X to B, which carries the input capacitance C_B. In PH2 the charge balance of
+X and B gives
+
+X = (q_X + P + k·q_B + C_F·O) / (C_Xe + C_F),   B = q_B/(C_OSA + C_B) + k·X,
+
+with k = C_OSA/(C_OSA + C_B) and C_Xe = C_X + C_OSA·C_B/(C_OSA + C_B). P is
+the charge of the driven plates (the sensor's 2·ΔC·VDD, the trim and test
+plates), and q_X and q_B are the charges that X and B took when they were
+released. The OTA holds an output O with the input B = -g(O), where
+g(O) = (O + O³/(3·v_k²))/A0. Its incremental gain A0/(1 + O²/v_k²) meets the
+block run's gain at full scale, so the model carries the OTA's nonlinearity.
+The transfer therefore settles to the root of g(O) + β·O + offset = 0, whose
+feedback factor is β = k·C_F/(C_Xe + C_F).
+
+Each closed loop settles to first order. At the edge the OTA cannot move O,
+so O's charge gives the first value, and O then moves toward the DC solution
+with the time constant τ2 = 1/(2π·f_c) of the PH2 loop (τ1 in PH1N). In PH1N
+C_H joins B to the OTA output, and the loop holds O at
+(C_H·O_prev - q_B)/(C_H + (C_OSA + C_B + C_H)/A), which is the previous
+level less the 1/A droop that sets the 1/(A²β) floor of the three-step error.
+C_OSA stores the input that this level needs. When PH1N falls, B takes the
+differential step of S_C from the pedestal block run. Between PH2 and PH1N
+the OTA runs open loop, and its output is held within the swing that the OTA
+bench measures.
+
+The input common-mode loop holds X's common mode at its PH1 level within
+(P_cm - P_cm,ref)/((C_Xe + C_F)·(1 + T0)), where P_cm is the common charge
+of the plates (the sensor's rest capacitance against C_CM, a one-sided trim
+code) and T0 the loop's DC gain. Because the sensor's plates see EXC less
+that common mode, the model subtracts 2·ΔC times it from the driven charge.
+
+The model leaves out the noise, the charge of every switch other than S_C,
+the edges of the plate drivers (it takes them as ideal steps), the output
+CMFB (the output common mode is held at VCMO) and every pole of the OTA
+beyond the first.
+
+### 7.2 Parameters
+
+The model bench (`signoff sim signoff/linosa.toml model`, bench model of the
+sign-off run) takes the model's parameters at each corner from three block
+runs on the extracted ota, cmfb and osa with the schematic bias, and from the
+netlist. The OTA bench gives the gain at the output common-mode level and at
+full scale and the swing, the loop-gain bench gives the crossover frequencies
+of the PH1N and PH2 loops and the DC gain of the input common-mode loop, and
+the pedestal bench gives the step of B as S_C opens. The capacitors come from
+the cap_cmim units between their nets at the corner's capacitor model and
+temperature, with C_F as the extracted capacitance between F and X. The
+table below gives the parameters of the runs on commit 0f0d631.
+
+| parameter | source | tt | ss | ff | unit |
+|---|---|---|---|---|---|
+| A0, gain at the output common-mode level | ota block run | 57.91 | 57.19 | 58.64 | dB |
+| gain at full scale (vod = 0.50, 0.41, 0.61 V) | ota block run | 55.37 | 55.96 | 50.57 | dB |
+| τ2, PH2 loop, 1/(2π·f_c) | loop-gain block run | 75.6 | 77.6 | 71.3 | ns |
+| τ1, PH1N loop | loop-gain block run | 11.6 | 13.6 | 10.1 | ns |
+| T0, DC gain of the input common-mode loop | loop-gain block run | 31.3 | 32.3 | 27.9 | dB |
+| step of B as S_C opens, differential | pedestal block run | -0.025 | +0.002 | -0.062 | mV |
+| C_F, extracted F to X | netlist | 265.6 | 291.4 | 239.8 | fF |
+| C_OSA | netlist | 2009.6 | 2207.5 | 1811.5 | fF |
+| C_H | netlist | 504.1 | 553.6 | 454.6 | fF |
+| C_CM | netlist | 900.1 | 989.1 | 811.1 | fF |
+| C_T | netlist | 43.95 | 48.25 | 39.65 | fF |
+| trim unit | netlist | 3.21 | 3.51 | 2.91 | fF |
+
+Five values are fixed and hold at every corner. The bench sensor has 900 fF
+of rest capacitance and 2.5 pF of parasitic capacitance. C_B is 70 fF, the
+56 fF of gate capacitance of section 5.1 with an allowance for the wiring of
+B. The output load is 700 fF (the next stage, the CMFB and wiring), and
+C_xo is 900 fF (C_IC and the sensing units of the input loop, switches and
+wiring). These estimates move only the feedback factors and the first jump
+of each transfer.
+
+### 7.3 Model against the transistors
+
+The model bench runs the model at +55 fF and -55 fF in successive frames,
+and then the whole channel on the extracted core in one transient with the
+same frames. Both gains are taken against VDD·ΔC/C_F with the same C_F, and
+row model_gain holds their ratio. The figures of the runs on commit 0f0d631
+are given in the table below.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| gain error of the model (%) | -0.011 | +0.027 | -0.097 | |
+| gain error of the extracted core (%) | -0.008 | -0.002 | -0.042 | |
+| model_gain, model gain against the transistors (%) | -0.003 | +0.029 | -0.055 | within ±0.3 |
+| nonlinearity over ±1 g on the model (% FS) | 0.0008 | 0.0003 | 0.0062 | at most 0.2 (stretch) |
+
+The nonlinearity is the largest distance of the model's OUTP - OUTN from its
+least-squares line over 21 points from -1 g to +1 g, in percent of the ideal
+span 4·VDD·55 fF/C_F. It comes from the OTA's gain falling toward full scale,
+which is largest at ff (8 dB from the common-mode level to full scale).
+
+With one of the four C_CM units left out on each side (675 fF against the
+sensor's 900 fF, 270 fC of common-mode charge per side at 1.2 V), a run at tt
+gave -0.120% on the model and -0.138% on the transistors, so the model
+follows the input common-mode loop well beyond its design charge. With the
+pull-up of the EXC pad driver at a length of 10 um, the planted fault
+exc_pullup_long, the model parts from the transistors by 0.30% at tt and
+0.53% at ss, because it takes the plates as ideal steps.
+
+![model sweep](plots/model_sweep.png)
+
+### 7.4 Tests
+
+The tcltest cases of tests/tcl/model.test run the model through its frame
+runner. An ideal OTA gives 2·VDD·ΔC/C_F exactly, a doubled C_F halves the
+output, a negative ΔC gives the same output of the other sign, and the test
+pair and the trim units give their design charge. At an OTA gain of 30 dB the
+first step alone leaves -1/(1 + A·β) within 0.1%, and three steps leave less
+than the square of that. The sequencer testbench (make logic-test) runs the
+model on the sequencer's outputs and checks every sample against
+VDD·ΔC/C_F, with the pins changed in every cycle.

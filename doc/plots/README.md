@@ -45,4 +45,4 @@ acceleration, and below them the deviation from the least-squares line in %
 of full scale, where full scale is that line's larger magnitude at the ends
 of the sweep. It stops on a wrong header, a row that is not four numbers or
 fewer than 21 rows. tests/cases/model_sweep_synthetic.txt is a synthetic
-input for it, whose peak deviation is 0.0403% of full scale at -1 g.
+input for it, whose peak deviation is 0.0201% of full scale (the span of the ideal output over the sweep) at -1 g.
