@@ -87,7 +87,10 @@ The same command runs the gain rows of the review cases at ss, of which the
 sensor rest capacitance of 810 fF gives the largest gain error, +0.473%.
 A hand rerun of that case's deck with the extracted 12u OTA in place of the
 24u one gives +0.471%, so the margin to the 0.5% limit there is not the
-cascodes' doing. That row is judged at tt only.
+cascodes' doing. That row is judged at tt only. After the later changes to
+the input common-mode loop (doc/notes/cmfb-input-loop-charge.md) the same
+case read +0.298% at ss in the gain run at ss of `make plots` on commit
+05cadd3.
 
 ## 4 Why 50 mV at 0.31 V per side is out of reach
 With each output 0.31 V from the common-mode level VOCM, the PMOS stack of the

@@ -11,3 +11,7 @@ The refresh capacitors of the output CMFB join the fixed ones only in PH2. With 
 ## 3 Fix
 
 The test bench runs three more frames when single_step is 1 (eight in all), so that the usable frames follow the settled ones. The circuit is unchanged. A CMFB that also corrects during RST would settle one-step frames as fast as three-step ones; it is left for the corner work together with the 10 mV offset of doc/notes/cmfb-reset-settling.md.
+
+## 4 Later
+
+The CMFB refresh now runs during RST as well (doc/notes/cmfb-refresh-in-reset.md), and the bias dividers settle within a frame of power-up (doc/notes/bias-divider-settling.md). The test bench therefore runs four frames in both modes. In `make test STEPS=1` at tt on commit 48c6c3f the one-step record discarded two frames and kept two (voc = 0.539, 0.572, 0.577 and 0.577 V).
