@@ -59,9 +59,12 @@ for the routing between cells. The drawn cells pass their own sign-off
 The table below gives every row of the channel at the three corners (tt:
 1.2 V, 27 C; ss: 1.08 V, -40 C, cap wcs; ff: 1.32 V, 85 C, cap bcs), from the
 extracted core as described above, in the sign-off run of `make check` in a
-clean clone on 2026-12-21 (commit 036d5fd, `signoff run
-signoff/linosa.toml`). signoff marks them "on the schematic" because bias
-and caparray have no layout. Rows with mismatch give the range of their
+clean clone on 2026-12-21 (commit 354f330, `signoff run
+signoff/linosa.toml`, which ended in SIGNOFF PASS). signoff marks the
+transistor rows "on the schematic" because bias and caparray have no layout.
+The model rows come from the real-number model with its parameters from
+block runs on the extracted core, and the logic and flow rows from the
+sequencer's own benches. Rows with mismatch give the range of their
 fixed-seed samples.
 
 | row | limit | tt | ss | ff | status |
@@ -77,10 +80,11 @@ fixed-seed samples.
 | test_response (%) | within 3 | -0.91 to -0.68 | -0.90 to -0.63 | -0.97 to -0.75 | met |
 | trim_residual (fF) | within 1.5 | -0.82 to 0.78 | -0.86 to 0.78 | -0.74 to 0.53 | met |
 | pretrim_offset (fF), reported | none | -0.57 to 0.03 | -0.44 to 0.11 | -0.75 to 0.00 | measured |
-| noise (aF), at 85 C | at most 300 | 220.5 | 249.3 | 198.1 | met |
+| noise (aF), at 85 C | at most 300 | 222.4 | 251.5 | 199.7 | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | met |
-| model_gain, nonlinearity | within 0.3, 0.2 | | | | model not built |
-| flow_setup_slack, flow_hold_slack, flow_violations | 0 | | | | met in the flow run below, not in this run |
+| model_gain (%) | within 0.3 | -0.003 | +0.029 | -0.055 | met |
+| nonlinearity (% FS), stretch, on the model | at most 0.2 | 0.0008 | 0.0003 | 0.0062 | met |
+| flow_setup_slack, flow_hold_slack (ns), flow_violations | at least 0, 0 | 29.49, 0.0996, 0 | | | met |
 
 The project's own rows hold the review cases in the same run: the gain error
 is -0.063% and +0.158% with the sensor's rest capacitance at 990 fF and 810 fF
@@ -91,9 +95,10 @@ capacitor (row bench_sensor).
 
 At tt the typical run gives OUTP - OUTN = +0.4971 V at +1 g, +0.0001 V at
 0 g and -0.4968 V at -1 g, with C_F = 265.6 fF from the extracted units and
-wiring between F and X. The plots in doc/plots/ show the typical run and the
-three OSA steps of the first channel (schematic, before this corner pass) and
-the three drawn cells.
+wiring between F and X. The plots in doc/plots/ show the typical run and
+the three OSA steps on the extracted core, the gain error and the noise
+terms at each corner, the model's output over +/-1 g and the three drawn
+cells (doc/plots/README.md names the run of each).
 
 ![typical run](doc/plots/typical.png)
 
@@ -101,9 +106,10 @@ The sequencer goes through the kit's stock OpenROAD-flow-scripts (platform
 ihp-sg13g2, sg13g2_stdcell) by flow/run.sh. The routed design is then timed
 by flow/measure.tcl with parasitics extracted by OpenRCX, a 5% derate and
 one Liberty corner loaded at a time. The table below gives the figures of
-`make logic` in a clean clone of commit 26dd80a with an empty HOME and two
-threads. `signoff sim signoff/linosa.toml flow --corner tt` gave the same
-figures and the same routed database.
+bench flow in the sign-off run of commit 354f330, where the flow took 1.84
+minutes. `make logic` in a clean clone of commit 26dd80a with an empty HOME
+and two threads gave the same figures and the same routed database in 3.4
+minutes, on a machine that other simulations shared.
 
 | figure | value |
 |---|---|
@@ -112,7 +118,7 @@ figures and the same routed database.
 | routing and antenna violations | 0 |
 | cells, fillers excluded | 264 |
 | cell area | 3924.5 um2 (46% of the core) |
-| flow run time | 3.4 min (3.9 min in the signoff sim run) |
+| flow run time | 1.84 min (3.4 min in the make logic run) |
 
 The setup slack is large because half of the 62.5 ns period is given to the
 outside at every port. The hold slack sits at the flow's 0.1 ns repair
@@ -128,19 +134,31 @@ side, which the arithmetic in doc/notes/ota-swing-margin.md shows no bias
 can reach. The output common mode settles 22 mV below VCMO at tt (0.578 V
 against 0.600 V), which no row bounds.
 
-The four sign-off runs together took 1158 s on 8 cores in that run (1068 s
-in the run before, on commit 1b4e901), against the 30 minutes aimed at. One
-whole-channel transient (power-up and four frames) took 102 CPU seconds in
-the typical run at tt, and 88 to 116 CPU seconds across the gain and test
-runs, with eight simulations sharing the machine; the two transients of a
-trim run took 188 to 235 (nine frames) and 119 to 137 CPU seconds. The
-typical run alone took 92 CPU seconds. A clean-clone run of commit bc6f444,
-which changed only documents, gave the same figures in 1209 s, with the
-typical transient at 113 CPU seconds and the gain run at ss at 119.6, so the
-two CPU minutes hold with little margin when the machine is full. make check
-prints both budgets. The time went down from 1984 s because the bench
-clock now comes through a bridge with 1 ns edges instead of a pulse source,
-whose breakpoints cost a dozen time points at every edge
+The real-number model (model/linosa_model.sv) solves the charge balance of
+X, B, the output and C_H's free plate in every switch configuration of the
+sequencer's phases, with an OTA of finite and falling gain, first-order
+settling, the S_C step and the input common-mode error (doc/datasheet.md,
+section 7). The model bench takes its parameters at each corner from block
+runs of the OTA bench, the loop-gain bench and the pedestal bench on the
+extracted core and from the capacitors in the netlist, and then runs the
+model and the whole channel at +55 fF and -55 fF. The model's gain error is
+-0.011%, +0.027% and -0.097% at tt, ss and ff against -0.008%, -0.002% and
+-0.042% on the transistors. The planted fault exc_pullup_long, an EXC pad
+pull-up drawn 10 um long, moves row model_gain to 0.53% at ss, because the
+model takes the plates as ideal steps.
+
+The four sign-off runs together took 1246 s on 8 cores in that run, against
+the 30 minutes aimed at (1158 s in the run of commit 036d5fd, before the
+model, the flow and the third and fourth planted faults). The channel's spec
+group took 926 s and its three faults 200 s. One whole-channel transient
+(power-up and four frames) took 101 CPU seconds in the typical run at tt,
+66 to 100 CPU seconds across the gain and test runs and 65 to 73 in the
+model bench, with eight simulations sharing the machine. The two transients
+of a trim run took 140 to 208 (nine frames) and 82 to 126 CPU seconds (five
+frames). The spec group runs 59 whole-channel transients, and the fault on
+row model_gain three more. make check prints both budgets. The bench clock
+comes through a bridge with 1 ns edges instead of a pulse source, whose
+breakpoints cost a dozen time points at every edge
 (doc/notes/channel-numerics.md).
 
 ## 3 Use
