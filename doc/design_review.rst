@@ -77,7 +77,7 @@ osa drawn and extracted, bias and caparray as schematics).
      - medium
      - One transient holds both polarities in successive frames (gain at +55 fF and -55 fF, trim at +20 fF and -20 fF). The channel decks restore ngspice's truncation tolerance (doc/notes/trim-run-time.md).
      - make check prints the CPU time of every run of the sign-off run, and the duration of the run.
-     - The channel transients run four frames, and the bench clock comes through a bridge with 1 ns edges, whose edges set no breakpoints (doc/notes/channel-numerics.md). In the sign-off run the typical transient took 102 CPU seconds, the gain and test transients 88 to 116, and the 15 trim runs 188 to 235 CPU seconds for the die transient (nine frames) and 119 to 137 for the one at the corner, with eight simulations sharing the machine. The four sign-off runs together took 1158 s on 8 cores (make check's reports). A later clean-clone run of the same design took 1209 s, with the longest channel transient at 119.6 CPU seconds (gain at ss), so the two CPU minutes hold with little margin on a full machine; the typical transient alone takes 92.
+     - The channel transients run four frames, and the bench clock comes through a bridge with 1 ns edges, whose edges set no breakpoints (doc/notes/channel-numerics.md). In the sign-off run the typical transient took 101 CPU seconds, the gain and test transients 66 to 100, the model bench's channel transients 65 to 73, and the 15 trim runs 140 to 208 CPU seconds for the die transient (nine frames) and 82 to 126 for the one at the corner (five frames), with eight simulations sharing the machine. The spec group runs 59 whole-channel transients and the fault on row model_gain three more. The four sign-off runs together took 1246 s on 8 cores (make check's reports), 926 s of it in the channel's spec group and 200 s in its three faults.
    * - C1
      - An offset of the input common-mode amplifier (3 mV on an ff die) becomes a gain error of 0.23% that no row sees, because no capacitor stores it.
      - medium
@@ -119,7 +119,7 @@ osa drawn and extracted, bias and caparray as schematics).
      - medium
      - Each spectrum is weighted by the CDS and OSA transfer from 1 kHz, and the OTA's noise in the C_OSA sample and the PH2 output is combined device by device (doc/notes/noise-cds-weighting.md).
      - Row noise at 85 C at tt, ss, ff.
-     - 220.5, 249.3 and 198.1 aF at tt, ss, ff on the extracted core (sign-off run). At the ff, 1.08 V, 85 C crossing the operating point failed until the bench's charge nodes were moved off 0 V; it now gives 241.5 aF (doc/notes/crossings.md).
+     - 222.4, 251.5 and 199.7 aF at tt, ss, ff on the extracted core (sign-off run, with the C_X of F10). At the ff, 1.08 V, 85 C crossing the operating point failed until the bench's charge nodes were moved off 0 V; it now gives 241.5 aF (doc/notes/crossings.md).
    * - F7
      - benches/channel.inc set reltol 1e-3 and xtrtol 30, four times looser than ngspice's trtol of 7, and its comment said the opposite.
      - medium
@@ -132,6 +132,24 @@ osa drawn and extracted, bias and caparray as schematics).
      - The CMFB refresh capacitors sit on the outputs during RST as well as PH2 (doc/notes/cmfb-refresh-in-reset.md), and the test bench runs the same frames in both modes.
      - Test bench with single_step 1 at tt.
      - Two frames discarded, the output common mode within 0.7 mV from the third frame on (schematic). The test bench now runs four frames in both modes, and the test_response row at tt, ss and ff (extracted core) uses the same selection.
+   * - F9
+     - The production-test report divided the inferred loop gain by the plan's constant β = 0.044, so the OTA gain that it gave did not follow the die's capacitors and read 55.4 dB at tt where they give 55.1 dB.
+     - low
+     - The report takes β from the die's netlist at its capacitor corner (linosa::model::capacitors and linosa::model::beta), with the capacitors that the real-number model uses.
+     - tcltest cases of the feedback factor and of the report (tests/tcl/model.test, tests/tcl/trimbench.test); ``make test STEPS=1`` and ``make test STEPS=3``.
+     - β = 0.0456 and an OTA gain of 55.1 dB at tt on the extracted core (make test on commit 48c6c3f); the tcltest cases pass.
+   * - F10
+     - The noise bench counted the input loop's four sensing units at the 5.36 um unit and C_IC at 17.8 um, so its C_X was 144 fF (2%) below the drawn cmfb, which moved the kT·C_X term and the charge referral.
+     - low
+     - The bench's reference capacitors follow the cmfb sheet (7 um sensing units, 18.2 um C_IC).
+     - Row noise at 85 C at tt, ss and ff.
+     - 222.4, 251.5 and 199.7 aF at tt, ss, ff on the extracted core (sign-off run), against 220.5, 249.3 and 198.1 aF with the old C_X (sign-off run of commit 036d5fd).
+   * - F11
+     - The first real-number model gave -3.2% of gain error at 57 dB, the error of one step, because its settling loop read the phase inputs after the edge and took the PH2 equations at the fall of PH1N.
+     - medium
+     - The model keeps the loop that settles as its own state (doc/notes/model-loop-state.md).
+     - tcltest cases of the model: the first step alone leaves -1/(1 + A·β) at 30 dB, and three steps less than its square (tests/tcl/model.test); row model_gain at tt, ss and ff.
+     - The tcltest cases pass. Row model_gain gives -0.003%, +0.029% and -0.055% at tt, ss, ff (sign-off run, model against the extracted core).
    * - P1
      - A 12-cycle PH2 that only kept one PH1 cycle on each side of PH1N allowed PH1N in step + 1, where excitation falls while C_OSA charges.
      - medium
@@ -172,7 +190,7 @@ which ``make check`` starts.
    * - Run
      - Command
    * - sign-off run
-     - ``make check`` in a clean clone of commit 036d5fd on 2026-12-21, which runs ``signoff run signoff/linosa.toml -j 8``; figures from build/signoff/linosa/spec/values.csv and each run's log
+     - ``make check`` in a clean clone of commit 354f330 on 2026-12-21, which runs ``signoff run signoff/linosa.toml -j 8`` and ended in SIGNOFF PASS; figures from build/signoff/linosa/spec/values.csv and each run's log
    * - crossing run (R6)
      - ``signoff sim signoff/linosa.toml ota --corner ff --at vdd=1.08``
    * - crossings run
@@ -181,4 +199,6 @@ which ``make check`` starts.
      - the gain bench's run.sp of each corner rerun by hand with ``.param loose=0``; doc/notes/channel-numerics.md
    * - sequencer and tcltest cases
      - ``make logic-test`` and ``make tcl-test``
+   * - test runs (F9)
+     - ``make test STEPS=1`` and ``make test STEPS=3`` at tt on commit 48c6c3f
 

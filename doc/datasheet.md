@@ -120,9 +120,9 @@ loop with B held.
 ### 4.1 Conditions
 
 Unless another run is named, every figure of this section comes from the
-sign-off run of commit 036d5fd (`signoff run signoff/linosa.toml` in `make
-check` on a clean clone), as the README records it. The channel benches simulate the extracted core in that
-run, which means ota, cmfb and osa from their drawn layouts (capacitance
+sign-off run of commit 354f330 (`signoff run signoff/linosa.toml` in `make
+check` on a clean clone, which ended in SIGNOFF PASS), as the README records
+it. The channel benches simulate the extracted core in that run, which means ota, cmfb and osa from their drawn layouts (capacitance
 only) while bias, caparray and the phase buffers stay schematics with
 estimated wire loads. signoff marks these figures "on the schematic" because
 bias and caparray have no layout. The corners of the run are given in the
@@ -160,14 +160,21 @@ entry is the range at tt.
 | test-mode three-step response against VDD·C_T/C_F, TRIM at +15 | test_response | within ±3 | -0.97 | -0.91 to -0.68 | -0.63 | % |
 | offset after trim, ±20 fF sensor imbalance | trim_residual | within ±1.5 | -0.86 | -0.82 to 0.78 | 0.78 | fF |
 | offset before trim, reported | pretrim_offset | none | -0.75 | -0.57 to 0.03 | 0.11 | fF |
-| input-referred noise of one sample, estimate from .noise, 85 C | noise | at most 300 | 198.1 | 220.5 | 249.3 | aF rms |
-| model gain against the extracted transistors at ±55 fF | model_gain | within ±0.3 | see section 7 | | | % |
-| nonlinearity over ±1 g on the model, stretch goal | nonlinearity | at most 0.2 | see section 7 | | | % FS |
-| failed checks of the sequencer testbench | logic_bench | 0 | see the README | | | |
-| sequencer outputs unknown after reset | logic_reset | 0 | see the README | | | |
-| worst setup slack of the routed sequencer | flow_setup_slack | at least 0 | see the README | | | ns |
-| worst hold slack of the routed sequencer | flow_hold_slack | at least 0 | see the README | | | ns |
-| routing and antenna violations of the sequencer | flow_violations | 0 | see the README | | | |
+| input-referred noise of one sample, estimate from .noise, 85 C | noise | at most 300 | 199.7 | 222.4 | 251.5 | aF rms |
+| model gain against the extracted transistors at ±55 fF | model_gain | within ±0.3 | -0.055 | -0.003 | +0.029 | % |
+| nonlinearity over ±1 g on the model, stretch goal | nonlinearity | at most 0.2 | 0.0003 | 0.0008 | 0.0062 | % FS |
+| failed checks of the sequencer testbench around the model | logic_bench | 0 | | 0 | | |
+| sequencer and model outputs unknown after reset | logic_reset | 0 | | 0 | | |
+| worst setup slack of the routed sequencer, slow corner, 5% derate | flow_setup_slack | at least 0 | | 29.49 | | ns |
+| worst hold slack of the routed sequencer, fast corner, 5% derate | flow_hold_slack | at least 0 | | 0.0996 | | ns |
+| routing and antenna violations of the sequencer | flow_violations | 0 | | 0 | | |
+
+The model rows come from the real-number model with its parameters from
+block runs at the same corner (section 7). The logic and flow rows come from
+the sequencer's testbench around the model and from its OpenROAD flow in the
+same run, and hold at one corner, because no analog corner bears on them.
+The flow times the routed sequencer with the slow Liberty (1.08 V, 125 C)
+for setup and the fast Liberty (1.32 V, -40 C) for hold.
 
 The noise figure is an estimate, because ngspice has no periodic noise
 analysis and its devices make no noise in a transient. It combines .noise
@@ -176,10 +183,12 @@ static. In the typical run the channel gives OUTP - OUTN = +0.4971 V at
 +1 g, +0.0001 V at 0 g and -0.4968 V at -1 g, with C_F = 265.6 fF from the
 extracted units and the wiring between F and X.
 
-The plots below come from `make plots` on commit 05cadd3, whose circuits and
-benches are those of commit 036d5fd, on the extracted core. Its typical,
-gain and noise runs gave the same figures as the sign-off run to the digits
-of the table. The first plot shows the typical run and the three OSA steps
+The plots below come from the extracted core. The first two come from
+`make plots` on commit 05cadd3, whose circuits are those of commit 354f330,
+and the last two from its corner runs (tools/plot/corners.sh) on commit
+36eb113, whose circuits and benches are those of commit 354f330. Their gain
+and noise runs gave the same figures as the sign-off run to the digits of
+the table. The first plot shows the typical run and the three OSA steps
 of its +1 g frame, the second the output after each step. The last two give
 the gain error and the noise terms at the three corners.
 
@@ -347,10 +356,12 @@ quantization of 20 fF in steps of 1.603 fF, which code 12 leaves.
 
 The OTA, the CMFB and the OSA network are drawn in Magic from one Tcl script
 each (layout/ota.tcl, layout/cmfb.tcl and layout/osa.tcl). The table below
-gives the bounding box of each cell in the GDS that `make pex` writes on
-commit 05cadd3 (layouts of commit 036d5fd), the plot that `make plots` draws
-from it, and the DRC and LVS results of the cells' own configurations in the
-sign-off run of commit 036d5fd. DRC runs the kit's KLayout deck, and LVS
+gives the bounding box of each cell as `make pex` prints it from the GDS
+that it writes (the same in the sign-off run of commit 354f330, which gives
+ota.area_um2 = 1910.7, cmfb.area_um2 = 11518 and osa.area_um2 = 35255), the
+plot that `make plots` draws from it on commit 05cadd3, whose layouts are
+those of commit 354f330, and the DRC and LVS results of the cells' own
+configurations in the sign-off run of commit 354f330. DRC runs the kit's KLayout deck, and LVS
 compares the Magic extraction with the schematic in Netgen.
 
 | cell | width (um) | height (um) | area (um²) | DRC | LVS | plot |
@@ -433,7 +444,9 @@ of the PH1N and PH2 loops and the DC gain of the input common-mode loop, and
 the pedestal bench gives the step of B as S_C opens. The capacitors come from
 the cap_cmim units between their nets at the corner's capacitor model and
 temperature, with C_F as the extracted capacitance between F and X. The
-table below gives the parameters of the runs on commit 0f0d631.
+table below gives the parameters of bench model in the sign-off run of
+commit 354f330. Runs of `signoff sim signoff/linosa.toml model` at each
+corner on commit 0f0d631 gave the same figures.
 
 | parameter | source | tt | ss | ff | unit |
 |---|---|---|---|---|---|
@@ -463,8 +476,9 @@ of each transfer.
 The model bench runs the model at +55 fF and -55 fF in successive frames,
 and then the whole channel on the extracted core in one transient with the
 same frames. Both gains are taken against VDD·ΔC/C_F with the same C_F, and
-row model_gain holds their ratio. The figures of the runs on commit 0f0d631
-are given in the table below.
+row model_gain holds their ratio. The figures of the same sign-off run are
+given in the table below. The plot shows the model's sweep at tt from the
+run on commit 0f0d631.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -479,12 +493,14 @@ span 4·VDD·55 fF/C_F. It comes from the OTA's gain falling toward full scale,
 which is largest at ff (8 dB from the common-mode level to full scale).
 
 With one of the four C_CM units left out on each side (675 fF against the
-sensor's 900 fF, 270 fC of common-mode charge per side at 1.2 V), a run at tt
-gave -0.120% on the model and -0.138% on the transistors, so the model
-follows the input common-mode loop well beyond its design charge. With the
-pull-up of the EXC pad driver at a length of 10 um, the planted fault
-exc_pullup_long, the model parts from the transistors by 0.30% at tt and
-0.53% at ss, because it takes the plates as ideal steps.
+sensor's 900 fF, 270 fC of common-mode charge per side at 1.2 V), a run of
+the model bench at tt on commit 481a9c8, with that change made in a copy of
+the netlist, gave -0.120% on the model and -0.138% on the transistors, so the
+model follows the input common-mode loop well beyond its design charge. With
+the pull-up of the EXC pad driver at a length of 10 um, the planted fault
+exc_pullup_long, the model parts from the transistors by 0.53% at ss in the
+sign-off run's fault check (three values from 0.18% to 0.53%, two outside
+the limit), because it takes the plates as ideal steps.
 
 ![model sweep](plots/model_sweep.png)
 

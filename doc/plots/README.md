@@ -3,9 +3,14 @@
 `make plots` writes every plot of this folder except model_sweep.png, from
 fresh bench runs and the layouts that `make pex` draws and extracts. It needs
 gnuplot and KLayout's Python module ($PYTHON_EXE), which CI does not install,
-and takes about 25 minutes on two cores. The plots in this folder were made by
-`make plots` on commit 05cadd3, whose circuits, benches and layouts are those
-of commit 036d5fd, and each plot title names the commit of its run. The
+and takes about 25 minutes on two cores. typical.png, gain_steps.png and the
+three layout plots were made by `make plots` on commit 05cadd3, whose
+circuits and layouts are those of commit 354f330. gain_corners.png and
+noise_terms.png were made again by tools/plot/corners.sh, the second half of
+`make plots`, on commit 36eb113, whose circuits and benches are those of the
+sign-off run of commit 354f330, after the noise bench took the drawn
+sensing units and C_IC into C_X. Each plot title names the commit of its
+run. The
 channel benches simulate the extracted core (ota, cmfb and osa from their
 layouts, bias and caparray from their schematics).
 
@@ -36,13 +41,18 @@ terms that the noise bench prints at 85 C and their root sum of squares
 against 300 aF. The terms are an estimate from .noise of the calibrate and
 transfer configurations.
 
-The plot model_sweep.png is not made yet, because the model does not exist.
-Its generator reads a text file whose first line is
-`# accel_g dc_ff vod_v ideal_v`, followed by at least 21 rows of four numbers
-(acceleration in g, sensor ΔC in fF, OUTP - OUTN of the model in V, and the
-ideal 2·VDD·ΔC/C_F in V). It plots the output and the ideal against
-acceleration, and below them the deviation from the least-squares line in %
-of full scale, where full scale is that line's larger magnitude at the ends
-of the sweep. It stops on a wrong header, a row that is not four numbers or
-fewer than 21 rows. tests/cases/model_sweep_synthetic.txt is a synthetic
-input for it, whose peak deviation is 0.0201% of full scale (the span of the ideal output over the sweep) at -1 g.
+The plot model_sweep.png shows OUTP - OUTN of the real-number model over
+21 points from -1 g to +1 g at tt, with the ideal 2·VDD·ΔC/C_F, and below
+them the deviation from the least-squares line in % of full scale, where full
+scale is the span of the ideal output over the sweep, as the model bench
+takes it for row nonlinearity. It comes from the model, with its parameters
+from block runs on the extracted core, and is drawn by `make model-plot`
+(tools/plot/model_sweep.gp) from the sweep file sweep.txt of
+`signoff sim signoff/linosa.toml model --corner tt` on commit 0f0d631, whose
+model figures equal those of the sign-off run of commit 354f330. The
+generator reads a text file whose first line is `# accel_g dc_ff vod_v
+ideal_v`, followed by at least 21 rows of four numbers (acceleration in g,
+sensor ΔC in fF, OUTP - OUTN of the model in V, and the ideal in V), and
+stops on a wrong header, a row that is not four numbers or fewer than 21
+rows. tests/cases/model_sweep_synthetic.txt is a synthetic input for it,
+whose peak deviation is 0.0201% of full scale at -1 g.
