@@ -405,6 +405,7 @@ module tb_sequencer;
       set_pins(0, 0, 5'b01011);
       go_to_cycle(c);
       set_pins(0, 1, 5'b10011);
+      go_to_cycle(c);
     end
     run_frames(1);
   endtask
