@@ -216,6 +216,12 @@ module linosa_model (
     ph2_nodes();
   endfunction
 
+  // X held, B and H joined through S_C (PH1N): B from their joint charge
+  function automatic void ph1n_nodes();
+    b = (qb + qh + ch_ff * o) / (cosa_ff + cb_ff + ch_ff);
+    h = b;
+  endfunction
+
   // PH1N joins B and H: the loop through C_H holds O near its last PH2 level
   function automatic void ph1n_start();
     real cj = cosa_ff + cb_ff + ch_ff;
@@ -227,19 +233,14 @@ module linosa_model (
     t_start  = $realtime;
     loop     = CALIBRATE;
     o = o_start;
-    b = (q + ch_ff * o) / cj;
-    h = b;
+    ph1n_nodes();
   endfunction
 
   function automatic void advance();
     if (loop == NONE) return;
     o = o_end + (o_start - o_end) * $exp(-($realtime - t_start) / tau);
-    if (loop == CALIBRATE) begin
-      b = (qb + qh + ch_ff * o) / (cosa_ff + cb_ff + ch_ff);
-      h = b;
-    end else begin
-      ph2_nodes();
-    end
+    if (loop == CALIBRATE) ph1n_nodes();
+    else                   ph2_nodes();
   endfunction
 
   // --------------------------------------------------------------------------

@@ -36,16 +36,8 @@ proc modelbench::block_deck {title path header netlist vdd} {
         ".include \"$netlist\"" \
         [trimbench::inline [file join $root $path]] \
         "" \
-        "* The deck sets its own vdd, so the corner's is restated last." \
-        ".param vdd=$vdd" \
-        "* ngspice loses one of the last parameters for each name defined twice," \
-        "* so spare ones come last."]
-    set spares {}
-    for {set index 0} {$index < 20} {incr index} {
-        lappend spares spare$index=0
-    }
-    lappend lines ".param [join $spares]" ".end"
-    return [join $lines \n]\n
+        "* The deck sets its own vdd, so the corner's is restated last."]
+    return [join [concat $lines [trimbench::closing [list vdd $vdd]]] \n]\n
 }
 
 # Runs one block deck in the current folder. Returns a dict of its figures.

@@ -256,6 +256,13 @@ proc trimbench::deck {title schedule header netlist stdcells conditions} {
         "* Conditions" \
         "* [string repeat - 76]" \
         "* The fixture sets its own vdd, so the run's conditions are restated last."]
+    return [join [concat $lines [closing $conditions]] \n]\n
+}
+
+# Last lines of a deck whose included files set their own vdd: the run's
+# conditions (temp, left out for the header's own, and vdd) and .end.
+proc trimbench::closing {conditions} {
+    set lines {}
     if {[dict exists $conditions temp]} {
         lappend lines ".temp [dict get $conditions temp]"
     }
@@ -267,7 +274,7 @@ proc trimbench::deck {title schedule header netlist stdcells conditions} {
         lappend spares spare$index=0
     }
     lappend lines ".param [join $spares]" ".end"
-    return [join $lines \n]\n
+    return $lines
 }
 
 # ----------------------------------------------------------------------------
