@@ -202,18 +202,25 @@ module linosa_model (
     h = o + qh / ch_ff;
   endfunction
 
+  // A closed loop settles from first toward last with time_constant
+  function automatic void settle(loop_t kind, real first, real last, real time_constant);
+    o_start = first;
+    o_end   = last;
+    tau     = time_constant;
+    t_start = $realtime;
+    loop    = kind;
+    advance();
+  endfunction
+
   // PH2 starts or a plate moves in it: the OTA cannot move O at once, so
   // O's charge is kept for the start; the end is the DC solution.
   function automatic void ph2_start(real q_o);
     real share = cf_ff / (cxe + cf_ff);
     real rest  = qx + driven() + k * qb;
-    o_start  = (q_o + share * rest) / (cl_ff + ch_ff + cf_ff * (1.0 - share));
-    o_end    = solve_o(k * share, (qb + cosa_ff * rest / (cxe + cf_ff)) / (cosa_ff + cb_ff));
-    tau      = tau2_ns;
-    t_start  = $realtime;
-    loop     = TRANSFER;
-    o = o_start;
-    ph2_nodes();
+    settle(TRANSFER,
+           (q_o + share * rest) / (cl_ff + ch_ff + cf_ff * (1.0 - share)),
+           solve_o(k * share, (qb + cosa_ff * rest / (cxe + cf_ff)) / (cosa_ff + cb_ff)),
+           tau2_ns);
   endfunction
 
   // X held, B and H joined through S_C (PH1N): B from their joint charge
@@ -224,16 +231,13 @@ module linosa_model (
 
   // PH1N joins B and H: the loop through C_H holds O near its last PH2 level
   function automatic void ph1n_start();
-    real cj = cosa_ff + cb_ff + ch_ff;
-    real q  = qb + qh;
+    real cj  = cosa_ff + cb_ff + ch_ff;
+    real q   = qb + qh;
     real q_o = cl_ff * o + ch_ff * (o - h);
-    o_start  = (q_o + ch_ff * q / cj) / (cl_ff + ch_ff - ch_ff * ch_ff / cj);
-    o_end    = solve_o(ch_ff / cj, q / cj);
-    tau      = tau1_ns;
-    t_start  = $realtime;
-    loop     = CALIBRATE;
-    o = o_start;
-    ph1n_nodes();
+    settle(CALIBRATE,
+           (q_o + ch_ff * q / cj) / (cl_ff + ch_ff - ch_ff * ch_ff / cj),
+           solve_o(ch_ff / cj, q / cj),
+           tau1_ns);
   endfunction
 
   function automatic void advance();
