@@ -150,6 +150,12 @@ osa drawn and extracted, bias and caparray as schematics).
      - The model keeps the loop that settles as its own state (doc/notes/model-loop-state.md).
      - tcltest cases of the model: the first step alone leaves -1/(1 + A·β) at 30 dB, and three steps less than its square (tests/tcl/model.test); row model_gain at tt, ss and ff.
      - The tcltest cases pass. Row model_gain gives -0.003%, +0.029% and -0.055% at tt, ss, ff (sign-off run, model against the extracted core).
+   * - F12
+     - Documents omitted the bench sensor's wiring and output load behind the gain figures, and the sequencer's current.
+     - medium
+     - Datasheet states them; outputs at most 0.5 pF.
+     - Gain deck hand runs (datasheet, 4.1).
+     - -0.649% with 2 pF at fast_hot_low (extracted core).
    * - P1
      - A 12-cycle PH2 that only kept one PH1 cycle on each side of PH1N allowed PH1N in step + 1, where excitation falls while C_OSA charges.
      - medium

@@ -70,9 +70,9 @@ fixed-seed samples.
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
 | typical_function, gain error (%) | within 0.5 | -0.009 | | | met |
-| supply_current (uA) | at most 250 | 129.6 | | | met |
+| supply_current (uA), analog cells and phase buffers; the sequencer, which the benches run as RTL, is not included | at most 250 | 129.6 | | | met |
 | gain_error (%) | within 0.5 | -0.008 | -0.002 | -0.042 | met |
-| gain_error_goal (%), stretch | within 0.1 | -0.008 | -0.002 | -0.042 | met |
+| gain_error_goal (%), stretch | within 0.1 | -0.008 | -0.002 | -0.042 | met with the bench sensor of datasheet section 4.1 |
 | ota_gain (dB) | at least 42 | 57.9 | 57.2 | 58.6 | met |
 | phase_margin (deg) | at least 60 | 91.4 | 95.4 | 91.2 | met |
 | cm_phase_margin (deg) | at least 45 | 86.3 | 82.3 | 89.0 | met |

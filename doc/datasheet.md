@@ -66,7 +66,7 @@ between VSS and VDD.
 | TRIM[4:0] | input | trim code in sign and magnitude, TRIM[4] selects the side |
 | EXC | output | excitation of the proof mass, a step from VSS to VDD in every transfer phase |
 | INP, INN | analog input | sensor electrodes, the summing nodes X+ and X- |
-| OUTP, OUTN | analog output | differential output, valid at the falling edge of VALID |
+| OUTP, OUTN | analog output | differential output, valid at the falling edge of VALID; at most 0.5 pF on each pin |
 | VALID | output | high in cycle 62 of every frame |
 
 The frame counter starts two rising edges of CLK after RST_N rises.
@@ -136,8 +136,44 @@ table below.
 
 The noise row runs at 85 C at each of the three corners. The bench sensor has
 900 fF of rest capacitance and 2.5 pF of parasitic capacitance on each input
-and moves by 55 fF per g. CLK reaches the channel through 50 Ohm with 1 ns
-edges, and each output carries 0.5 pF.
+and moves by 55 fF per g. EXC carries 1 pF to VSS, and the sensor sits
+straight between EXC and the input pins, with no resistance in series with its
+proof mass or its electrodes. Every whole-channel transient uses this fixture,
+and every gain error figure of this datasheet outside the table below was made
+with it. Resistance in series with the sensor, or less capacitance on EXC,
+makes the gain error more negative: with 100 Ohm in series and nothing on EXC,
+the stretch goal of 0.1% holds at ff by 0.004 point only and is missed with 1
+kOhm, and the margin at ff, 1.08 V and 85 C is smaller than section 4.4 gives.
+CLK reaches the channel through 50 Ohm with 1 ns edges, and each output
+carries 0.5 pF. That is the largest load for which the channel is specified:
+with 2 pF on each output the gain error misses its limit at ff, 1.08 V and 85
+C, because a larger load slows the last transfer. Over the last 100 ns before
+the sampling edge the output still moves by 0.20 mV with 0.5 pF, 0.48 mV with
+1 pF and 1.18 mV with 2 pF (figure settle_step_mv of the gain deck there, in
+the runs below).
+
+The table below gives the gain error with one element of the fixture changed.
+The first row is the sign-off run. The others, and the settling figures above,
+come from the gain bench's deck on the extracted core of commit c19328e, whose
+circuits are those of the sign-off run: `signoff sim signoff/linosa.toml gain
+--corner ff --at vdd=1.08` for the unchanged fixture at ff, 1.08 V, 85 C, and
+hand runs of the run.sp that it writes, with its corner lines set to the
+corner of the column, read by the bench's own post-processing
+(tcl/bench_post.tcl gain). In the rows with resistance, one resistor sits
+between EXC and the proof mass and one between each electrode and its pin, and
+the 2.5 pF of parasitic capacitance stays on the pin. The unchanged fixture
+gave the sign-off run's figures to the digits of the table at tt and at ff,
+1.08 V, 85 C.
+
+| fixture, gain error (%) | tt | ss | ff | ff, 1.08 V, 85 C |
+|---|---|---|---|---|
+| as in the sign-off run | -0.008 | -0.002 | -0.042 | -0.330 |
+| no capacitor on EXC | -0.036 | | | |
+| 100 Ohm in series, 1 pF on EXC | -0.058 | | | |
+| 100 Ohm in series, no capacitor on EXC | -0.063 | -0.059 | -0.096 | -0.375 |
+| 1 kOhm in series, no capacitor on EXC | | | -0.107 | -0.386 |
+| 1 pF on each output | | | | -0.380 |
+| 2 pF on each output | | | | -0.649 |
 
 ### 4.2 Channel
 
@@ -152,7 +188,7 @@ entry is the range at tt.
 | gain error against VDD·ΔC/C_F at ±55 fF, three steps, untrimmed | gain_error | within ±0.5 | -0.042 | -0.008 | -0.002 | % |
 | gain error, stretch goal | gain_error_goal | within ±0.1 | -0.042 | -0.008 | -0.002 | % |
 | gain error of the typical run (+1 g, 0 g, -1 g), tt only | typical_function | within ±0.5 | | -0.009 | | % |
-| supply current, mean over whole frames, tt only | supply_current | at most 250 | | 129.6 | | uA |
+| supply current of the analog cells and phase buffers, mean over whole frames, tt only; the sequencer, which the benches run as RTL, is not included | supply_current | at most 250 | | 129.6 | | uA |
 | OTA open-loop DC gain at the output common-mode level | ota_gain | at least 42 | 57.2 | 57.9 | 58.6 | dB |
 | phase margin, lower of the PH1N and PH2 loops | phase_margin | at least 60 | 91.2 | 91.4 | 95.4 | deg |
 | common-mode phase margin, lower of the output CMFB and the input loop | cm_phase_margin | at least 45 | 82.3 | 86.3 | 89.0 | deg |

@@ -61,4 +61,4 @@ The table gives the gain bench there on the extracted core, before and after the
 | earlier cell | -0.572 | +3.39 | +0.155 | not run |
 | this cell | -0.441 | +1.59 | +0.145 | -0.461 |
 
-The limit of 0.5% is met with 0.06% to spare. The remaining X common-mode error is 1.6 mV, against the 0.5 mV of the LINOSA architecture, section 6.4.
+With the bench sensor of the datasheet, section 4.1 (1 pF on EXC, no resistance in series with the sensor), the limit of 0.5% is met with 0.06% to spare. The remaining X common-mode error is 1.6 mV, against the 0.5 mV of the LINOSA architecture, section 6.4.
