@@ -73,11 +73,15 @@ trim: build
 CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml)) $(CONFIG)
 
 check: build pex tcl-test logic-test
-	@status=0; total=$$(date +%s); \
+	@status=0; total=$$(date +%s); cpu_total=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); start=$$(date +%s); \
-	  signoff run $$config -j $$(nproc) | tee build/signoff-$$name.log; \
-	  echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
+	  /usr/bin/time -o build/signoff-$$name.cpu -f '%U %S' \
+	    signoff run $$config -j $$(nproc) | tee build/signoff-$$name.log; \
+	  cpu=$$(awk 'END { if (NF == 2) printf "%.0f", $$1 + $$2 }' build/signoff-$$name.cpu); \
+	  [ -n "$$cpu" ] || { echo "make check: no CPU time for $$config"; cpu=0; status=1; }; \
+	  cpu_total=$$(( cpu_total + cpu )); \
+	  echo "signoff run $$config took $$(( $$(date +%s) - start )) s and $$cpu CPU s"; \
 	  verdict=$$(tail -n 1 build/signoff-$$name.log); \
 	  case "$$name:$$verdict" in \
 	    *:"SIGNOFF PASS"*) ;; \
@@ -85,7 +89,7 @@ check: build pex tcl-test logic-test
 	    *) echo "make check: $$config ended in '$$verdict'"; status=1 ;; \
 	  esac; \
 	done; \
-	echo "sign-off runs together took $$(( $$(date +%s) - total )) s on $$(nproc) cores (budget 1800 s on 8)"; \
+	echo "sign-off runs together took $$(( $$(date +%s) - total )) s on $$(nproc) cores (budget 1800 s on 8) and $$cpu_total CPU s"; \
 	echo "Pending items (signoff/pending):"; cat signoff/pending; \
 	$(MAKE) -s cpu-report || exit 1; \
 	exit $$status

@@ -171,8 +171,10 @@ a 16 MHz clock, one output sample every 4 us (250 kS/s). `make check` is the
 test command: it builds everything from source (netlists, the sequencer and the
 drawn cells' layouts), runs the tcltest cases and the sequencer testbench, runs
 `signoff run` on every configuration in signoff/ (the drawn ota, cmfb and osa,
-then the channel), and prints the pending list, the duration of each run and
-the CPU seconds of each simulation of the channel's run, with their budgets.
+then the channel), and prints the pending list, the duration and CPU seconds
+of each configuration's run and the CPU seconds of each simulation of the
+channel's run, with their budgets. .ci/run then prints its own CPU seconds,
+make check and the installs together, against 3 CPU hours.
 
 The other commands are listed in the table below.
 
