@@ -42,13 +42,23 @@ top level (spice/linosa.spice). Every net marked +/- is a pair.
 The datasheet (doc/datasheet.md) collects these figures with the pins, the
 frame timing, production test, trim and layout.
 
-The channel is signed off with its core drawn: ota, cmfb and osa are laid
-out in Magic (layout/) and every channel bench simulates their extracted
+Every row of the specification is met with the core drawn: ota, cmfb and osa
+are laid out in Magic (layout/) and every channel bench simulates their extracted
 netlists (capacitance only, each transistor's fingers merged), while bias,
 caparray and the phase buffers stay schematics with estimated wire loads
 for the routing between cells. The drawn cells pass their own sign-off
 (SIGNOFF PASS for signoff/ota.toml, cmfb.toml and osa.toml in the same
 `make check`); their figures come from their extracted netlists.
+
+The locked limits now also hold the rows of the plan's section 9 (conversion
+on demand and the force-feedback loop), which are not built yet. Their seven
+rows fail for want of their benches and stand in signoff/pending, so the
+channel's sign-off run ends in SIGNOFF OPEN. In `make check` on a clean clone
+of commit 4ec7918 (CI=true, HOME empty) the channel passed 21 of its 28 spec
+items, every row of the specification among them, and caught its three planted
+faults, and ota, cmfb and osa ended in SIGNOFF PASS. The figures below are
+those of the run of commit 354f330, whose circuits are the same; the run of
+4ec7918 gave every channel figure of the table below to its digits.
 
 | cell | size (um) | DRC | LVS | own row | figure (tt, ss, ff) |
 |---|---|---|---|---|---|
