@@ -58,7 +58,7 @@ of commit 4ec7918 (CI=true, HOME empty) the channel passed 21 of its 28 spec
 items, every row of the specification among them, and caught its three planted
 faults, and ota, cmfb and osa ended in SIGNOFF PASS. The figures below are
 those of the run of commit 354f330, whose circuits are the same; the run of
-4ec7918 gave every channel figure of the table below to its digits.
+4ec7918 gave the same figure for every row of the channel in this section.
 
 | cell | size (um) | DRC | LVS | own row | figure (tt, ss, ff) |
 |---|---|---|---|---|---|
